@@ -1,0 +1,36 @@
+# EMEL build, characterisation and sign-off
+
+CONFIG := signoff/emel.toml
+BENCHES := conv nf p1db tempco startup stab
+TCLSH ?= tclsh
+
+.PHONY: all build characterise check test signoff long clean
+
+all: build characterise
+
+# Read the sign-off configuration; nothing is compiled yet
+build:
+	signoff validate $(CONFIG)
+
+# Run every bench at the typical corner
+characterise: build
+	@for bench in $(BENCHES); do \
+	  echo "== $$bench at tt"; \
+	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
+	done
+
+# Run the whole sign-off, then the measurement tests
+check: build signoff test
+
+signoff:
+	signoff run $(CONFIG)
+
+test:
+	$(TCLSH) tests/all.tcl
+
+# Longer runs kept out of CI
+long: build
+	signoff sim $(CONFIG) p1db --samples 30
+
+clean:
+	rm -rf build

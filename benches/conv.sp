@@ -1,0 +1,33 @@
+EMEL conversion gain and supply current
+* CPU time of one run at tt: to be recorded
+
+.include $ROOT/circuits/emel_top.sp
+.include $ROOT/benches/ports.sp
+
+* Supply, one ammeter a block
+vsup vdd 0 {vdd}
+vilna vdd vcc_lna 0
+vimix vdd vcc_mix 0
+vilo vdd vcc_lo 0
+vibias vdd vcc_bias 0
+
+* RF at -60 dBm available, 200 MHz
+vemf emf 0 dc 0 sin(0 0.63246m 200meg)
+rsrc emf src 50
+xrf src rfin vdd 0 rf_port
+
+xlo lop lon vdd 0 lo_port
+xif ifout load vdd 0 if_port
+
+xtop vcc_lna vcc_mix vcc_lo vcc_bias 0 rfin lop lon ifout emel_top
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(load) i(vilna) i(vimix) i(vilo) i(vibias)
+
+* Run from the operating point; the window opens at 1 us, after the couplings
+tran 20p 2.215u 0.99u 100p
+wrdata conv.dat v(load) i(vilna) i(vimix) i(vilo) i(vibias)
+.endc
+.end

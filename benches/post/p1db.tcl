@@ -1,0 +1,20 @@
+# Input 1 dB compression
+
+source [file join [file dirname [info script]] common.tcl]
+
+set data [bench::data p1db.dat]
+
+# Levels and their windows, as stepped in the deck
+set levels {-60 -50 -48 -46 -44 -42}
+set starts {1.0e-6 2.514e-6 4.029e-6 5.544e-6 7.059e-6 8.574e-6}
+
+# Measure the gain at each level from the available power's EMF
+set gains {}
+foreach level $levels t0 $starts {
+    set emf [expr {sqrt(8 * 50 * 1e-3 * 10 ** ($level / 10.0))}]
+    set gain [emelmeas::gain_db [bench::ifAmplitude $data $t0] $emf]
+    puts [format "level %g dBm: gain %.3f dB" $level $gain]
+    lappend gains $gain
+}
+bench::figure gain_small_db [lindex $gains 0]
+bench::figure ip1db_dbm [emelmeas::p1db $levels $gains]

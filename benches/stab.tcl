@@ -1,0 +1,149 @@
+# LNA loop stability by Tian's double injection
+
+source [file join [file dirname [info script]] post common.tcl]
+
+# Loops: subcircuit, feedback resistor, the node its return side drives, and
+# that node's name in the flat circuit
+set loops {
+    lna_stage1 emel_lna xrf1 in rfin
+    lna_stage2 emel_lna xrf2 c1 xtop.xlna.c1
+}
+
+foreach variable {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR PDK_ROOT} {
+    if {![info exists ::env($variable)]} {
+        error "$variable is not set"
+    }
+}
+set runDir $::env(SIGNOFF_DIR)
+
+proc readFile {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc writeFile {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Cut one resistor's return terminal and insert the probe sources there
+proc insertProbe {netlist subckt resistor node} {
+    set inside 0
+    set found 0
+    set lines {}
+    foreach line [split $netlist \n] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq $subckt} {
+            set inside 1
+        } elseif {[lindex $words 0] eq ".ends"} {
+            set inside 0
+        }
+        if {$inside && [lindex $words 0] eq $resistor} {
+            set terminals [lrange $words 1 2]
+            set index [lsearch -exact $terminals $node]
+            if {$index < 0} {
+                error "$resistor in $subckt does not reach node $node"
+            }
+            set words [lreplace $words [expr {$index + 1}] [expr {$index + 1}] tian_return]
+            lappend lines [join $words " "]
+            lappend lines "vtian $node tian_return dc 0 ac {tian_v}"
+            lappend lines "itian 0 $node dc 0 ac {tian_i}"
+            incr found
+            continue
+        }
+        lappend lines $line
+    }
+    if {$found != 1} {
+        error "found $found copies of $resistor in $subckt"
+    }
+    return [join $lines \n]
+}
+
+# Write the spiceinit that loads the kit's compiled models
+set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
+set init "set num_threads=1\nset ng_nomodcheck\n"
+foreach model {psp103.osdi psp103_nqs.osdi r3_cmc.osdi mosvar.osdi} {
+    append init "osdi [file join $osdi $model]\n"
+}
+writeFile [file join $runDir .spiceinit] $init
+cd $runDir
+
+set header [readFile $::env(SIGNOFF_HEADER)]
+set cells [readFile $::env(SIGNOFF_NETLIST)]
+set top [readFile [file join $root circuits emel_top.sp]]
+set ports [readFile [file join $root benches ports.sp]]
+
+# Run both injections for every loop
+set margins {}
+foreach {loop subckt resistor node flatNode} $loops {
+    set probed [insertProbe $cells $subckt $resistor $node]
+    set probePath "v($flatNode)"
+    set currentPath "i(v.xtop.xlna.vtian)"
+    foreach {run tianV tianI} {voltage 1 0 current 0 1} {
+        set deck "EMEL loop $loop, $run injection
+$header
+.param tian_v=$tianV tian_i=$tianI
+$probed
+$top
+$ports
+vsup vdd 0 {vdd}
+rsrc src 0 50
+xrf src rfin vdd 0 rf_port
+xlo lop lon vdd 0 lo_port
+xif ifout load vdd 0 if_port
+xtop vdd vdd vdd vdd 0 rfin lop lon ifout emel_top
+.control
+set wr_singlescale
+set wr_vecnames
+ac dec 50 1k 100g
+let vr = real($probePath)
+let vi = imag($probePath)
+let ir = real($currentPath)
+let ii = imag($currentPath)
+wrdata ${loop}_$run.dat vr vi ir ii
+.endc
+.end
+"
+        set deckPath [file join $runDir ${loop}_$run.sp]
+        writeFile $deckPath $deck
+        puts "stab: $loop, $run injection"
+        if {[catch {exec ngspice -b $deckPath >& [file join $runDir ${loop}_$run.log]} message]} {
+            error "ngspice failed on $loop ($run): $message"
+        }
+    }
+
+    # Combine both runs into the return ratio
+    set voltageRun [emelmeas::read_wrdata [file join $runDir ${loop}_voltage.dat]]
+    set currentRun [emelmeas::read_wrdata [file join $runDir ${loop}_current.dat]]
+    set freqs [dict get $voltageRun frequency]
+    set ratio [emelmeas::tian_return_ratio \
+        [dict get $voltageRun vr] [dict get $voltageRun vi] \
+        [dict get $voltageRun ir] [dict get $voltageRun ii] \
+        [dict get $currentRun vr] [dict get $currentRun vi] \
+        [dict get $currentRun ir] [dict get $currentRun ii]]
+    set result [emelmeas::loop_margin $freqs {*}$ratio]
+    set crossings [dict get $result crossings]
+    bench::figure ${loop}_peak_mag [dict get $result peak_mag]
+    if {[llength $crossings] == 0} {
+        puts "stab: $loop never reaches 0 dB"
+        continue
+    }
+    set loopMargins {}
+    foreach crossing $crossings {
+        lassign $crossing freq margin
+        puts [format "stab: %s crosses 0 dB at %.4g Hz with %.1f deg" $loop $freq $margin]
+        lappend loopMargins $margin
+    }
+    set least [emelmeas::worst min $loopMargins]
+    bench::figure ${loop}_pm_deg $least
+    lappend margins $least
+}
+
+# Report the least margin over every crossing of every loop
+if {[llength $margins] == 0} {
+    error "no loop reaches 0 dB, so there is no phase margin to report"
+}
+bench::figure pm_min_deg [emelmeas::worst min $margins]

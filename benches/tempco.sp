@@ -1,0 +1,35 @@
+EMEL conversion gain over temperature
+* CPU time of one run at tt: to be recorded
+
+.include $ROOT/circuits/emel_top.sp
+.include $ROOT/benches/ports.sp
+
+vsup vdd 0 {vdd}
+
+* RF at -60 dBm available, 200 MHz
+vemf emf 0 dc 0 sin(0 0.63246m 200meg)
+rsrc emf src 50
+xrf src rfin vdd 0 rf_port
+
+xlo lop lon vdd 0 lo_port
+xif ifout load vdd 0 if_port
+
+xtop vdd vdd vdd vdd 0 rfin lop lon ifout emel_top
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(load)
+
+* Run the conv window at both ends of the range and at 27 C
+option temp=-20
+tran 20p 2.215u 0.99u 100p
+wrdata tempco_cold.dat v(load)
+option temp=27
+tran 20p 2.215u 0.99u 100p
+wrdata tempco_room.dat v(load)
+option temp=70
+tran 20p 2.215u 0.99u 100p
+wrdata tempco_hot.dat v(load)
+.endc
+.end

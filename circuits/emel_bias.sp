@@ -1,0 +1,150 @@
+* EMEL bias
+
+.subckt emel_bias vcc gnd ilna1 ilna2 irep isw ilo
+
+* PTAT core
+* Qa and Qb are 4 and 32 separate units, so the 10% area draw of each unit
+* averages out and the core current sigma stays near 2.6%.
+xqa1 pa pa gnd gnd npn13G2 Nx=1
+xqa2 pa pa gnd gnd npn13G2 Nx=1
+xqa3 pa pa gnd gnd npn13G2 Nx=1
+xqa4 pa pa gnd gnd npn13G2 Nx=1
+xqb1 pg pa eb gnd npn13G2 Nx=1
+xqb2 pg pa eb gnd npn13G2 Nx=1
+xqb3 pg pa eb gnd npn13G2 Nx=1
+xqb4 pg pa eb gnd npn13G2 Nx=1
+xqb5 pg pa eb gnd npn13G2 Nx=1
+xqb6 pg pa eb gnd npn13G2 Nx=1
+xqb7 pg pa eb gnd npn13G2 Nx=1
+xqb8 pg pa eb gnd npn13G2 Nx=1
+xqb9 pg pa eb gnd npn13G2 Nx=1
+xqb10 pg pa eb gnd npn13G2 Nx=1
+xqb11 pg pa eb gnd npn13G2 Nx=1
+xqb12 pg pa eb gnd npn13G2 Nx=1
+xqb13 pg pa eb gnd npn13G2 Nx=1
+xqb14 pg pa eb gnd npn13G2 Nx=1
+xqb15 pg pa eb gnd npn13G2 Nx=1
+xqb16 pg pa eb gnd npn13G2 Nx=1
+xqb17 pg pa eb gnd npn13G2 Nx=1
+xqb18 pg pa eb gnd npn13G2 Nx=1
+xqb19 pg pa eb gnd npn13G2 Nx=1
+xqb20 pg pa eb gnd npn13G2 Nx=1
+xqb21 pg pa eb gnd npn13G2 Nx=1
+xqb22 pg pa eb gnd npn13G2 Nx=1
+xqb23 pg pa eb gnd npn13G2 Nx=1
+xqb24 pg pa eb gnd npn13G2 Nx=1
+xqb25 pg pa eb gnd npn13G2 Nx=1
+xqb26 pg pa eb gnd npn13G2 Nx=1
+xqb27 pg pa eb gnd npn13G2 Nx=1
+xqb28 pg pa eb gnd npn13G2 Nx=1
+xqb29 pg pa eb gnd npn13G2 Nx=1
+xqb30 pg pa eb gnd npn13G2 Nx=1
+xqb31 pg pa eb gnd npn13G2 Nx=1
+xqb32 pg pa eb gnd npn13G2 Nx=1
+* 5 uA from Vt ln 8 = 53.8 mV at 27 C; rppd keeps gm times R flat in the LNA
+xrptat eb gnd gnd rppd w=1u l=41u
+
+* PTAT mirror
+* wide and long so the PMOS sits in weak inversion with |Vgs| near 0.8 V at
+* slow_cold, which leaves Qb's base-collector forward bias under 0.45 V
+xmpa pa pg sa vcc sg13_hv_pmos w=60u l=1u ng=6 as=16.2e-12 ad=16.2e-12 ps=70.2u pd=70.2u
+xmpb pg pg sb vcc sg13_hv_pmos w=60u l=1u ng=6 as=16.2e-12 ad=16.2e-12 ps=70.2u pd=70.2u
+* 0.1 V at 5 uA, so rppd sets the ratios of every PTAT copy
+xrsa vcc sa gnd rppd w=0.5u l=38u
+xrsb vcc sb gnd rppd w=0.5u l=38u
+
+* Stable core
+* same 4 and 32 unit core, but on rsil, whose 3100 ppm/K nearly cancels
+* the rise of Vt, so the mixer currents hold from -20 C to 70 C
+xqc1 ca ca gnd gnd npn13G2 Nx=1
+xqc2 ca ca gnd gnd npn13G2 Nx=1
+xqc3 ca ca gnd gnd npn13G2 Nx=1
+xqc4 ca ca gnd gnd npn13G2 Nx=1
+xqd1 sg ca ed gnd npn13G2 Nx=1
+xqd2 sg ca ed gnd npn13G2 Nx=1
+xqd3 sg ca ed gnd npn13G2 Nx=1
+xqd4 sg ca ed gnd npn13G2 Nx=1
+xqd5 sg ca ed gnd npn13G2 Nx=1
+xqd6 sg ca ed gnd npn13G2 Nx=1
+xqd7 sg ca ed gnd npn13G2 Nx=1
+xqd8 sg ca ed gnd npn13G2 Nx=1
+xqd9 sg ca ed gnd npn13G2 Nx=1
+xqd10 sg ca ed gnd npn13G2 Nx=1
+xqd11 sg ca ed gnd npn13G2 Nx=1
+xqd12 sg ca ed gnd npn13G2 Nx=1
+xqd13 sg ca ed gnd npn13G2 Nx=1
+xqd14 sg ca ed gnd npn13G2 Nx=1
+xqd15 sg ca ed gnd npn13G2 Nx=1
+xqd16 sg ca ed gnd npn13G2 Nx=1
+xqd17 sg ca ed gnd npn13G2 Nx=1
+xqd18 sg ca ed gnd npn13G2 Nx=1
+xqd19 sg ca ed gnd npn13G2 Nx=1
+xqd20 sg ca ed gnd npn13G2 Nx=1
+xqd21 sg ca ed gnd npn13G2 Nx=1
+xqd22 sg ca ed gnd npn13G2 Nx=1
+xqd23 sg ca ed gnd npn13G2 Nx=1
+xqd24 sg ca ed gnd npn13G2 Nx=1
+xqd25 sg ca ed gnd npn13G2 Nx=1
+xqd26 sg ca ed gnd npn13G2 Nx=1
+xqd27 sg ca ed gnd npn13G2 Nx=1
+xqd28 sg ca ed gnd npn13G2 Nx=1
+xqd29 sg ca ed gnd npn13G2 Nx=1
+xqd30 sg ca ed gnd npn13G2 Nx=1
+xqd31 sg ca ed gnd npn13G2 Nx=1
+xqd32 sg ca ed gnd npn13G2 Nx=1
+* 10 uA from 53.8 mV
+xrstable ed gnd gnd rsil w=0.5u l=384u
+
+* Stable mirror
+xmpc ca sg sc vcc sg13_hv_pmos w=120u l=1u ng=12 as=32.4e-12 ad=32.4e-12 ps=140.4u pd=140.4u
+xmpd sg sg sd vcc sg13_hv_pmos w=120u l=1u ng=12 as=32.4e-12 ad=32.4e-12 ps=140.4u pd=140.4u
+* 0.1 V at 10 uA
+xrsc vcc sc gnd rppd w=0.5u l=19u
+xrsd vcc sd gnd rppd w=0.5u l=19u
+
+* PTAT outputs
+* sink master: one PTAT copy into a degenerated NMOS diode
+xmpsink nd pg ssink vcc sg13_hv_pmos w=60u l=1u ng=6 as=16.2e-12 ad=16.2e-12 ps=70.2u pd=70.2u
+xrssink vcc ssink gnd rppd w=0.5u l=38u
+xmnd nd nd snd gnd sg13_hv_nmos w=20u l=1u ng=2 as=5.4e-12 ad=5.4e-12 ps=23.4u pd=23.4u
+xrnd snd gnd gnd rppd w=0.5u l=38u
+* ilna1 sinks 10 uA, ilna2 5 uA
+xmnl1 ilna1 nd snl1 gnd sg13_hv_nmos w=40u l=1u ng=4 as=10.8e-12 ad=10.8e-12 ps=46.8u pd=46.8u
+xrnl1 snl1 gnd gnd rppd w=0.5u l=19u
+xmnl2 ilna2 nd snl2 gnd sg13_hv_nmos w=20u l=1u ng=2 as=5.4e-12 ad=5.4e-12 ps=23.4u pd=23.4u
+xrnl2 snl2 gnd gnd rppd w=0.5u l=38u
+* ilo sources 6 uA
+xmplo ilo pg slo vcc sg13_hv_pmos w=72u l=1u ng=6 as=19.4e-12 ad=19.4e-12 ps=84.2u pd=84.2u
+xrslo vcc slo gnd rppd w=0.5u l=31.6u
+
+* Stable outputs
+* irep sources 32 uA, isw 16 uA
+xmprep irep sg srep vcc sg13_hv_pmos w=384u l=1u ng=32 as=103.7e-12 ad=103.7e-12 ps=449u pd=449u
+xrsrep vcc srep gnd rppd w=1u l=11.9u
+xmpsw isw sg ssw vcc sg13_hv_pmos w=192u l=1u ng=16 as=51.8e-12 ad=51.8e-12 ps=225u pd=225u
+xrssw vcc ssw gnd rppd w=0.5u l=11.9u
+* 1 uA sense copy for the stable core's start-up
+xmpsense ns sg ssense vcc sg13_hv_pmos w=12u l=1u ng=1 as=3.2e-12 ad=3.2e-12 ps=14u pd=14u
+xrssense vcc ssense gnd rppd w=0.5u l=190u
+xmns ns ns gnd gnd sg13_hv_nmos w=4u l=1u ng=1 as=1.1e-12 ad=1.1e-12 ps=6.5u pd=6.5u
+
+* Start-up
+* A weak PMOS pulls each start node up with the supply; the start NMOS then
+* pulls the core's PMOS gates down until the core's own current, sensed by an
+* NMOS diode, turns the start node off again.
+xmpup1 su1 gnd vcc vcc sg13_hv_pmos w=0.3u l=20u as=0.1e-12 ad=0.1e-12 ps=1.3u pd=1.3u
+xmnoff1 su1 nd gnd gnd sg13_hv_nmos w=2u l=1u as=0.54e-12 ad=0.54e-12 ps=4.5u pd=4.5u
+xmnst1 pg su1 gnd gnd sg13_hv_nmos w=1u l=1u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
+xmpup2 su2 gnd vcc vcc sg13_hv_pmos w=0.3u l=20u as=0.1e-12 ad=0.1e-12 ps=1.3u pd=1.3u
+xmnoff2 su2 ns gnd gnd sg13_hv_nmos w=2u l=1u as=0.54e-12 ad=0.54e-12 ps=4.5u pd=4.5u
+xmnst2 sg su2 gnd gnd sg13_hv_nmos w=1u l=1u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
+
+* Wire loads
+* each reference runs to another block
+xcw1 ilna1 gnd cparasitic c=40f
+xcw2 ilna2 gnd cparasitic c=40f
+xcw3 irep gnd cparasitic c=40f
+xcw4 isw gnd cparasitic c=40f
+xcw5 ilo gnd cparasitic c=40f
+
+.ends emel_bias

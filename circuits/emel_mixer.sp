@@ -1,0 +1,75 @@
+* EMEL mixer
+
+.subckt emel_mixer vcc gnd rf lo_p lo_n if irep isw
+
+* couple the RF into Q3
+xcin rf base cap_cmim w=44.7u l=44.7u                 ; 3 pF, 265 ohm at 200 MHz beside the 10 kohm base feed
+xrb irep base gnd rppd w=0.5u l=19u                    ; R_B 10 kohm, lag with C_in near 35 ns at wcs
+
+* replica bias
+* The replica base sits behind ten times R_B, so that its base current drops the same voltage as Q3's does through R_B.
+xrbr irep replica_base gnd rppd w=0.5u l=192u          ; 100 kohm, ten times R_B
+xqr irep replica_base replica_emitter gnd npn13G2 Nx=1 ; one unit at 32 uA, the density of each Q3 unit
+xrer replica_emitter gnd gnd rppd w=2u l=29.8u         ; 3.9 kohm, ten times Q3's DC degeneration, 125 mV
+
+* transconductor units
+xq3a fold base emitter_a gnd npn13G2 Nx=1              ; ten separate units of 32 uA average the area mismatch
+xq3b fold base emitter_b gnd npn13G2 Nx=1
+xq3c fold base emitter_c gnd npn13G2 Nx=1
+xq3d fold base emitter_d gnd npn13G2 Nx=1
+xq3e fold base emitter_e gnd npn13G2 Nx=1
+xq3f fold base emitter_f gnd npn13G2 Nx=1
+xq3g fold base emitter_g gnd npn13G2 Nx=1
+xq3h fold base emitter_h gnd npn13G2 Nx=1
+xq3i fold base emitter_i gnd npn13G2 Nx=1
+xq3j fold base emitter_j gnd npn13G2 Nx=1
+xrea emitter_a degen gnd rppd w=2u l=2.87u             ; 400 ohm a unit, 40 ohm of RF degeneration in all
+xreb emitter_b degen gnd rppd w=2u l=2.87u
+xrec emitter_c degen gnd rppd w=2u l=2.87u
+xred emitter_d degen gnd rppd w=2u l=2.87u
+xree emitter_e degen gnd rppd w=2u l=2.87u
+xref emitter_f degen gnd rppd w=2u l=2.87u
+xreg emitter_g degen gnd rppd w=2u l=2.87u
+xreh emitter_h degen gnd rppd w=2u l=2.87u
+xrei emitter_i degen gnd rppd w=2u l=2.87u
+xrej emitter_j degen gnd rppd w=2u l=2.87u
+
+* bypassed degeneration
+* This resistor brings the DC drop up to 125 mV for matching, and its bypass keeps it out of the RF gain.
+xrebp degen gnd gnd rppd w=4u l=5.17u                  ; 350 ohm
+xcebp degen gnd cap_cmim w=141u l=141u                 ; 30 pF, 27 ohm at 200 MHz
+
+* fold into the switching pair
+xrf vcc fold gnd rppd w=4u l=16.7u                     ; 1.1 kohm, 350 mV drop leaves Q3 near Vcb 0 at 1.3 V
+xcf fold pair_emitter cap_cmim w=81.6u l=81.6u         ; 10 pF, 80 ohm at 200 MHz against 1.1 kohm of R_F
+xwfold fold gnd cparasitic c=30f                      ; wire to the fold capacitor
+
+* switching pair
+xq4 if lo_p pair_emitter gnd npn13G2 Nx=1              ; 570 uA peak is well below the unit's fT peak
+xq5 vcc lo_n pair_emitter gnd npn13G2 Nx=1              ; same as Q4
+xwlop lo_p gnd cparasitic c=30f                        ; LO wire from the buffer
+xwlon lo_n gnd cparasitic c=30f
+xwpair pair_emitter gnd cparasitic c=20f               ; wire to the tail
+
+* tail mirror
+xmd isw isw diode_source gnd sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u          ; 16 uA, low overdrive for headroom at isw
+xrsd diode_source gnd gnd rppd w=1u l=24.4u                                                           ; 6.4 kohm, 100 mV
+xmt pair_emitter isw tail_source gnd sg13_hv_nmos w=220u l=0.5u ng=22 as=43.3p ad=43.3p ps=238.7u pd=238.7u ; 22 times the diode to make up for its lower Vds, short to keep its drain load off the RF
+xrst tail_source gnd gnd rppd w=4u l=4.7u                                                             ; 320 ohm, 100 mV
+
+* bleed reference
+xms bleed_gate isw sink_source gnd sg13_hv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u     ; 8 uA, half the diode
+xrss sink_source gnd gnd rppd w=1u l=49u                                                              ; 12.8 kohm, 100 mV
+xmpd bleed_gate bleed_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 as=5.3p ad=5.3p ps=31.1u pd=31.1u       ; 8 uA, wide for a low Vsg at 1.3 V
+
+* IF load and bleed
+* The bleed tracks the tail through isw and takes 136 of Q4's 160 uA, so the load resistor drops only about 0.2 V.
+xmb if bleed_gate vcc vcc sg13_hv_pmos w=340u l=1u ng=34 as=66.1p ad=66.1p ps=363.2u pd=363.2u        ; 17 times the diode, saturated at 0.11 V Vds
+xrl vcc if gnd rppd w=1u l=38.3u                                                                     ; 10 kohm
+xwif if gnd cparasitic c=20f                           ; wire to the pad
+
+* filter the LO at the IF node
+* The LO feedthrough at if is shunted here because its peaks would push Q4 toward saturation.
+xcif if gnd cap_cmim w=44.7u l=44.7u                   ; 3 pF, 250 ohm at 210.7 MHz and 5 kohm at 10.7 MHz
+
+.ends emel_mixer

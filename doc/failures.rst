@@ -1,0 +1,85 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix. Open entries say so.
+
+LNA output below its headroom floor
+-----------------------------------
+With 1:20 PMOS mirrors and the HBT currents matched to them, lnaout sat at
+c1 plus the small current through R_F2 times R_F2, about 0.81 V at
+slow_cold, below the 0.9 V needed by the mixer input and the Q2 source.
+The mirrors were changed to 1:14 (140 uA into c1) and 1:32 (160 uA into
+lnaout), so that about 55 uA flows through R_F2 and lifts lnaout to 0.93 V
+while Q1 and Q2 keep 194 and 102 uA.
+
+LNA noise figure above its 2.5 dB target
+----------------------------------------
+The first cut (R_F1 2.5 kohm, R_E2 250 ohm) gave 3.8 to 3.9 dB. The noise
+budget had left out the second stage (R_F2, R_E2 and the Q2 source) and the
+4:1 voltage division at the matched input, which makes R_F1 count about
+twice its 500/R_F1. Gain was moved into the first stage (R_F1 3.97 kohm,
+R_E2 595 ohm, Q2 five times the Q1 area), which brought the block alone to
+3.43 dB. The figure still misses the 2.5 dB target and the 3.5 dB stretch
+in the chain, but meets the 5 dB limit. This entry is open.
+
+LNA reference pins too low at slow_cold
+---------------------------------------
+With 150 mV of source degeneration and 1 uA/um in the PMOS diodes, ib1 sat
+at 0.27 V at slow_cold, below the 0.3 V that the bias block's sinks need.
+The degeneration was cut to 110 mV and the density to 0.63 uA/um, which
+gives 0.355 V.
+
+Q2 base swing at slow_cold
+--------------------------
+At slow_cold Q2 falls to 78 uA while its signal current stays near 38 uA,
+so its Vbe swings 0.48 Vt at -46 dBm against the 0.4 Vt target. A variant
+with 40 Q2 units and R_E2 568 ohm reaches 0.39 Vt but costs 20 uA, 44 HBT
+instances and a larger gain spread, and was not taken. This entry is open.
+
+Mixer gain 1.3 dB low in the first cut
+--------------------------------------
+With a 780 ohm folding resistor, a 6 kohm IF load and 50 ohm of RF
+degeneration, the current lost in the fold and the fixed 600 ohm load left
+the mixer 1.3 dB short. The folding resistor was raised to 1.1 kohm, the
+load to 10 kohm with a 17:1 PMOS bleed carrying Q4's DC, and the RF
+degeneration cut to 40 ohm.
+
+LO feedthrough at ifout
+-----------------------
+About 0.1 V of LO at ifout added to the IF swing and pushed Q4 toward
+saturation. A 3 pF cap_cmim from ifout to ground shunts it, which costs
+under 0.05 dB at 10.7 MHz.
+
+Mixer compression
+-----------------
+Q3 is modulated about 80% at -46 dBm while its bypassed DC degeneration
+holds its average current, so the mixer alone compresses 0.40 to 0.64 dB
+at 35 mV peak. More unbypassed degeneration cut this only to 0.39 dB and
+cost 1.2 dB of gain. More Q3 current is the remaining fix. This entry is
+open.
+
+Mixer tail current low
+----------------------
+With L = 0.5 um the tail NMOS lost 3% of its current to channel-length
+modulation, because the diode runs at about 0.85 V of Vds and the tail at
+0.24 to 0.5 V. The tail was made 22 units instead of 20.
+
+Slow transient benches
+----------------------
+The conversion bench took 5 min 17 s of CPU time at tt with reltol=1e-4
+and a 40 ps step limit, which would put the sign-off far over its time
+budget. With reltol=1e-3 and a 100 ps limit it takes about 2 min, and the
+conversion gain moved by 0.013 dB.
+
+DFT window before the first saved sample
+----------------------------------------
+The transient saved data from 1 us and the window opened at 1 us, but the
+first saved point fell just after it, so the window read as outside the
+data. Saving now starts at 0.99 us.
+
+Phase margin of a loop in phase lead
+------------------------------------
+The second LNA loop rises through 0 dB at about 2.6 MHz with its phase
+ahead of zero, and the margin read 235 degrees as 180 plus the phase. The
+margin is now measured to the nearer of -180 and +180 degrees, which gives
+125 degrees there.

@@ -1,0 +1,507 @@
+# EMEL bench measurements
+
+package require Tcl 8.6
+package provide emelmeas 1.0
+
+namespace eval emelmeas {
+    namespace export read_wrdata dft_bin gain_db p1db settle_time worst \
+        noise_figure_db loop_margin average read_figures tian_return_ratio
+
+    # Decimal numbers only, as ngspice prints them
+    # A leading zero is refused because Tcl reads 010 as octal.
+    variable numberPattern {[-+]?(?:(?:0|[1-9]\d*)(?:\.\d*)?|\.\d+)(?:[eE][-+]?\d+)?}
+}
+
+# Input checks
+
+proc emelmeas::IsFinite {text} {
+    variable numberPattern
+    if {![regexp "^$numberPattern\$" $text] || [catch {expr {abs(double($text)) < Inf}} finite]} {
+        return 0
+    }
+    return $finite
+}
+
+proc emelmeas::CheckNumbers {caller name values} {
+    foreach value $values {
+        if {[catch {expr {abs(double($value)) < Inf}} finite] || !$finite} {
+            error "$caller: $name holds \"$value\", which is not a finite number"
+        }
+    }
+}
+
+proc emelmeas::CheckSeries {caller times values} {
+    if {[llength $times] != [llength $values]} {
+        error "$caller: [llength $times] times but [llength $values] values"
+    }
+    if {[llength $times] < 2} {
+        error "$caller: at least two samples are needed"
+    }
+    CheckNumbers $caller times $times
+    CheckNumbers $caller values $values
+
+    set previous [lindex $times 0]
+    foreach time [lrange $times 1 end] {
+        if {$time <= $previous} {
+            error "$caller: times not increasing at $time"
+        }
+        set previous $time
+    }
+}
+
+# Linear interpolation on a sorted abscissa
+
+proc emelmeas::Interpolate {xs ys x} {
+    set low 0
+    set high [expr {[llength $xs] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $xs $middle] <= $x} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set x0 [lindex $xs $low]
+    set x1 [lindex $xs $high]
+    set y0 [lindex $ys $low]
+    set y1 [lindex $ys $high]
+    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+}
+
+# ngspice wrdata reader
+
+proc emelmeas::read_wrdata {path} {
+    # Read the whole file
+    if {[catch {open $path r} channel]} {
+        error "read_wrdata: $channel"
+    }
+    set failed [catch {read $channel} text]
+    close $channel
+    if {$failed} {
+        error "read_wrdata: cannot read $path: $text"
+    }
+
+    # Find the header line
+    set lines [split $text \n]
+    set number 0
+    set header {}
+    foreach line $lines {
+        incr number
+        set header [regexp -all -inline {\S+} $line]
+        if {[llength $header]} {
+            break
+        }
+    }
+    if {![llength $header]} {
+        error "read_wrdata: $path is empty"
+    }
+    if {[IsFinite [lindex $header 0]]} {
+        error "read_wrdata: $path has no header line of vector names"
+    }
+    set keys [ColumnKeys $path $header]
+    set width [llength $keys]
+
+    # Screen out stray characters and octal-looking fields, so that every row
+    # can be taken as a plain Tcl list of decimal numbers.
+    set body [lrange $lines $number end]
+    if {[regexp {[^-+.0-9eE\s]|(?:^|\s)[-+]?0\d} [join $body]]} {
+        FindBadField $path $number $body
+    }
+
+    # Count the fields of each row
+    set rows {}
+    foreach line $body {
+        incr number
+        set count [llength $line]
+        if {$count == $width} {
+            lappend rows $line
+        } elseif {$count} {
+            error "read_wrdata: $path line $number has $count fields\
+                but the header names $width (truncated file?)"
+        }
+    }
+    if {[llength $rows] < 2} {
+        error "read_wrdata: $path has fewer than two data rows"
+    }
+
+    # Parse every number in one pass
+    if {[catch {::tcl::mathop::+ {*}[concat {*}$rows]} sum] || !(abs($sum) < Inf)} {
+        FindBadField $path [expr {$number - [llength $body]}] $body
+    }
+
+    # Split the rows into columns
+    set data [dict create]
+    set index 0
+    foreach key $keys {
+        dict set data $key [lmap row $rows {lindex $row $index}]
+        incr index
+    }
+    return $data
+}
+
+# ngspice names a complex vector twice, once for each part.
+proc emelmeas::ColumnKeys {path header} {
+    set keys {}
+    set index 0
+    while {$index < [llength $header]} {
+        set name [lindex $header $index]
+        if {[lindex $header $index+1] eq $name} {
+            lappend keys "real($name)" "imag($name)"
+            incr index 2
+        } else {
+            lappend keys $name
+            incr index
+        }
+    }
+    if {[llength [lsort -unique $keys]] != [llength $keys]} {
+        error "read_wrdata: $path names a column twice: $header"
+    }
+    return $keys
+}
+
+proc emelmeas::FindBadField {path number lines} {
+    foreach line $lines {
+        incr number
+        foreach field [regexp -all -inline {\S+} $line] {
+            if {![IsFinite $field]} {
+                error "read_wrdata: $path line $number holds \"$field\",\
+                    which is not a finite number"
+            }
+        }
+    }
+    error "read_wrdata: $path holds numbers too large to use"
+}
+
+# One-bin DFT
+
+proc emelmeas::dft_bin {times values freq t0 t1} {
+    CheckSeries dft_bin $times $values
+    CheckNumbers dft_bin "freq, t0 and t1" [list $freq $t0 $t1]
+    if {$t1 <= $t0} {
+        error "dft_bin: window end $t1 is not after its start $t0"
+    }
+    if {$t0 < [lindex $times 0] || $t1 > [lindex $times end]} {
+        error "dft_bin: window $t0 to $t1 lies outside the data\
+            ([lindex $times 0] to [lindex $times end])"
+    }
+
+    # Clip the waveform to the window
+    set windowTimes [list $t0]
+    set windowValues [list [Interpolate $times $values $t0]]
+    foreach time $times value $values {
+        if {$time > $t0 && $time < $t1} {
+            lappend windowTimes $time
+            lappend windowValues $value
+        }
+    }
+    lappend windowTimes $t1
+    lappend windowValues [Interpolate $times $values $t1]
+
+    # Integrate v(t) exp(-j w t) by trapezoids
+    set omega [expr {2 * acos(-1) * $freq}]
+    set real 0.0
+    set imag 0.0
+    set lastTime {}
+    foreach time $windowTimes value $windowValues {
+        set cosine [expr {$value * cos($omega * $time)}]
+        set sine [expr {-$value * sin($omega * $time)}]
+        if {$lastTime ne {}} {
+            set step [expr {$time - $lastTime}]
+            set real [expr {$real + 0.5 * $step * ($cosine + $lastCosine)}]
+            set imag [expr {$imag + 0.5 * $step * ($sine + $lastSine)}]
+        }
+        set lastTime $time
+        set lastCosine $cosine
+        set lastSine $sine
+    }
+
+    # Scale to peak amplitude
+    set scale [expr {2.0 / ($t1 - $t0)}]
+    set amplitude [expr {$scale * hypot($real, $imag)}]
+    set phase [expr {atan2($imag, $real) * 180.0 / acos(-1)}]
+    return [list $amplitude $phase]
+}
+
+# Gain of two amplitudes
+
+proc emelmeas::gain_db {out in} {
+    foreach {name value} [list out $out in $in] {
+        if {[catch {expr {double($value) > 0 && double($value) < Inf}} positive] || !$positive} {
+            error "gain_db: $name is \"$value\", not a positive number"
+        }
+    }
+    return [expr {20.0 * log10(double($out) / $in)}]
+}
+
+# Input 1 dB compression point
+
+proc emelmeas::p1db {levels_dbm gains_db} {
+    if {[llength $levels_dbm] != [llength $gains_db]} {
+        error "p1db: [llength $levels_dbm] levels but [llength $gains_db] gains"
+    }
+    if {[llength $levels_dbm] < 3} {
+        error "p1db: at least three levels are needed"
+    }
+    CheckNumbers p1db levels $levels_dbm
+    CheckNumbers p1db gains $gains_db
+
+    # Sort by level
+    set pairs [lsort -real -index 0 [lmap level $levels_dbm gain $gains_db {
+        list $level $gain
+    }]]
+    set previous {}
+    foreach pair $pairs {
+        if {$previous ne {} && [lindex $pair 0] == [lindex $previous 0]} {
+            error "p1db: level [lindex $pair 0] dBm is given twice"
+        }
+        set previous $pair
+    }
+
+    # Find the first fall through reference minus 1 dB
+    set target [expr {[lindex $pairs 0 1] - 1.0}]
+    set previous [lindex $pairs 0]
+    foreach pair [lrange $pairs 1 end] {
+        lassign $previous level0 gain0
+        lassign $pair level1 gain1
+        if {$gain0 > $target && $gain1 <= $target} {
+            return [expr {$level0 + ($level1 - $level0) * ($gain0 - $target) / ($gain0 - $gain1)}]
+        }
+        set previous $pair
+    }
+    error "p1db: gain never falls 1 dB below its value at [lindex $pairs 0 0] dBm\
+        (no compression up to [lindex $pairs end 0] dBm)"
+}
+
+# Settling time
+
+proc emelmeas::settle_time {times values settled tol t_ref} {
+    if {![llength $times]} {
+        error "settle_time: no samples"
+    }
+    CheckSeries settle_time $times $values
+    CheckNumbers settle_time "settled, tol and t_ref" [list $settled $tol $t_ref]
+    if {$tol <= 0} {
+        error "settle_time: tolerance $tol is not positive"
+    }
+    if {$settled == 0} {
+        error "settle_time: a settled value of 0 gives no band"
+    }
+    if {$t_ref > [lindex $times end]} {
+        error "settle_time: t_ref $t_ref is after the last sample"
+    }
+    set band [expr {$tol * abs($settled)}]
+
+    # Find the last sample outside the band
+    set last [expr {[llength $times] - 1}]
+    while {$last >= 0 && abs([lindex $values $last] - $settled) <= $band} {
+        incr last -1
+    }
+    if {$last < 0} {
+        return 0.0
+    }
+
+    # A waveform still outside at the end reports the whole record, so that it fails.
+    if {$last == [llength $times] - 1} {
+        return [expr {[lindex $times end] - $t_ref}]
+    }
+
+    # Interpolate the entry into the band
+    set time0 [lindex $times $last]
+    set time1 [lindex $times $last+1]
+    set value0 [lindex $values $last]
+    set value1 [lindex $values $last+1]
+    set edge [expr {$value0 > $settled ? $settled + $band : $settled - $band}]
+    set entry [expr {$time0 + ($time1 - $time0) * ($edge - $value0) / ($value1 - $value0)}]
+
+    # An entry before t_ref means the waveform never leaves after it.
+    return [expr {max(0.0, $entry - $t_ref)}]
+}
+
+# Worst of a set
+
+proc emelmeas::worst {mode values} {
+    if {$mode ni {min max}} {
+        error "worst: mode \"$mode\" is not min or max"
+    }
+    if {![llength $values]} {
+        error "worst: no values"
+    }
+    CheckNumbers worst values $values
+    return [::tcl::mathfunc::$mode {*}$values]
+}
+
+# Noise figure against a 290 K source
+
+proc emelmeas::noise_figure_db {total_sq source_sq temp_c} {
+    CheckNumbers noise_figure_db "noise densities and temperature" \
+        [list $total_sq $source_sq $temp_c]
+    if {$source_sq <= 0} {
+        error "noise_figure_db: source noise $source_sq is not positive"
+    }
+    if {$total_sq < $source_sq} {
+        error "noise_figure_db: total noise $total_sq is below the source's $source_sq"
+    }
+    if {$temp_c <= -273.15} {
+        error "noise_figure_db: temperature $temp_c C is at or below absolute zero"
+    }
+
+    # ngspice gives the source resistor noise at the circuit temperature, so rescale it to 290 K.
+    set reference [expr {$source_sq * 290.0 / ($temp_c + 273.15)}]
+    return [expr {10.0 * log10(($total_sq - $source_sq + $reference) / $reference)}]
+}
+
+# Loop gain crossings and phase margin
+
+proc emelmeas::loop_margin {freqs re im} {
+    if {[llength $freqs] != [llength $re] || [llength $freqs] != [llength $im]} {
+        error "loop_margin: [llength $freqs] frequencies,\
+            [llength $re] real and [llength $im] imaginary parts"
+    }
+    if {[llength $freqs] < 2} {
+        error "loop_margin: at least two frequencies are needed"
+    }
+    CheckSeries loop_margin $freqs $re
+    CheckNumbers loop_margin "imaginary parts" $im
+    if {[lindex $freqs 0] <= 0} {
+        error "loop_margin: frequencies must be positive"
+    }
+
+    # Unwrap the phase from the lowest frequency up
+    set degrees [expr {180.0 / acos(-1)}]
+    set magnitudes {}
+    set phases {}
+    foreach real $re imag $im {
+        set phase [expr {atan2($imag, $real) * $degrees}]
+        if {[llength $phases]} {
+            set phase [expr {$phase - 360.0 * round(($phase - [lindex $phases end]) / 360.0)}]
+        }
+        lappend magnitudes [expr {hypot($real, $imag)}]
+        lappend phases $phase
+    }
+
+    # Interpolate each |T| = 1 crossing in log frequency
+    set crossings {}
+    for {set index 1} {$index < [llength $freqs]} {incr index} {
+        set above0 [expr {[lindex $magnitudes $index-1] > 1.0}]
+        set above1 [expr {[lindex $magnitudes $index] > 1.0}]
+        if {$above0 == $above1} {
+            continue
+        }
+        set level0 [expr {log10(max([lindex $magnitudes $index-1], 1e-300))}]
+        set level1 [expr {log10(max([lindex $magnitudes $index], 1e-300))}]
+        set fraction [expr {$level0 / ($level0 - $level1)}]
+        set logFreq0 [expr {log10([lindex $freqs $index-1])}]
+        set logFreq1 [expr {log10([lindex $freqs $index])}]
+        set freq [expr {10.0 ** ($logFreq0 + $fraction * ($logFreq1 - $logFreq0))}]
+        set phase0 [lindex $phases $index-1]
+        set phase [expr {$phase0 + $fraction * ([lindex $phases $index] - $phase0)}]
+        # A lead crossing is measured to +180, a lag crossing to -180
+        lappend crossings [list $freq [expr {180.0 - abs($phase)}]]
+    }
+
+    return [dict create crossings $crossings peak_mag [::tcl::mathfunc::max {*}$magnitudes]]
+}
+
+# Time average over a window
+
+proc emelmeas::average {times values t0 t1} {
+    CheckSeries average $times $values
+    if {$t1 <= $t0} {
+        error "average: window end $t1 is not after its start $t0"
+    }
+    if {$t0 < [lindex $times 0] || $t1 > [lindex $times end]} {
+        error "average: window $t0 to $t1 lies outside the data\
+            ([lindex $times 0] to [lindex $times end])"
+    }
+
+    # Integrate by trapezoids, with the window edges interpolated
+    set edge0 [Interpolate $times $values $t0]
+    set edge1 [Interpolate $times $values $t1]
+    set previousTime $t0
+    set previousValue $edge0
+    set sum 0.0
+    foreach time $times value $values {
+        if {$time <= $t0} continue
+        if {$time >= $t1} break
+        set sum [expr {$sum + 0.5 * ($value + $previousValue) * ($time - $previousTime)}]
+        set previousTime $time
+        set previousValue $value
+    }
+    set sum [expr {$sum + 0.5 * ($edge1 + $previousValue) * ($t1 - $previousTime)}]
+    return [expr {$sum / ($t1 - $t0)}]
+}
+
+# Scalars printed by ngspice as name = value
+
+proc emelmeas::read_figures {path} {
+    if {[catch {open $path r} channel]} {
+        error "read_figures: $channel"
+    }
+    set text [read $channel]
+    close $channel
+
+    set figures [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq ""} continue
+        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value] || ![IsFinite $value]} {
+            error "read_figures: $path line $number is not \"name = number\": $line"
+        }
+        if {[dict exists $figures $name]} {
+            error "read_figures: $path names $name twice"
+        }
+        dict set figures $name $value
+    }
+    if {![dict size $figures]} {
+        error "read_figures: $path holds no figures"
+    }
+    return $figures
+}
+
+# Return ratio from Tian's two injections
+
+# The voltage probe runs from the return side to the driven node (positive at
+# the driven node) and the current probe drives the driven node. Each run gives
+# the driven node's voltage and the probe's current, as real and imaginary
+# lists; the result is {real imag} of the return ratio T, positive at low
+# frequency for negative feedback.
+proc emelmeas::tian_return_ratio {v1re v1im i1re i1im v2re v2im i2re i2im} {
+    set count [llength $v1re]
+    foreach list [list $v1im $i1re $i1im $v2re $v2im $i2re $i2im] {
+        if {[llength $list] != $count} {
+            error "tian_return_ratio: the eight lists differ in length"
+        }
+        CheckNumbers tian_return_ratio "probe values" $list
+    }
+    if {!$count} {
+        error "tian_return_ratio: no points"
+    }
+    CheckNumbers tian_return_ratio "probe values" $v1re
+
+    set realParts {}
+    set imagParts {}
+    foreach a $v1re b $v1im c $i1re d $i1im e $v2re f $v2im g $i2re h $i2im {
+        # D = 2 (I1 V2 - V1 I2) + V1 + I2
+        set crossRe [expr {($c * $e - $d * $f) - ($a * $g - $b * $h)}]
+        set crossIm [expr {($c * $f + $d * $e) - ($a * $h + $b * $g)}]
+        set dRe [expr {2.0 * $crossRe + $a + $g}]
+        set dIm [expr {2.0 * $crossIm + $b + $h}]
+
+        # T = -1 / (1 - 1/D)
+        set size [expr {$dRe * $dRe + $dIm * $dIm}]
+        if {$size == 0.0} {
+            error "tian_return_ratio: the injections give no loop"
+        }
+        set denRe [expr {1.0 - $dRe / $size}]
+        set denIm [expr {$dIm / $size}]
+        set denSize [expr {$denRe * $denRe + $denIm * $denIm}]
+        if {$denSize == 0.0} {
+            error "tian_return_ratio: the return ratio is unbounded"
+        }
+        lappend realParts [expr {-$denRe / $denSize}]
+        lappend imagParts [expr {$denIm / $denSize}]
+    }
+    return [list $realParts $imagParts]
+}
