@@ -129,13 +129,16 @@ xrssense vcc ssense gnd rppd w=0.5u l=190u
 xmns ns ns gnd gnd sg13_hv_nmos w=4u l=1u ng=1 as=1.1e-12 ad=1.1e-12 ps=6.5u pd=6.5u
 
 * Start-up
-* A weak PMOS pulls each start node up with the supply; the start NMOS then
-* pulls the core's PMOS gates down until the core's own current, sensed by an
-* NMOS diode, turns the start node off again.
+* A 0.5 pF kick capacitor lifts each start node with the supply ramp, so the
+* start NMOS conducts from about 0.7 V of supply, and a weak PMOS holds the node
+* up for a slow ramp. The start NMOS pulls the core's PMOS gates down until the
+* core's own current, sensed by an NMOS diode, turns the start node off again.
 xmpup1 su1 gnd vcc vcc sg13_hv_pmos w=0.3u l=20u as=0.1e-12 ad=0.1e-12 ps=1.3u pd=1.3u
+xckick1 vcc su1 cap_cmim w=18u l=18u
 xmnoff1 su1 nd gnd gnd sg13_hv_nmos w=2u l=1u as=0.54e-12 ad=0.54e-12 ps=4.5u pd=4.5u
 xmnst1 pg su1 gnd gnd sg13_hv_nmos w=1u l=1u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
 xmpup2 su2 gnd vcc vcc sg13_hv_pmos w=0.3u l=20u as=0.1e-12 ad=0.1e-12 ps=1.3u pd=1.3u
+xckick2 vcc su2 cap_cmim w=18u l=18u
 xmnoff2 su2 ns gnd gnd sg13_hv_nmos w=2u l=1u as=0.54e-12 ad=0.54e-12 ps=4.5u pd=4.5u
 xmnst2 sg su2 gnd gnd sg13_hv_nmos w=1u l=1u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
 

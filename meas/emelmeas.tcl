@@ -5,7 +5,8 @@ package provide emelmeas 1.0
 
 namespace eval emelmeas {
     namespace export read_wrdata dft_bin gain_db p1db settle_time worst \
-        noise_figure_db loop_margin average read_figures tian_return_ratio
+        noise_figure_db loop_margin average moving_average read_figures \
+        tian_return_ratio
 
     # Decimal numbers only, as ngspice prints them
     # A leading zero is refused because Tcl reads 010 as octal.
@@ -504,4 +505,50 @@ proc emelmeas::tian_return_ratio {v1re v1im i1re i1im v2re v2im i2re i2im} {
         lappend imagParts [expr {$denIm / $denSize}]
     }
     return [list $realParts $imagParts]
+}
+
+# Running mean over a sliding window
+
+# Returns {times means}, one mean for each sample at least one window after
+# the first, each over the window that ends at that sample.
+proc emelmeas::moving_average {times values width} {
+    CheckSeries moving_average $times $values
+    CheckNumbers moving_average width [list $width]
+    if {$width <= 0} {
+        error "moving_average: width $width is not positive"
+    }
+    if {[lindex $times end] - [lindex $times 0] < $width} {
+        error "moving_average: the data are shorter than one window of $width"
+    }
+
+    # Integrate once by trapezoids
+    set integral {0.0}
+    set sum 0.0
+    for {set index 1} {$index < [llength $times]} {incr index} {
+        set step [expr {[lindex $times $index] - [lindex $times $index-1]}]
+        set sum [expr {$sum + 0.5 * ([lindex $values $index] + [lindex $values $index-1]) * $step}]
+        lappend integral $sum
+    }
+
+    # Difference the integral across each window, interpolating its start
+    set start [expr {[lindex $times 0] + $width}]
+    set outTimes {}
+    set means {}
+    set low 0
+    foreach time $times end $integral {
+        if {$time < $start} continue
+        set edge [expr {$time - $width}]
+        while {[lindex $times $low+1] < $edge} {
+            incr low
+        }
+        set time0 [lindex $times $low]
+        set time1 [lindex $times $low+1]
+        set fraction [expr {($edge - $time0) / ($time1 - $time0)}]
+        set value0 [lindex $values $low]
+        set valueEdge [expr {$value0 + $fraction * ([lindex $values $low+1] - $value0)}]
+        set begin [expr {[lindex $integral $low] + 0.5 * ($value0 + $valueEdge) * ($edge - $time0)}]
+        lappend outTimes $time
+        lappend means [expr {($end - $begin) / $width}]
+    }
+    return [list $outTimes $means]
 }

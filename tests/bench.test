@@ -53,6 +53,36 @@ test average-2.3 {a garbled value is refused} -body {
     average {0 1 2} {1 nan 1} 0 2
 } -returnCodes error -match glob -result {*not a finite number*}
 
+test moving-1.1 {ripple over one LO period averages out to the DC} -body {
+    lassign [rippleCurrent 1.1e-3 0.2e-3] times values
+    lassign [moving_average $times $values [expr {1 / 210.7e6}]] outTimes means
+    list [near [worst min $means] 1.1e-3 2e-7] [near [worst max $means] 1.1e-3 2e-7] \
+        [expr {[lindex $outTimes 0] >= 1 / 210.7e6}]
+} -result {1 1 1}
+
+test moving-1.2 {a step becomes a ramp one window long} -body {
+    set times {}
+    set values {}
+    for {set index 0} {$index <= 400} {incr index} {
+        set time [expr {$index * 0.01}]
+        lappend times $time
+        lappend values [expr {$time < 2.0 ? 0.0 : 1.0}]
+    }
+    lassign [moving_average $times $values 1.0] outTimes means
+    set atHalf [lindex $means [lsearch -real $outTimes 2.5]]
+    set late [lindex $means [lsearch -real $outTimes 3.5]]
+    set early [lindex $means [lsearch -real $outTimes 1.5]]
+    list [near $atHalf 0.5 0.01] [near $late 1.0 1e-9] [near $early 0.0 1e-9]
+} -result {1 1 1}
+
+test moving-2.1 {data shorter than one window fail} -body {
+    moving_average {0 1 2} {1 1 1} 5
+} -returnCodes error -match glob -result {*shorter than one window*}
+
+test moving-2.2 {a negative width fails} -body {
+    moving_average {0 1 2} {1 1 1} -1
+} -returnCodes error -match glob -result {*not positive*}
+
 test figures-1.1 {ngspice print output is read by name} -body {
     set figures [read_figures [file join $casesDir figures_vce.txt]]
     list [dict size $figures] [dict get $figures vce_mixer_q3] [worst max [dict values $figures]]

@@ -43,17 +43,21 @@ foreach {name design kind} $currents {
 }
 
 # Time each current into its 2% band after the ramp
+# The mixer and LO buffer currents carry LO ripple, so every current is
+# averaged over one LO period before it is held to its band.
 set rampRun [bench::data ramp.dat]
 set rampTimes [dict get $rampRun time]
 set rampEnd 1e-6
 set runEnd [lindex $rampTimes end]
+set loPeriod [expr {1 / 210.7e6}]
 set times {}
 foreach {name design kind} $currents {
     set values {}
     foreach value [dict get $rampRun $name] {
         lappend values [expr {abs($value)}]
     }
-    set settle [emelmeas::settle_time $rampTimes $values [dict get $settled $name] 0.02 $rampEnd]
+    lassign [emelmeas::moving_average $rampTimes $values $loPeriod] meanTimes means
+    set settle [emelmeas::settle_time $meanTimes $means [dict get $settled $name] 0.02 $rampEnd]
     puts [format "startup: %s within 2%% at %.3f us after the ramp" $name [expr {1e6 * $settle}]]
     lappend times $settle
 }

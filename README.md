@@ -1,0 +1,63 @@
+# EMEL
+
+EMEL is a 200 MHz receive front end IP on IHP SG13G2 for the body-worn link between two hearing-aid ear-pieces and a belt unit (174 to 223 MHz). It draws about 1.1 mA from a 1.3 to 1.5 V cell and works from -20 to 70 C. A two-stage shunt-feedback npn13G2 LNA amplifies the antenna signal, and a current-folded single-balanced mixer converts it to a 10.7 MHz IF. The LNA's 500 ohm input resistance is set by a Miller feedback resistor around its first stage rather than by a shunt resistor, so the match adds little noise. A bench L-match with a Q 50 coil steps the 50 ohm port up to it. The LO comes from outside, and image rejection belongs to an off-chip preselector.
+
+```
+ bench                          emel_top                                           bench
+ 50 ohm --C_dc--L(Q 50)--+--rfin--> emel_lna --lnaout--> emel_mixer --ifout--C_if-- 600 ohm
+                       C_sh                                  ^  ^
+ LO 210.7 MHz, 50 ohm a side ---lop/lon--> emel_lobuf --lo_p/lo_n
+                                            emel_bias --> a reference current to each block
+```
+
+| Block | Content |
+|---|---|
+| emel_bias | PTAT core of 4 and 32 npn units on rppd for the LNA and LO buffer, a second core on rsil whose current holds over temperature for the mixer, start-up, five reference outputs |
+| emel_lna | Q1 with the Miller feedback resistor R_F1, DC-coupled Q2 with emitter degeneration and feedback R_F2, filtered sg13_hv PMOS sources |
+| emel_mixer | degenerated Q3 biased by a 1:10 replica, folding resistor and cap_cmim into the switching pair Q4 and Q5, NMOS tail, IF load with a PMOS bleed carrying Q4's DC |
+| emel_lobuf | AC-coupled npn differential pair with rppd loads and an NMOS tail, DC-coupled to the switching pair |
+
+Each block is one SPICE subcircuit in `circuits/`. `emel_top` connects them and brings out a supply pin for each block, so that the testbenches can measure each block's current.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vcc_lna, vcc_mix, vcc_lo, vcc_bias | supply | 1.3 to 1.5 V, 1.4 V typical, all from the same cell |
+| gnd | supply | ground |
+| rfin | input | LNA input, 500 ohm, DC at Vbe, DC-blocked off chip |
+| lop, lon | input | LO, 200 mV peak differential at 210.7 MHz, AC-coupled on chip |
+| ifout | output | IF at 10.7 MHz, AC-coupled off chip into 600 ohm |
+
+## Results
+
+RESULTS_TABLE
+
+## Using the project
+
+You need ngspice 45 with OSDI, the IHP SG13G2 PDK under `$PDK_ROOT`, tclsh 8.6 with tcllib, GNU make, and the sign-off tool `signoff`, which judges every figure against the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`.
+
+Build everything and run every testbench at the typical corner:
+
+```
+make all
+```
+
+Run the measurement tests and the whole sign-off at every corner:
+
+```
+make check
+```
+
+`make long` runs the compression bench over 30 mismatch samples, which is too long for CI.
+
+## Layout of the repository
+
+| Folder | Content |
+|---|---|
+| circuits | one subcircuit a block, and emel_top |
+| benches | ngspice testbenches, the shared bench ports, and their post-processing in Tcl |
+| meas | the Tcl measurement package `emelmeas` |
+| tests | tcltest suite of the measurement package, its inputs, and planted faults |
+| signoff | the locked limits, the sign-off configuration and the pending list |
+| doc | the design review table and the log of design failures |
