@@ -14,10 +14,7 @@ build:
 
 # Run every bench at the typical corner
 characterise: build
-	@for bench in $(BENCHES); do \
-	  echo "== $$bench at tt"; \
-	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
-	done
+	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0
 
 # Run the whole sign-off, then the measurement tests
 check: build signoff test
@@ -30,7 +27,7 @@ test:
 
 # Longer runs kept out of CI
 long: build
-	signoff sim $(CONFIG) p1db --samples 30
+	signoff sim $(CONFIG) p1db --corner tt --samples 30
 
 clean:
 	rm -rf build

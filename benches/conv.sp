@@ -1,5 +1,5 @@
 EMEL conversion gain and supply current
-* CPU time of one run at tt: to be recorded
+* CPU time of one run at tt: about 2 min (117 s) on one thread
 
 .include $ROOT/circuits/emel_top.sp
 .include $ROOT/benches/ports.sp

@@ -1,5 +1,5 @@
 EMEL LNA noise figure and input resistance
-* CPU time of one run at tt: to be recorded
+* CPU time of one run at tt: 1.2 s on one thread
 
 .include $ROOT/circuits/emel_top.sp
 .include $ROOT/benches/ports.sp

@@ -1,5 +1,5 @@
 EMEL input 1 dB compression
-* CPU time of one run at tt: to be recorded
+* CPU time of one run at tt: about 9 min (524 s) on one thread
 
 .include $ROOT/circuits/emel_top.sp
 .include $ROOT/benches/ports.sp

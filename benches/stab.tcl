@@ -1,4 +1,5 @@
 # LNA loop stability by Tian's double injection
+# CPU time of one run at tt: 6 s
 
 source [file join [file dirname [info script]] post common.tcl]
 

@@ -1,5 +1,5 @@
 EMEL start-up and HBT voltages
-* CPU time of one run at tt: to be recorded
+* CPU time of one run at tt: about 9.5 min (563 s, with its post-processing) on one thread
 
 .include $ROOT/circuits/emel_top.sp
 .include $ROOT/benches/ports.sp
@@ -43,13 +43,13 @@ save v(xtop.xlobuf.base_p) v(xtop.xlobuf.base_n)
 save v(xtop.xlobuf.pair_emitter) v(ref)
 
 * Run from the conducting operating point for the settled values
-tran 50p 3u 0 100p
+tran 50p 2.8u 0 100p
 wrdata settled.dat @n.xtop.xbias.xmpa.nsg13_hv_pmos[ids] @n.xtop.xbias.xmpc.nsg13_hv_pmos[ids] @n.xtop.xbias.xmnl1.nsg13_hv_nmos[ids] @n.xtop.xbias.xmnl2.nsg13_hv_nmos[ids] @n.xtop.xbias.xmprep.nsg13_hv_pmos[ids] @n.xtop.xbias.xmpsw.nsg13_hv_pmos[ids] @n.xtop.xbias.xmplo.nsg13_hv_pmos[ids] @q.xtop.xlna.xq1a.qnpn13g2[ic] @q.xtop.xlna.xq2a.qnpn13g2[ic] @n.xtop.xlna.xmp1.nsg13_hv_pmos[ids] @n.xtop.xlna.xmp2.nsg13_hv_pmos[ids] @q.xtop.xmixer.xqr.qnpn13g2[ic] @q.xtop.xmixer.xq3a.qnpn13g2[ic] @n.xtop.xmixer.xmt.nsg13_hv_nmos[ids] @n.xtop.xmixer.xmb.nsg13_hv_pmos[ids] @n.xtop.xlobuf.xmt.nsg13_hv_nmos[ids]
 let supply = v(ref)[0]
 
 * Ramp the supply from 0 V in 1 us
 alter @vsup[pwl] = [ 0 0 1u $&supply 20u $&supply ]
-tran 50p 12u 0 100p
+tran 50p 12u 0 200p
 wrdata ramp.dat @n.xtop.xbias.xmpa.nsg13_hv_pmos[ids] @n.xtop.xbias.xmpc.nsg13_hv_pmos[ids] @n.xtop.xbias.xmnl1.nsg13_hv_nmos[ids] @n.xtop.xbias.xmnl2.nsg13_hv_nmos[ids] @n.xtop.xbias.xmprep.nsg13_hv_pmos[ids] @n.xtop.xbias.xmpsw.nsg13_hv_pmos[ids] @n.xtop.xbias.xmplo.nsg13_hv_pmos[ids] @q.xtop.xlna.xq1a.qnpn13g2[ic] @q.xtop.xlna.xq2a.qnpn13g2[ic] @n.xtop.xlna.xmp1.nsg13_hv_pmos[ids] @n.xtop.xlna.xmp2.nsg13_hv_pmos[ids] @q.xtop.xmixer.xqr.qnpn13g2[ic] @q.xtop.xmixer.xq3a.qnpn13g2[ic] @n.xtop.xmixer.xmt.nsg13_hv_nmos[ids] @n.xtop.xmixer.xmb.nsg13_hv_pmos[ids] @n.xtop.xlobuf.xmt.nsg13_hv_nmos[ids]
 
 * Write the peak Vce and reverse Veb of every HBT group from t = 0

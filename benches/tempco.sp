@@ -1,5 +1,5 @@
 EMEL conversion gain over temperature
-* CPU time of one run at tt: to be recorded
+* CPU time of one run at tt: about 6 min (371 s) on one thread
 
 .include $ROOT/circuits/emel_top.sp
 .include $ROOT/benches/ports.sp
