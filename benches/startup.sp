@@ -37,7 +37,9 @@ save v(xtop.xbias.pa) v(xtop.xbias.pg) v(xtop.xbias.eb)
 save v(xtop.xbias.ca) v(xtop.xbias.sg) v(xtop.xbias.ed)
 save v(xtop.xlna.c1) v(rfin) v(xtop.lnaout) v(xtop.xlna.e2)
 save v(xtop.irep) v(xtop.xmixer.replica_base) v(xtop.xmixer.replica_emitter)
-save v(xtop.xmixer.fold) v(xtop.xmixer.base) v(xtop.xmixer.emitter_a)
+save v(xtop.xmixer.fold) v(xtop.xmixer.base) v(xtop.xmixer.emitter_a) v(xtop.xmixer.emitter_b)
+save v(xtop.xmixer.emitter_c) v(xtop.xmixer.emitter_d) v(xtop.xmixer.emitter_e) v(xtop.xmixer.emitter_f)
+save v(xtop.xmixer.emitter_g) v(xtop.xmixer.emitter_h) v(xtop.xmixer.emitter_i) v(xtop.xmixer.emitter_j)
 save v(ifout) v(xtop.lo_p) v(xtop.lo_n) v(xtop.xmixer.pair_emitter) v(vdd)
 save v(xtop.xlobuf.base_p) v(xtop.xlobuf.base_n)
 save v(xtop.xlobuf.pair_emitter) v(ref)
@@ -67,8 +69,26 @@ let vce_lna_q2 = vecmax(v(xtop.lnaout) - v(xtop.xlna.e2))
 let veb_lna_q2 = vecmax(v(xtop.xlna.e2) - v(xtop.xlna.c1))
 let vce_mixer_qr = vecmax(v(xtop.irep) - v(xtop.xmixer.replica_emitter))
 let veb_mixer_qr = vecmax(v(xtop.xmixer.replica_emitter) - v(xtop.xmixer.replica_base))
-let vce_mixer_q3 = vecmax(v(xtop.xmixer.fold) - v(xtop.xmixer.emitter_a))
-let veb_mixer_q3 = vecmax(v(xtop.xmixer.emitter_a) - v(xtop.xmixer.base))
+let vce_mixer_q3a = vecmax(v(xtop.xmixer.fold) - v(xtop.xmixer.emitter_a))
+let veb_mixer_q3a = vecmax(v(xtop.xmixer.emitter_a) - v(xtop.xmixer.base))
+let vce_mixer_q3b = vecmax(v(xtop.xmixer.fold) - v(xtop.xmixer.emitter_b))
+let veb_mixer_q3b = vecmax(v(xtop.xmixer.emitter_b) - v(xtop.xmixer.base))
+let vce_mixer_q3c = vecmax(v(xtop.xmixer.fold) - v(xtop.xmixer.emitter_c))
+let veb_mixer_q3c = vecmax(v(xtop.xmixer.emitter_c) - v(xtop.xmixer.base))
+let vce_mixer_q3d = vecmax(v(xtop.xmixer.fold) - v(xtop.xmixer.emitter_d))
+let veb_mixer_q3d = vecmax(v(xtop.xmixer.emitter_d) - v(xtop.xmixer.base))
+let vce_mixer_q3e = vecmax(v(xtop.xmixer.fold) - v(xtop.xmixer.emitter_e))
+let veb_mixer_q3e = vecmax(v(xtop.xmixer.emitter_e) - v(xtop.xmixer.base))
+let vce_mixer_q3f = vecmax(v(xtop.xmixer.fold) - v(xtop.xmixer.emitter_f))
+let veb_mixer_q3f = vecmax(v(xtop.xmixer.emitter_f) - v(xtop.xmixer.base))
+let vce_mixer_q3g = vecmax(v(xtop.xmixer.fold) - v(xtop.xmixer.emitter_g))
+let veb_mixer_q3g = vecmax(v(xtop.xmixer.emitter_g) - v(xtop.xmixer.base))
+let vce_mixer_q3h = vecmax(v(xtop.xmixer.fold) - v(xtop.xmixer.emitter_h))
+let veb_mixer_q3h = vecmax(v(xtop.xmixer.emitter_h) - v(xtop.xmixer.base))
+let vce_mixer_q3i = vecmax(v(xtop.xmixer.fold) - v(xtop.xmixer.emitter_i))
+let veb_mixer_q3i = vecmax(v(xtop.xmixer.emitter_i) - v(xtop.xmixer.base))
+let vce_mixer_q3j = vecmax(v(xtop.xmixer.fold) - v(xtop.xmixer.emitter_j))
+let veb_mixer_q3j = vecmax(v(xtop.xmixer.emitter_j) - v(xtop.xmixer.base))
 let vce_mixer_q4 = vecmax(v(ifout) - v(xtop.xmixer.pair_emitter))
 let veb_mixer_q4 = vecmax(v(xtop.xmixer.pair_emitter) - v(xtop.lo_p))
 let vce_mixer_q5 = vecmax(v(vdd) - v(xtop.xmixer.pair_emitter))
@@ -77,7 +97,7 @@ let vce_lobuf_qp = vecmax(v(xtop.lo_n) - v(xtop.xlobuf.pair_emitter))
 let veb_lobuf_qp = vecmax(v(xtop.xlobuf.pair_emitter) - v(xtop.xlobuf.base_p))
 let vce_lobuf_qn = vecmax(v(xtop.lo_p) - v(xtop.xlobuf.pair_emitter))
 let veb_lobuf_qn = vecmax(v(xtop.xlobuf.pair_emitter) - v(xtop.xlobuf.base_n))
-print vce_bias_qa vce_bias_qb vce_bias_qc vce_bias_qd vce_lna_q1 vce_lna_q2 vce_mixer_qr vce_mixer_q3 vce_mixer_q4 vce_mixer_q5 vce_lobuf_qp vce_lobuf_qn > vce.txt
-print veb_bias_qa veb_bias_qb veb_bias_qc veb_bias_qd veb_lna_q1 veb_lna_q2 veb_mixer_qr veb_mixer_q3 veb_mixer_q4 veb_mixer_q5 veb_lobuf_qp veb_lobuf_qn > veb.txt
+print vce_bias_qa vce_bias_qb vce_bias_qc vce_bias_qd vce_lna_q1 vce_lna_q2 vce_mixer_qr vce_mixer_q3a vce_mixer_q3b vce_mixer_q3c vce_mixer_q3d vce_mixer_q3e vce_mixer_q3f vce_mixer_q3g vce_mixer_q3h vce_mixer_q3i vce_mixer_q3j vce_mixer_q4 vce_mixer_q5 vce_lobuf_qp vce_lobuf_qn > vce.txt
+print veb_bias_qa veb_bias_qb veb_bias_qc veb_bias_qd veb_lna_q1 veb_lna_q2 veb_mixer_qr veb_mixer_q3a veb_mixer_q3b veb_mixer_q3c veb_mixer_q3d veb_mixer_q3e veb_mixer_q3f veb_mixer_q3g veb_mixer_q3h veb_mixer_q3i veb_mixer_q3j veb_mixer_q4 veb_mixer_q5 veb_lobuf_qp veb_lobuf_qn > veb.txt
 .endc
 .end

@@ -5,11 +5,11 @@
 * PTAT core
 * Qa and Qb are 4 and 32 separate units, so the 10% area draw of each unit
 * averages out and the core current sigma stays near 2.6%.
-xqa1 pa pa gnd gnd npn13G2 Nx=1
+xqa1 pa pa gnd gnd npn13G2 Nx=1  ; unit 1 of 4
 xqa2 pa pa gnd gnd npn13G2 Nx=1
 xqa3 pa pa gnd gnd npn13G2 Nx=1
 xqa4 pa pa gnd gnd npn13G2 Nx=1
-xqb1 pg pa eb gnd npn13G2 Nx=1
+xqb1 pg pa eb gnd npn13G2 Nx=1  ; unit 1 of 32, area ratio 8
 xqb2 pg pa eb gnd npn13G2 Nx=1
 xqb3 pg pa eb gnd npn13G2 Nx=1
 xqb4 pg pa eb gnd npn13G2 Nx=1
@@ -41,26 +41,27 @@ xqb29 pg pa eb gnd npn13G2 Nx=1
 xqb30 pg pa eb gnd npn13G2 Nx=1
 xqb31 pg pa eb gnd npn13G2 Nx=1
 xqb32 pg pa eb gnd npn13G2 Nx=1
-* 5 uA from Vt ln 8 = 53.8 mV at 27 C; rppd keeps gm times R flat in the LNA
-xrptat eb gnd gnd rppd w=1u l=41u
+* 5 uA from Vt ln 8 = 53.8 mV at 27 C. Being rppd, it keeps gm times R flat
+* in the LNA, whose resistors are rppd too.
+xrptat eb gnd gnd rppd w=1u l=41u  ; 10.8 kohm
 
 * PTAT mirror
 * wide and long so the PMOS sits in weak inversion with |Vgs| near 0.8 V at
 * slow_cold, which leaves Qb's base-collector forward bias under 0.45 V
-xmpa pa pg sa vcc sg13_hv_pmos w=60u l=1u ng=6 as=16.2e-12 ad=16.2e-12 ps=70.2u pd=70.2u
+xmpa pa pg sa vcc sg13_hv_pmos w=60u l=1u ng=6 as=16.2e-12 ad=16.2e-12 ps=70.2u pd=70.2u  ; 0.08 uA/um
 xmpb pg pg sb vcc sg13_hv_pmos w=60u l=1u ng=6 as=16.2e-12 ad=16.2e-12 ps=70.2u pd=70.2u
 * 0.1 V at 5 uA, so rppd sets the ratios of every PTAT copy
-xrsa vcc sa gnd rppd w=0.5u l=38u
-xrsb vcc sb gnd rppd w=0.5u l=38u
+xrsa vcc sa gnd rppd w=0.5u l=38u  ; 20 kohm
+xrsb vcc sb gnd rppd w=0.5u l=38u  ; 20 kohm
 
 * Stable core
 * same 4 and 32 unit core, but on rsil, whose 3100 ppm/K nearly cancels
 * the rise of Vt, so the mixer currents hold from -20 C to 70 C
-xqc1 ca ca gnd gnd npn13G2 Nx=1
+xqc1 ca ca gnd gnd npn13G2 Nx=1  ; unit 1 of 4
 xqc2 ca ca gnd gnd npn13G2 Nx=1
 xqc3 ca ca gnd gnd npn13G2 Nx=1
 xqc4 ca ca gnd gnd npn13G2 Nx=1
-xqd1 sg ca ed gnd npn13G2 Nx=1
+xqd1 sg ca ed gnd npn13G2 Nx=1  ; unit 1 of 32
 xqd2 sg ca ed gnd npn13G2 Nx=1
 xqd3 sg ca ed gnd npn13G2 Nx=1
 xqd4 sg ca ed gnd npn13G2 Nx=1
@@ -92,53 +93,51 @@ xqd29 sg ca ed gnd npn13G2 Nx=1
 xqd30 sg ca ed gnd npn13G2 Nx=1
 xqd31 sg ca ed gnd npn13G2 Nx=1
 xqd32 sg ca ed gnd npn13G2 Nx=1
-* 10 uA from 53.8 mV
-xrstable ed gnd gnd rsil w=0.5u l=384u
+xrstable ed gnd gnd rsil w=0.5u l=384u  ; 5.4 kohm, 10 uA from 53.8 mV
 
 * Stable mirror
-xmpc ca sg sc vcc sg13_hv_pmos w=120u l=1u ng=12 as=32.4e-12 ad=32.4e-12 ps=140.4u pd=140.4u
+xmpc ca sg sc vcc sg13_hv_pmos w=120u l=1u ng=12 as=32.4e-12 ad=32.4e-12 ps=140.4u pd=140.4u  ; same density as the PTAT mirror
 xmpd sg sg sd vcc sg13_hv_pmos w=120u l=1u ng=12 as=32.4e-12 ad=32.4e-12 ps=140.4u pd=140.4u
-* 0.1 V at 10 uA
-xrsc vcc sc gnd rppd w=0.5u l=19u
+xrsc vcc sc gnd rppd w=0.5u l=19u  ; 10 kohm, 0.1 V at 10 uA
 xrsd vcc sd gnd rppd w=0.5u l=19u
 
 * PTAT outputs
 * sink master: one PTAT copy into a degenerated NMOS diode
-xmpsink nd pg ssink vcc sg13_hv_pmos w=60u l=1u ng=6 as=16.2e-12 ad=16.2e-12 ps=70.2u pd=70.2u
+xmpsink nd pg ssink vcc sg13_hv_pmos w=60u l=1u ng=6 as=16.2e-12 ad=16.2e-12 ps=70.2u pd=70.2u  ; 5 uA, a copy of xmpb
 xrssink vcc ssink gnd rppd w=0.5u l=38u
-xmnd nd nd snd gnd sg13_hv_nmos w=20u l=1u ng=2 as=5.4e-12 ad=5.4e-12 ps=23.4u pd=23.4u
-xrnd snd gnd gnd rppd w=0.5u l=38u
-* ilna1 sinks 10 uA, ilna2 5 uA
-xmnl1 ilna1 nd snl1 gnd sg13_hv_nmos w=40u l=1u ng=4 as=10.8e-12 ad=10.8e-12 ps=46.8u pd=46.8u
-xrnl1 snl1 gnd gnd rppd w=0.5u l=19u
-xmnl2 ilna2 nd snl2 gnd sg13_hv_nmos w=20u l=1u ng=2 as=5.4e-12 ad=5.4e-12 ps=23.4u pd=23.4u
-xrnl2 snl2 gnd gnd rppd w=0.5u l=38u
-* ilo sources 6 uA
-xmplo ilo pg slo vcc sg13_hv_pmos w=72u l=1u ng=6 as=19.4e-12 ad=19.4e-12 ps=84.2u pd=84.2u
-xrslo vcc slo gnd rppd w=0.5u l=31.6u
+xmnd nd nd snd gnd sg13_hv_nmos w=20u l=1u ng=2 as=5.4e-12 ad=5.4e-12 ps=23.4u pd=23.4u  ; weak inversion, low Vdsat in the sinks
+xrnd snd gnd gnd rppd w=0.5u l=38u  ; 20 kohm, 0.1 V at 5 uA
+* LNA sinks
+xmnl1 ilna1 nd snl1 gnd sg13_hv_nmos w=40u l=1u ng=4 as=10.8e-12 ad=10.8e-12 ps=46.8u pd=46.8u  ; 10 uA, twice xmnd
+xrnl1 snl1 gnd gnd rppd w=0.5u l=19u  ; 10 kohm
+xmnl2 ilna2 nd snl2 gnd sg13_hv_nmos w=20u l=1u ng=2 as=5.4e-12 ad=5.4e-12 ps=23.4u pd=23.4u  ; 5 uA
+xrnl2 snl2 gnd gnd rppd w=0.5u l=38u  ; 20 kohm
+* LO buffer source
+xmplo ilo pg slo vcc sg13_hv_pmos w=72u l=1u ng=6 as=19.4e-12 ad=19.4e-12 ps=84.2u pd=84.2u  ; 6 uA, 1.2 times xmpb
+xrslo vcc slo gnd rppd w=0.5u l=31.6u  ; 16.7 kohm
 
 * Stable outputs
-* irep sources 32 uA, isw 16 uA
-xmprep irep sg srep vcc sg13_hv_pmos w=384u l=1u ng=32 as=103.7e-12 ad=103.7e-12 ps=449u pd=449u
-xrsrep vcc srep gnd rppd w=1u l=11.9u
-xmpsw isw sg ssw vcc sg13_hv_pmos w=192u l=1u ng=16 as=51.8e-12 ad=51.8e-12 ps=225u pd=225u
-xrssw vcc ssw gnd rppd w=0.5u l=11.9u
-* 1 uA sense copy for the stable core's start-up
-xmpsense ns sg ssense vcc sg13_hv_pmos w=12u l=1u ng=1 as=3.2e-12 ad=3.2e-12 ps=14u pd=14u
-xrssense vcc ssense gnd rppd w=0.5u l=190u
-xmns ns ns gnd gnd sg13_hv_nmos w=4u l=1u ng=1 as=1.1e-12 ad=1.1e-12 ps=6.5u pd=6.5u
+* Mixer sources
+xmprep irep sg srep vcc sg13_hv_pmos w=384u l=1u ng=32 as=103.7e-12 ad=103.7e-12 ps=449u pd=449u  ; 32 uA, 3.2 times xmpd
+xrsrep vcc srep gnd rppd w=1u l=11.9u  ; 3.1 kohm
+xmpsw isw sg ssw vcc sg13_hv_pmos w=192u l=1u ng=16 as=51.8e-12 ad=51.8e-12 ps=225u pd=225u  ; 16 uA
+xrssw vcc ssw gnd rppd w=0.5u l=11.9u  ; 6.2 kohm
+* Stable core sense
+xmpsense ns sg ssense vcc sg13_hv_pmos w=12u l=1u ng=1 as=3.2e-12 ad=3.2e-12 ps=14u pd=14u  ; 1 uA for the start-up
+xrssense vcc ssense gnd rppd w=0.5u l=190u  ; 100 kohm
+xmns ns ns gnd gnd sg13_hv_nmos w=4u l=1u ng=1 as=1.1e-12 ad=1.1e-12 ps=6.5u pd=6.5u  ; turns xmnoff2 on
 
 * Start-up
-* A 0.5 pF kick capacitor lifts each start node with the supply ramp, so the
-* start NMOS conducts from about 0.7 V of supply, and a weak PMOS holds the node
-* up for a slow ramp. The start NMOS pulls the core's PMOS gates down until the
+* A kick capacitor lifts each start node with the supply ramp, so the start
+* NMOS conducts from about 0.7 V of supply, and a weak PMOS holds the node up
+* for a slow ramp. The start NMOS pulls the core's PMOS gates down until the
 * core's own current, sensed by an NMOS diode, turns the start node off again.
-xmpup1 su1 gnd vcc vcc sg13_hv_pmos w=0.3u l=20u as=0.1e-12 ad=0.1e-12 ps=1.3u pd=1.3u
-xckick1 vcc su1 cap_cmim w=18u l=18u
-xmnoff1 su1 nd gnd gnd sg13_hv_nmos w=2u l=1u as=0.54e-12 ad=0.54e-12 ps=4.5u pd=4.5u
-xmnst1 pg su1 gnd gnd sg13_hv_nmos w=1u l=1u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
-xmpup2 su2 gnd vcc vcc sg13_hv_pmos w=0.3u l=20u as=0.1e-12 ad=0.1e-12 ps=1.3u pd=1.3u
-xckick2 vcc su2 cap_cmim w=18u l=18u
+xmpup1 su1 gnd vcc vcc sg13_hv_pmos w=0.3u l=20u as=0.1e-12 ad=0.1e-12 ps=1.3u pd=1.3u  ; long, well under 1 uA
+xckick1 vcc su1 cap_cmim w=18u l=18u  ; 0.5 pF, far above the gate load
+xmnoff1 su1 nd gnd gnd sg13_hv_nmos w=2u l=1u as=0.54e-12 ad=0.54e-12 ps=4.5u pd=4.5u  ; outruns xmpup1
+xmnst1 pg su1 gnd gnd sg13_hv_nmos w=1u l=1u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u  ; small, off once running
+xmpup2 su2 gnd vcc vcc sg13_hv_pmos w=0.3u l=20u as=0.1e-12 ad=0.1e-12 ps=1.3u pd=1.3u  ; same as xmpup1
+xckick2 vcc su2 cap_cmim w=18u l=18u  ; 0.5 pF
 xmnoff2 su2 ns gnd gnd sg13_hv_nmos w=2u l=1u as=0.54e-12 ad=0.54e-12 ps=4.5u pd=4.5u
 xmnst2 sg su2 gnd gnd sg13_hv_nmos w=1u l=1u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
 

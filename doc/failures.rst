@@ -64,6 +64,23 @@ With L = 0.5 um the tail NMOS lost 3% of its current to channel-length
 modulation, because the diode runs at about 0.85 V of Vds and the tail at
 0.24 to 0.5 V. The tail was made 22 units instead of 20.
 
+Bias cores starting late in the supply ramp
+-------------------------------------------
+The start nodes were pulled up only by weak PMOS devices, which conduct once
+the supply passes their threshold, so the stable core started near 1.2 V of
+supply. Q3 then turned on while vcc passed 1.3 V, and the step of the
+switching-pair emitters coupled through the 10 pF folding capacitor lifted
+the folding node above vcc. Q3's Vce reached 1.42 V at tt. A 0.5 pF kick
+capacitor from vcc to each start node now turns the start NMOS on from
+about 0.7 V of supply, and the stable core's outputs reach half their
+current near 1.0 V. Q3's Vce peaks at 1.15 V at tt.
+
+LO ripple read as unsettled bias
+--------------------------------
+The tail, bleed and Q3 currents carry LO ripple larger than 2% of their
+value, so the start-up check found them never settled. Every bias current
+is now averaged over one LO period before it is held to its band.
+
 Slow transient benches
 ----------------------
 The conversion bench took 5 min 17 s of CPU time at tt with reltol=1e-4

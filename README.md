@@ -31,7 +31,25 @@ Each block is one SPICE subcircuit in `circuits/`. `emel_top` connects them and 
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the sign-off run `signoff run signoff/emel.toml` (signoff 1.6c) of 2026-12-20, on the schematics of every block. No block is drawn yet, so none is extracted, and no figure comes from the model, which is not built yet.
+
+| Figure | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Conversion gain, EMF to 600 ohm (dB) | at least 20 | 23.03 | 22.54 | 23.61 |
+| LNA noise figure at 200 MHz (dB) | at most 5, stretch 3.5 at tt | 3.52 | 3.26 | 3.74 |
+| LNA input resistance at 200 MHz (ohm) | 450 to 550 at tt | 510 | 555 | 471 |
+| Input 1 dB compression (dBm) | at least -47 | -44.27 | -45.44 | -43.22 |
+| Input 1 dB compression, worst of 8 mismatch seeds (dBm) | at least -47 | -44.61 | | |
+| Conversion gain, worst of 8 mismatch seeds (dB) | at least 20 | 22.21 | | |
+| Gain spread from -20 to 70 C, typical process, 1.4 V (dB) | at most 2 | 1.75 | | |
+| Start-up, time within 2% after the ramp (us) | at most 5 | 1.94 | 2.64 | 1.37 |
+| Supply current (mA) | at most 1.3 | 1.142 | | |
+| Highest HBT Vce (V) | at most 1.4 | 1.154 | 1.226 | 1.065 |
+| Highest reverse HBT Veb (V) | at most 1.0 | 0.102 | 0.116 | 0.102 |
+| Least phase margin of the LNA loops (deg) | at least 45 | 104.2 | 101.6 | 105.3 |
+| Model against transistors, conversion gain (dB) | at most 0.5 | not built | | |
+
+At tt the supply current divides into 0.316 mA in the LNA, 0.665 mA in the mixer, 0.067 mA in the LO buffer and 0.094 mA in the bias. The gain is 23.96 dB at -20 C and 22.22 dB at 70 C. The noise figure misses the stretch goal of 3.5 dB at tt by 0.02 dB, and a stretch goal gates nothing. The open items are listed in `signoff/pending`.
 
 ## Using the project
 
