@@ -34,8 +34,9 @@ xre2 e2 gnd gnd rppd w=4u l=8.99u  ; 595 ohm, gm*R_E near 2.3 keeps the Q2 Vbe s
 xrf2 out c1 gnd rppd w=1u l=10.08u  ; 2.66 kohm, trims the total gain to 17 dB
 
 * Mirror ib1 into the Q1 load
-* The ratio is 1:14, not 1:20. About 55 uA flows from out through R_F2 into c1,
-* which lifts out above c1 to 0.93 V at slow_cold, so the Q2 source carries that much more.
+* About 55 uA flows from out through R_F2 into c1 and lifts out to 0.93 V at
+* slow_cold. The Q1 source is therefore 1:14 and the Q2 source 1:32, which
+* leaves Q1 and Q2 at 194 and 102 uA.
 xmr1 ib1 ib1 sr1 vcc sg13_hv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u  ; 0.63 uA/um keeps ib1 above 0.3 V at slow_cold
 xrsr1 vcc sr1 gnd rppd w=1u l=42.53u  ; 11 kohm, 110 mV at 10 uA
 xrg1 ib1 g1 gnd rppd w=0.5u l=155.37u  ; 80 kohm with cg1, tau near 0.3 us at slow_cold

@@ -37,7 +37,7 @@ All figures come from the sign-off run `signoff run signoff/emel.toml` (signoff 
 |---|---|---|---|---|
 | Conversion gain, EMF to 600 ohm (dB) | at least 20 | 23.03 | 22.54 | 23.61 |
 | LNA noise figure at 200 MHz (dB) | at most 5, stretch 3.5 at tt | 3.52 | 3.26 | 3.74 |
-| LNA input resistance at 200 MHz (ohm) | 450 to 550 at tt | 510 | 555 | 471 |
+| LNA input resistance at 200 MHz (ohm) | target 450 to 550 at tt | 510 | 555 | 471 |
 | Input 1 dB compression (dBm) | at least -47 | -44.27 | -45.44 | -43.22 |
 | Input 1 dB compression, worst of 8 mismatch seeds (dBm) | at least -47 | -44.61 | | |
 | Conversion gain, worst of 8 mismatch seeds (dB) | at least 20 | 22.21 | | |
