@@ -49,7 +49,7 @@ xrptat eb gnd gnd rppd w=1u l=41u  ; 10.8 kohm
 * wide and long so the PMOS sits in weak inversion with |Vgs| near 0.8 V at
 * slow_cold, which leaves Qb's base-collector forward bias under 0.45 V
 xmpa pa pg sa vcc sg13_hv_pmos w=60u l=1u ng=6 as=16.2e-12 ad=16.2e-12 ps=70.2u pd=70.2u  ; 0.08 uA/um
-xmpb pg pg sb vcc sg13_hv_pmos w=60u l=1u ng=6 as=16.2e-12 ad=16.2e-12 ps=70.2u pd=70.2u
+xmpb pg pg sb vcc sg13_hv_pmos w=60u l=1u ng=6 as=16.2e-12 ad=16.2e-12 ps=70.2u pd=70.2u  ; diode, matched to xmpa
 * 0.1 V at 5 uA, so rppd sets the ratios of every PTAT copy
 xrsa vcc sa gnd rppd w=0.5u l=38u  ; 20 kohm
 xrsb vcc sb gnd rppd w=0.5u l=38u  ; 20 kohm
@@ -97,14 +97,14 @@ xrstable ed gnd gnd rsil w=0.5u l=384u  ; 5.4 kohm, 10 uA from 53.8 mV
 
 * Stable mirror
 xmpc ca sg sc vcc sg13_hv_pmos w=120u l=1u ng=12 as=32.4e-12 ad=32.4e-12 ps=140.4u pd=140.4u  ; same density as the PTAT mirror
-xmpd sg sg sd vcc sg13_hv_pmos w=120u l=1u ng=12 as=32.4e-12 ad=32.4e-12 ps=140.4u pd=140.4u
+xmpd sg sg sd vcc sg13_hv_pmos w=120u l=1u ng=12 as=32.4e-12 ad=32.4e-12 ps=140.4u pd=140.4u  ; diode, matched to xmpc
 xrsc vcc sc gnd rppd w=0.5u l=19u  ; 10 kohm, 0.1 V at 10 uA
-xrsd vcc sd gnd rppd w=0.5u l=19u
+xrsd vcc sd gnd rppd w=0.5u l=19u  ; 10 kohm
 
 * PTAT outputs
 * sink master: one PTAT copy into a degenerated NMOS diode
 xmpsink nd pg ssink vcc sg13_hv_pmos w=60u l=1u ng=6 as=16.2e-12 ad=16.2e-12 ps=70.2u pd=70.2u  ; 5 uA, a copy of xmpb
-xrssink vcc ssink gnd rppd w=0.5u l=38u
+xrssink vcc ssink gnd rppd w=0.5u l=38u  ; 20 kohm
 xmnd nd nd snd gnd sg13_hv_nmos w=20u l=1u ng=2 as=5.4e-12 ad=5.4e-12 ps=23.4u pd=23.4u  ; weak inversion, low Vdsat in the sinks
 xrnd snd gnd gnd rppd w=0.5u l=38u  ; 20 kohm, 0.1 V at 5 uA
 * LNA sinks
@@ -138,8 +138,8 @@ xmnoff1 su1 nd gnd gnd sg13_hv_nmos w=2u l=1u as=0.54e-12 ad=0.54e-12 ps=4.5u pd
 xmnst1 pg su1 gnd gnd sg13_hv_nmos w=1u l=1u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u  ; small, off once running
 xmpup2 su2 gnd vcc vcc sg13_hv_pmos w=0.3u l=20u as=0.1e-12 ad=0.1e-12 ps=1.3u pd=1.3u  ; same as xmpup1
 xckick2 vcc su2 cap_cmim w=18u l=18u  ; 0.5 pF
-xmnoff2 su2 ns gnd gnd sg13_hv_nmos w=2u l=1u as=0.54e-12 ad=0.54e-12 ps=4.5u pd=4.5u
-xmnst2 sg su2 gnd gnd sg13_hv_nmos w=1u l=1u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
+xmnoff2 su2 ns gnd gnd sg13_hv_nmos w=2u l=1u as=0.54e-12 ad=0.54e-12 ps=4.5u pd=4.5u  ; as xmnoff1
+xmnst2 sg su2 gnd gnd sg13_hv_nmos w=1u l=1u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u  ; as xmnst1
 
 * Wire loads
 * each reference runs to another block

@@ -36,6 +36,15 @@ so its Vbe swings 0.48 Vt at -46 dBm against the 0.4 Vt target. A variant
 with 40 Q2 units and R_E2 568 ohm reaches 0.39 Vt but costs 20 uA, 44 HBT
 instances and a larger gain spread, and was not taken. This entry is open.
 
+Chain gain above its budget
+---------------------------
+The LNA was sized against an estimated mixer input of 2 pF in series with
+4 kohm. The mixer's real input is lighter, so the LNA gives 18.5 dB instead
+of 17 dB at tt, and the chain reaches 23.03 dB at tt and 23.61 dB at
+fast_hot, above the 22.8 dB top of its budget. The 20 dB limit and the
+compression limit are still met, but the extra gain costs compression
+headroom. Trimming R_F2 is the intended fix. This entry is open.
+
 Mixer gain 1.3 dB low in the first cut
 --------------------------------------
 With a 780 ohm folding resistor, a 6 kohm IF load and 50 ohm of RF
