@@ -1,33 +1,59 @@
 # EMEL build, characterisation and sign-off
 
-CONFIG := signoff/emel.toml
+CONFIGS := signoff/emel.toml signoff/emel_lna.toml signoff/emel_bias.toml
 BENCHES := conv nf p1db tempco startup stab
+DRAWN := emel_lna emel_bias
 TCLSH ?= tclsh
+PYTHON_EXE ?= python3
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all build characterise check test signoff long clean
+.PHONY: all build layout characterise check test signoff crossings noise plots long clean
 
 all: build characterise
 
-# Read the sign-off configuration; nothing is compiled yet
-build:
-	signoff validate $(CONFIG)
+# Draw the blocks and read every sign-off configuration
+build: layout
+	for config in $(CONFIGS); do signoff validate $$config || exit 1; done
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/npn13G2_nx%.gds: layout/npn_unit.py
+	$(PYTHON_EXE) layout/npn_unit.py $* $@
+
+build/layout/%.gds: layout/%.tcl layout/finish_gds.py build/layout/npn13G2_nx1.gds build/layout/npn13G2_nx2.gds
+	$(MAGIC) layout/$*.tcl </dev/null
+	$(PYTHON_EXE) layout/finish_gds.py $@ $@
 
 # Run every bench at the typical corner
 characterise: build
-	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0
+	signoff sim signoff/emel.toml $(BENCHES) --corner tt --samples 0
 
 # Run the whole sign-off, then the measurement tests
 check: build signoff test
 
+# Run the configurations side by side, each printed whole when it ends
 signoff:
-	signoff run $(CONFIG)
+	start=$$(date +%s); \
+	$(MAKE) -j3 --output-sync=target $(CONFIGS:signoff/%.toml=signoff-%); status=$$?; \
+	echo "signoff: every configuration done in $$(( $$(date +%s) - start )) s"; exit $$status
+
+signoff-%:
+	mkdir -p build/logs
+	signoff run signoff/$*.toml > build/logs/$*.log 2>&1; status=$$?; \
+	echo "==== signoff run signoff/$*.toml"; cat build/logs/$*.log; exit $$status
 
 test:
 	$(TCLSH) tests/all.tcl
 
-# Longer runs kept out of CI
+# Runs kept out of CI
+plots: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/emel_lna.gds doc/emel_lna.png build/layout/emel_bias.gds doc/emel_bias.png
+
+crossings: build
+	signoff run crossings/emel_crossings.toml
+
 long: build
-	signoff sim $(CONFIG) p1db --corner tt --samples 30
+	signoff sim signoff/emel.toml p1db --corner tt --samples 30
 
 clean:
 	rm -rf build

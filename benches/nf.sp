@@ -2,6 +2,10 @@ EMEL LNA noise figure and input resistance
 * CPU time of one run at tt: 1.2 s on one thread
 
 .include $ROOT/circuits/emel_top.sp
+.include $ROOT/circuits/emel_bias.sp
+.include $ROOT/circuits/emel_lna.sp
+.include $ROOT/circuits/emel_mixer.sp
+.include $ROOT/circuits/emel_lobuf.sp
 .include $ROOT/benches/ports.sp
 
 vsup vdd 0 {vdd}

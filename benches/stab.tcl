@@ -3,11 +3,12 @@
 
 source [file join [file dirname [info script]] post common.tcl]
 
-# Loops: subcircuit, feedback resistor, the node its return side drives, and
-# that node's name in the flat circuit
+# Loops: subcircuit, the two nets of the feedback resistor, the node its
+# return side drives, and that node's name in the flat circuit
+# The resistor is found by its nets, because extraction renames devices.
 set loops {
-    lna_stage1 emel_lna xrf1 in rfin
-    lna_stage2 emel_lna xrf2 c1 xtop.xlna.c1
+    lna_stage1 emel_lna {in c1} in rfin
+    lna_stage2 emel_lna {out c1} c1 xtop.xlna.c1
 }
 
 foreach variable {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR PDK_ROOT} {
@@ -30,39 +31,6 @@ proc writeFile {path text} {
     close $channel
 }
 
-# Cut one resistor's return terminal and insert the probe sources there
-proc insertProbe {netlist subckt resistor node} {
-    set inside 0
-    set found 0
-    set lines {}
-    foreach line [split $netlist \n] {
-        set words [regexp -all -inline {\S+} [string tolower $line]]
-        if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq $subckt} {
-            set inside 1
-        } elseif {[lindex $words 0] eq ".ends"} {
-            set inside 0
-        }
-        if {$inside && [lindex $words 0] eq $resistor} {
-            set terminals [lrange $words 1 2]
-            set index [lsearch -exact $terminals $node]
-            if {$index < 0} {
-                error "$resistor in $subckt does not reach node $node"
-            }
-            set words [lreplace $words [expr {$index + 1}] [expr {$index + 1}] tian_return]
-            lappend lines [join $words " "]
-            lappend lines "vtian $node tian_return dc 0 ac {tian_v}"
-            lappend lines "itian 0 $node dc 0 ac {tian_i}"
-            incr found
-            continue
-        }
-        lappend lines $line
-    }
-    if {$found != 1} {
-        error "found $found copies of $resistor in $subckt"
-    }
-    return [join $lines \n]
-}
-
 # Write the spiceinit that loads the kit's compiled models
 set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
 set init "set num_threads=1\nset ng_nomodcheck\n"
@@ -79,8 +47,8 @@ set ports [readFile [file join $root benches ports.sp]]
 
 # Run both injections for every loop
 set margins {}
-foreach {loop subckt resistor node flatNode} $loops {
-    set probed [insertProbe $cells $subckt $resistor $node]
+foreach {loop subckt nets node flatNode} $loops {
+    set probed [emelmeas::cut_loop $cells $subckt {*}$nets $node]
     set probePath "v($flatNode)"
     set currentPath "i(v.xtop.xlna.vtian)"
     foreach {run tianV tianI} {voltage 1 0 current 0 1} {

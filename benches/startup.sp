@@ -1,12 +1,17 @@
 EMEL start-up and HBT voltages
-* CPU time of one run at tt: about 9.5 min (563 s, with its post-processing) on one thread
+* CPU time of one run at tt: about 5 min (299 s, with its post-processing) on one thread
 
 .include $ROOT/circuits/emel_top.sp
+.include $ROOT/circuits/emel_bias.sp
+.include $ROOT/circuits/emel_lna.sp
+.include $ROOT/circuits/emel_mixer.sp
+.include $ROOT/circuits/emel_lobuf.sp
 .include $ROOT/benches/ports.sp
 
-* Supply, steady for the settled run
+* Supply, steady for the settled run, with the LNA's ammeter
 vsup vdd 0 pwl(0 {vdd} 20u {vdd})
 vref ref 0 {vdd}
+vilna vdd vcc_lna 0
 
 * RF quiet, LO on
 rsrc src 0 50
@@ -14,23 +19,19 @@ xrf src rfin vdd 0 rf_port
 xlo lop lon vdd 0 lo_port
 xif ifout load vdd 0 if_port
 
-xtop vdd vdd vdd vdd 0 rfin lop lon ifout emel_top
+xtop vcc_lna vdd vdd vdd 0 rfin lop lon ifout emel_top
 
 .control
 set wr_singlescale
 set wr_vecnames
 
-* Bias currents
-* Each is a branch that carries no LO or RF.
-save @n.xtop.xbias.xmpa.nsg13_hv_pmos[ids] @n.xtop.xbias.xmpc.nsg13_hv_pmos[ids]
-save @n.xtop.xbias.xmnl1.nsg13_hv_nmos[ids] @n.xtop.xbias.xmnl2.nsg13_hv_nmos[ids]
-save @n.xtop.xbias.xmprep.nsg13_hv_pmos[ids] @n.xtop.xbias.xmpsw.nsg13_hv_pmos[ids]
-save @n.xtop.xbias.xmplo.nsg13_hv_pmos[ids]
-save @q.xtop.xlna.xq1a.qnpn13g2[ic] @q.xtop.xlna.xq2a.qnpn13g2[ic]
-save @n.xtop.xlna.xmp1.nsg13_hv_pmos[ids] @n.xtop.xlna.xmp2.nsg13_hv_pmos[ids]
-save @q.xtop.xmixer.xqr.qnpn13g2[ic] @q.xtop.xmixer.xq3a.qnpn13g2[ic]
-save @n.xtop.xmixer.xmt.nsg13_hv_nmos[ids] @n.xtop.xmixer.xmb.nsg13_hv_pmos[ids]
-save @n.xtop.xlobuf.xmt.nsg13_hv_nmos[ids]
+* Bias currents as drops on their own source resistors
+* Only labelled nets survive extraction, so no current is read from a device.
+save v(vdd) v(xtop.xbias.sa) v(xtop.xbias.sc) v(xtop.xbias.snl1) v(xtop.xbias.snl2)
+save v(xtop.xbias.srep) v(xtop.xbias.ssw) v(xtop.xbias.slo)
+save v(xtop.xlna.sp1) v(xtop.xlna.sp2)
+save v(xtop.xmixer.degen) v(xtop.xmixer.tail_source) v(xtop.xlobuf.tail_source)
+save i(vilna) v(xtop.xmixer.sink_source)
 
 * HBT terminals, one set a group of units that share their nodes
 save v(xtop.xbias.pa) v(xtop.xbias.pg) v(xtop.xbias.eb)
@@ -40,19 +41,20 @@ save v(xtop.irep) v(xtop.xmixer.replica_base) v(xtop.xmixer.replica_emitter)
 save v(xtop.xmixer.fold) v(xtop.xmixer.base) v(xtop.xmixer.emitter_a) v(xtop.xmixer.emitter_b)
 save v(xtop.xmixer.emitter_c) v(xtop.xmixer.emitter_d) v(xtop.xmixer.emitter_e) v(xtop.xmixer.emitter_f)
 save v(xtop.xmixer.emitter_g) v(xtop.xmixer.emitter_h) v(xtop.xmixer.emitter_i) v(xtop.xmixer.emitter_j)
-save v(ifout) v(xtop.lo_p) v(xtop.lo_n) v(xtop.xmixer.pair_emitter) v(vdd)
+save v(ifout) v(xtop.lo_p) v(xtop.lo_n) v(xtop.xmixer.pair_emitter)
 save v(xtop.xlobuf.base_p) v(xtop.xlobuf.base_n)
 save v(xtop.xlobuf.pair_emitter) v(ref)
 
 * Run from the conducting operating point for the settled values
 tran 50p 2.8u 0 100p
-wrdata settled.dat @n.xtop.xbias.xmpa.nsg13_hv_pmos[ids] @n.xtop.xbias.xmpc.nsg13_hv_pmos[ids] @n.xtop.xbias.xmnl1.nsg13_hv_nmos[ids] @n.xtop.xbias.xmnl2.nsg13_hv_nmos[ids] @n.xtop.xbias.xmprep.nsg13_hv_pmos[ids] @n.xtop.xbias.xmpsw.nsg13_hv_pmos[ids] @n.xtop.xbias.xmplo.nsg13_hv_pmos[ids] @q.xtop.xlna.xq1a.qnpn13g2[ic] @q.xtop.xlna.xq2a.qnpn13g2[ic] @n.xtop.xlna.xmp1.nsg13_hv_pmos[ids] @n.xtop.xlna.xmp2.nsg13_hv_pmos[ids] @q.xtop.xmixer.xqr.qnpn13g2[ic] @q.xtop.xmixer.xq3a.qnpn13g2[ic] @n.xtop.xmixer.xmt.nsg13_hv_nmos[ids] @n.xtop.xmixer.xmb.nsg13_hv_pmos[ids] @n.xtop.xlobuf.xmt.nsg13_hv_nmos[ids]
+wrdata settled.dat v(vdd) v(xtop.xbias.sa) v(xtop.xbias.sc) v(xtop.xbias.snl1) v(xtop.xbias.snl2) v(xtop.xbias.srep) v(xtop.xbias.ssw) v(xtop.xbias.slo) v(xtop.xlna.sp1) v(xtop.xlna.sp2) v(xtop.xlna.e2) i(vilna) v(xtop.xmixer.replica_emitter) v(xtop.xmixer.emitter_a) v(xtop.xmixer.degen) v(xtop.xmixer.tail_source) v(xtop.xmixer.sink_source) v(xtop.xlobuf.tail_source)
 let supply = v(ref)[0]
 
 * Ramp the supply from 0 V in 1 us
+* The run ends at 8 us, because the limit falls 5 us after the ramp.
 alter @vsup[pwl] = [ 0 0 1u $&supply 20u $&supply ]
-tran 50p 12u 0 200p
-wrdata ramp.dat @n.xtop.xbias.xmpa.nsg13_hv_pmos[ids] @n.xtop.xbias.xmpc.nsg13_hv_pmos[ids] @n.xtop.xbias.xmnl1.nsg13_hv_nmos[ids] @n.xtop.xbias.xmnl2.nsg13_hv_nmos[ids] @n.xtop.xbias.xmprep.nsg13_hv_pmos[ids] @n.xtop.xbias.xmpsw.nsg13_hv_pmos[ids] @n.xtop.xbias.xmplo.nsg13_hv_pmos[ids] @q.xtop.xlna.xq1a.qnpn13g2[ic] @q.xtop.xlna.xq2a.qnpn13g2[ic] @n.xtop.xlna.xmp1.nsg13_hv_pmos[ids] @n.xtop.xlna.xmp2.nsg13_hv_pmos[ids] @q.xtop.xmixer.xqr.qnpn13g2[ic] @q.xtop.xmixer.xq3a.qnpn13g2[ic] @n.xtop.xmixer.xmt.nsg13_hv_nmos[ids] @n.xtop.xmixer.xmb.nsg13_hv_pmos[ids] @n.xtop.xlobuf.xmt.nsg13_hv_nmos[ids]
+tran 50p 8u 0 200p
+wrdata ramp.dat v(vdd) v(xtop.xbias.sa) v(xtop.xbias.sc) v(xtop.xbias.snl1) v(xtop.xbias.snl2) v(xtop.xbias.srep) v(xtop.xbias.ssw) v(xtop.xbias.slo) v(xtop.xlna.sp1) v(xtop.xlna.sp2) v(xtop.xlna.e2) i(vilna) v(xtop.xmixer.replica_emitter) v(xtop.xmixer.emitter_a) v(xtop.xmixer.degen) v(xtop.xmixer.tail_source) v(xtop.xmixer.sink_source) v(xtop.xlobuf.tail_source)
 
 * Write the peak Vce and reverse Veb of every HBT group from t = 0
 let vce_bias_qa = vecmax(v(xtop.xbias.pa))

@@ -141,12 +141,4 @@ xckick2 vcc su2 cap_cmim w=18u l=18u  ; 0.5 pF
 xmnoff2 su2 ns gnd gnd sg13_hv_nmos w=2u l=1u as=0.54e-12 ad=0.54e-12 ps=4.5u pd=4.5u  ; as xmnoff1
 xmnst2 sg su2 gnd gnd sg13_hv_nmos w=1u l=1u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u  ; as xmnst1
 
-* Wire loads
-* each reference runs to another block
-xcw1 ilna1 gnd cparasitic c=40f
-xcw2 ilna2 gnd cparasitic c=40f
-xcw3 irep gnd cparasitic c=40f
-xcw4 isw gnd cparasitic c=40f
-xcw5 ilo gnd cparasitic c=40f
-
 .ends emel_bias

@@ -9,7 +9,12 @@ xlobuf vcc_lo gnd lop lon lo_p lo_n ilo emel_lobuf
 xmixer vcc_mix gnd lnaout lo_p lo_n ifout irep isw emel_mixer
 
 * Wire loads
-* lnaout crosses from the LNA to the mixer
+* lnaout and every reference run from one block to another
 xcwlna lnaout gnd cparasitic c=30f
+xcwilna1 ilna1 gnd cparasitic c=40f
+xcwilna2 ilna2 gnd cparasitic c=40f
+xcwirep irep gnd cparasitic c=40f
+xcwisw isw gnd cparasitic c=40f
+xcwilo ilo gnd cparasitic c=40f
 
 .ends emel_top

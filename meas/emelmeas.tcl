@@ -6,7 +6,7 @@ package provide emelmeas 1.0
 namespace eval emelmeas {
     namespace export read_wrdata dft_bin gain_db p1db settle_time worst \
         noise_figure_db loop_margin average moving_average read_figures \
-        tian_return_ratio
+        tian_return_ratio cut_loop
 
     # Decimal numbers only, as ngspice prints them
     # A leading zero is refused because Tcl reads 010 as octal.
@@ -551,4 +551,82 @@ proc emelmeas::moving_average {times values width} {
         lappend means [expr {($end - $begin) / $width}]
     }
     return [list $outTimes $means]
+}
+
+# Loop cut for a return-ratio probe
+
+# Finds the one resistor of a subcircuit that joins two nets, whatever its
+# instance name (an extracted netlist names its devices afresh), and moves its
+# terminal on the driven node to tian_return, where the probe sources go in.
+# Continuation lines are joined first. Zero or several such resistors fail.
+proc emelmeas::cut_loop {netlist subckt netA netB node} {
+    if {$node ni [list $netA $netB]} {
+        error "cut_loop: $node is neither $netA nor $netB"
+    }
+
+    # Join continuation lines
+    set lines {}
+    foreach line [split $netlist \n] {
+        if {[string match +* [string trimleft $line]] && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range [string trimleft $line] 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+
+    # Find every resistor across the two nets
+    set inside 0
+    set seen 0
+    set found {}
+    set index 0
+    foreach line $lines {
+        set words [regexp -all -inline {[^\s;]+} [lindex [split [string tolower $line] ";"] 0]]
+        set first [lindex $words 0]
+        if {$first eq ".subckt" && [lindex $words 1] eq $subckt} {
+            set inside 1
+            set seen 1
+        } elseif {$first eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [IsResistor $words]} {
+            set terminals [lrange $words 1 2]
+            if {[lsort $terminals] eq [lsort [list $netA $netB]]} {
+                lappend found $index $words
+            }
+        }
+        incr index
+    }
+    if {!$seen} {
+        error "cut_loop: no subcircuit $subckt"
+    }
+    if {[llength $found] != 2} {
+        error "cut_loop: [expr {[llength $found] / 2}] resistors join $netA and $netB in $subckt, not one"
+    }
+
+    # Cut the driven terminal and insert the probe sources
+    lassign $found where words
+    set terminal [expr {[lsearch -exact [lrange $words 1 2] $node] + 1}]
+    set words [lreplace $words $terminal $terminal tian_return]
+    set probe [list [join $words " "] \
+        "vtian $node tian_return dc 0 ac {tian_v}" \
+        "itian 0 $node dc 0 ac {tian_i}"]
+    set lines [lreplace $lines $where $where {*}$probe]
+    return [join $lines \n]
+}
+
+# A resistor is an r element or a subcircuit call of the kit's resistors
+proc emelmeas::IsResistor {words} {
+    set first [lindex $words 0]
+    if {[string match r* $first]} {
+        return 1
+    }
+    if {![string match x* $first]} {
+        return 0
+    }
+    foreach word [lrange $words 1 end] {
+        if {[string first = $word] >= 0} {
+            break
+        }
+        set model $word
+    }
+    return [expr {[info exists model] && $model in {rppd rsil rhigh}}]
 }

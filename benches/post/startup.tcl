@@ -2,28 +2,46 @@
 
 source [file join [file dirname [info script]] common.tcl]
 
-# Bias currents with their design values at tt (uA) and reference
+# Bias currents as the drop on their own resistor, or a block's supply current
+# Each entry: name, column, column subtracted (or -), design value at tt.
 # PTAT currents may move from 0.6 to 1.5 times the value over corners, stable
 # ones from 0.7 to 1.4 times; outside that a branch is dead or runaway.
 set currents {
-    @n.xtop.xbias.xmpa.nsg13_hv_pmos[ids]   5    ptat
-    @n.xtop.xbias.xmpc.nsg13_hv_pmos[ids]   10   stable
-    @n.xtop.xbias.xmnl1.nsg13_hv_nmos[ids]  10   ptat
-    @n.xtop.xbias.xmnl2.nsg13_hv_nmos[ids]  5    ptat
-    @n.xtop.xbias.xmprep.nsg13_hv_pmos[ids] 32   stable
-    @n.xtop.xbias.xmpsw.nsg13_hv_pmos[ids]  16   stable
-    @n.xtop.xbias.xmplo.nsg13_hv_pmos[ids]  6    ptat
-    @q.xtop.xlna.xq1a.qnpn13g2[ic]          48   ptat
-    @q.xtop.xlna.xq2a.qnpn13g2[ic]          5    ptat
-    @n.xtop.xlna.xmp1.nsg13_hv_pmos[ids]    140  ptat
-    @n.xtop.xlna.xmp2.nsg13_hv_pmos[ids]    160  ptat
-    @q.xtop.xmixer.xqr.qnpn13g2[ic]         32   stable
-    @q.xtop.xmixer.xq3a.qnpn13g2[ic]        32   stable
-    @n.xtop.xmixer.xmt.nsg13_hv_nmos[ids]   320  stable
-    @n.xtop.xmixer.xmb.nsg13_hv_pmos[ids]   136  stable
-    @n.xtop.xlobuf.xmt.nsg13_hv_nmos[ids]   60   ptat
+    bias_ptat      v(vdd)                        v(xtop.xbias.sa)       0.1     ptat
+    bias_stable    v(vdd)                        v(xtop.xbias.sc)       0.1     stable
+    bias_lna1      v(xtop.xbias.snl1)            -                      0.1     ptat
+    bias_lna2      v(xtop.xbias.snl2)            -                      0.1     ptat
+    bias_replica   v(vdd)                        v(xtop.xbias.srep)     0.099   stable
+    bias_switch    v(vdd)                        v(xtop.xbias.ssw)      0.099   stable
+    bias_lobuf     v(vdd)                        v(xtop.xbias.slo)      0.1     ptat
+    lna_q1_source  v(vdd)                        v(xtop.xlna.sp1)       0.110   ptat
+    lna_q2_source  v(vdd)                        v(xtop.xlna.sp2)       0.110   ptat
+    lna_q2         v(xtop.xlna.e2)               -                      0.0607  ptat
+    lna_supply     i(vilna)                      -                      316e-6  ptat
+    mixer_replica  v(xtop.xmixer.replica_emitter) -                     0.125   stable
+    mixer_q3a      v(xtop.xmixer.emitter_a)      v(xtop.xmixer.degen)   0.0128  stable
+    mixer_tail     v(xtop.xmixer.tail_source)    -                      0.1024  stable
+    mixer_bleed    v(xtop.xmixer.sink_source)    -                      0.1     stable
+    lobuf_tail     v(xtop.xlobuf.tail_source)    -                      0.1     ptat
 }
 set ranges {ptat {0.6 1.5} stable {0.7 1.4}}
+
+# Skip the HBT voltages for a deck that holds only the currents
+set currentsOnly [expr {"--currents-only" in $argv}]
+
+proc column {run plus minus} {
+    set values {}
+    if {$minus eq "-"} {
+        foreach value [dict get $run $plus] {
+            lappend values [expr {abs($value)}]
+        }
+        return $values
+    }
+    foreach high [dict get $run $plus] low [dict get $run $minus] {
+        lappend values [expr {abs($high - $low)}]
+    }
+    return $values
+}
 
 # Take the settled values from the run that starts conducting
 set settledRun [bench::data settled.dat]
@@ -31,13 +49,13 @@ set settledTimes [dict get $settledRun time]
 set t0 1.5e-6
 set t1 [expr {$t0 + $bench::window}]
 set outOfRange 0
-foreach {name design kind} $currents {
-    set value [expr {abs([emelmeas::average $settledTimes [dict get $settledRun $name] $t0 $t1])}]
+foreach {name plus minus design kind} $currents {
+    set value [emelmeas::average $settledTimes [column $settledRun $plus $minus] $t0 $t1]
     dict set settled $name $value
     lassign [dict get $ranges $kind] low high
-    set ratio [expr {$value / ($design * 1e-6)}]
+    set ratio [expr {$value / $design}]
     if {$ratio < $low || $ratio > $high} {
-        puts [format "startup: %s settles at %.3g A, %.2f times its design value" $name $value $ratio]
+        puts [format "startup: %s settles at %.4g, %.2f times its design value" $name $value $ratio]
         incr outOfRange
     }
 }
@@ -51,11 +69,8 @@ set rampEnd 1e-6
 set runEnd [lindex $rampTimes end]
 set loPeriod [expr {1 / 210.7e6}]
 set times {}
-foreach {name design kind} $currents {
-    set values {}
-    foreach value [dict get $rampRun $name] {
-        lappend values [expr {abs($value)}]
-    }
+foreach {name plus minus design kind} $currents {
+    set values [column $rampRun $plus $minus]
     lassign [emelmeas::moving_average $rampTimes $values $loPeriod] meanTimes means
     set settle [emelmeas::settle_time $meanTimes $means [dict get $settled $name] 0.02 $rampEnd]
     puts [format "startup: %s within 2%% at %.3f us after the ramp" $name [expr {1e6 * $settle}]]
@@ -70,6 +85,9 @@ if {$outOfRange > 0} {
 }
 bench::figure settle_us $settleUs
 bench::figure bias_out_of_range $outOfRange
+if {$currentsOnly} {
+    return
+}
 
 # Report the worst HBT voltages
 foreach {file figure} {vce.txt vce_max_v veb.txt veb_max_v} {

@@ -1,0 +1,441 @@
+# EMEL bias layout
+
+set npn_gds [expr {[info exists env(NPN_GDS)] ? $env(NPN_GDS) : "build/layout/npn13G2_nx1.gds"}]
+set pitch 2.04
+set metals {via1 {m1 m2} via2 {m2 m3} via3 {m3 m4} via4 {m4 m5}}
+
+# define paint helpers
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc at {x y} {
+    box values ${x}um ${y}um ${x}um ${y}um
+}
+
+proc via {cut x y} {
+    foreach metal [dict get $::metals $cut] {
+        rect $metal [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    }
+    rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc stack {x y args} {
+    foreach cut $args { via $cut $x $y }
+}
+
+proc jump {x y1 y2} {
+    rect m4 [expr {$x - 0.2}] [expr {min($y1, $y2) - 0.15}] [expr {$x + 0.2}] [expr {max($y1, $y2) + 0.15}]
+}
+
+proc hwire {layer y x1 x2 {width 0.3}} {
+    rect $layer $x1 [expr {$y - $width / 2}] $x2 [expr {$y + $width / 2}]
+}
+
+proc tap {type x1 y1 x2 y2} {
+    rect $type $x1 $y1 $x2 $y2
+    rect ${type}c [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
+    rect m1 $x1 $y1 $x2 $y2
+}
+
+proc ring {x1 y1 x2 y2} {
+    tap ptap $x1 $y1 $x2 [expr {$y1 + 0.6}]
+    tap ptap $x1 [expr {$y2 - 0.6}] $x2 $y2
+    tap ptap $x1 $y1 [expr {$x1 + 0.6}] $y2
+    tap ptap [expr {$x2 - 0.6}] $y1 $x2 $y2
+}
+
+proc tag {name layer x y} {
+    at $x $y
+    label $name c $layer
+}
+
+# draw a row of one-finger MOS cells
+# Magic's generator draws one device a cell, so the fingers are interleaved as
+# separate one-finger cells that share no diffusion. Drains and sources rise
+# on Metal2 to the tracks above, gates sit on the Metal3 gate bus or drop to
+# the tracks below, and a dummy's gate is tied to its own source.
+proc fet_row {row type x0 y0 fingers nets bus up down} {
+    set wmax 0
+    foreach finger $fingers { set wmax [expr {max($wmax, [lindex $finger 1])}] }
+    set xend [expr {$x0 + ([llength $fingers] - 1) * $::pitch + 1.68}]
+    set ::span($row) [list $x0 $xend]
+
+    # draw the tracks
+    set k 0
+    foreach net $up {
+        set ::track($row,$net) [expr {$y0 + $wmax + 3.2 + 0.8 * $k}]
+        hwire m3 $::track($row,$net) [expr {$x0 - 3}] [expr {$xend + 6}] 0.4
+        incr k
+    }
+    set k 0
+    foreach net $down {
+        set ::low($row,$net) [expr {$y0 - 1.0 - 0.8 * $k}]
+        hwire m3 $::low($row,$net) [expr {$x0 - 3}] [expr {$xend + 36}] 0.4
+        incr k
+    }
+
+    # place and wire the fingers
+    set i 0
+    set busx {}
+    foreach finger $fingers {
+        lassign $finger tag w
+        if {$tag eq "-"} {
+            incr i
+            continue
+        }
+        lassign [dict get $nets $tag] d g s
+        set x [expr {$x0 + $i * $::pitch}]
+        set cx [expr {$x + 0.84}]
+        if {$type eq "pmos"} {
+            at [expr {$x - 0.62}] [expr {$y0 - 0.25}]
+        } else {
+            at $x $y0
+        }
+        magic::gencell sg13g2::sg13_hv_$type $row$i w $w l 1 nf 1 guard 0 topc 0 botc 1
+        set top [expr {$y0 + $w + 0.34}]
+        foreach {net dx} [list $d -0.69 $s 0.69] {
+            set y $::track($row,$net)
+            rect m2 [expr {$cx + $dx - 0.1}] [expr {$top - 0.1}] [expr {$cx + $dx + 0.1}] $y
+            via via2 [expr {$cx + $dx}] $y
+        }
+        if {$tag eq "x"} {
+            rect m1 $cx [expr {$y0 + 0.045}] [expr {$cx + 0.84}] [expr {$y0 + 0.5}]
+        } elseif {$g eq $bus} {
+            via via2 $cx [expr {$y0 + 0.15}]
+            lappend busx $cx
+        } else {
+            set y $::low($row,$g)
+            rect m2 [expr {$cx - 0.1}] $y [expr {$cx + 0.1}] [expr {$y0 + 0.15}]
+            via via2 $cx $y
+        }
+        incr i
+    }
+
+    # draw the gate bus
+    if {$busx ne {}} {
+        hwire m3 [expr {$y0 + 0.15}] [expr {[lindex $busx 0] - 0.2}] [expr {[lindex $busx end] + 0.2}] 0.4
+    }
+
+    # tie the well
+    set ty [expr {$y0 + $wmax + 1.0}]
+    if {$type eq "pmos"} {
+        rect nwell [expr {$x0 - 2.2}] [expr {$y0 - 0.25}] [expr {$xend + 0.62}] [expr {$y0 + $wmax + 2.4}]
+        tap ntap [expr {$x0 - 1.8}] $ty $xend [expr {$ty + 0.6}]
+    } else {
+        tap ptap [expr {$x0 - 2.8}] $ty $xend [expr {$ty + 0.6}]
+    }
+    set ::tapy($row) [expr {$ty + 0.3}]
+}
+
+# draw an 8 by 8 npn core
+# The 4 unit devices sit in the centre, the 32 ratio devices around them and
+# a ring of dummies outside. Every column carries four Metal3 tracks: base,
+# ratio collector, ratio emitter and gnd.
+proc npn_core {ax ay base coll emit} {
+    set width [expr {8 * 6.7}]
+    set height [expr {8 * 7.11}]
+    set offsets [dict create $base -2.4 $coll -1.6 $emit 1.6 gnd 2.4]
+
+    # place and wire the units
+    for {set i 0} {$i < 8} {incr i} {
+        set ox [expr {$ax + 3.35 + 6.7 * $i}]
+        for {set j 0} {$j < 8} {incr j} {
+            set oy [expr {$ay + 3.33 + 7.11 * $j}]
+            at $ox $oy
+            getcell npn13G2_nx1 child 0 0
+            if {$i in {0 7} || $j in {0 7}} {
+                lassign {gnd gnd gnd} c b e
+            } elseif {$i in {3 4} && $j in {3 4}} {
+                lassign [list $base $base gnd] c b e
+            } else {
+                lassign [list $coll $base $emit] c b e
+            }
+            foreach {net y edge} [list $c 1.13 0.925 $b -1.14 0.975] {
+                set tx [expr {$ox + [dict get $offsets $net]}]
+                set rail [expr {$tx < $ox ? $ox - $edge : $ox + $edge}]
+                rect m1 [expr {min($tx - 0.15, $rail)}] [expr {$oy + $y - 0.12}] [expr {max($tx + 0.15, $rail)}] [expr {$oy + $y + 0.12}]
+                stack $tx [expr {$oy + $y}] via1 via2
+            }
+            set tx [expr {$ox + [dict get $offsets $e]}]
+            rect m2 [expr {$ox + 0.9}] [expr {$oy - 0.15}] [expr {$tx + 0.15}] [expr {$oy + 0.15}]
+            via via2 $tx $oy
+        }
+    }
+
+    # ring the core with ptap
+    set top [expr {$ay + $height}]
+    ring [expr {$ax - 1.4}] [expr {$ay - 1.4}] [expr {$ax + $width + 1.4}] [expr {$top + 1.4}]
+
+    # draw the tracks and buses
+    set ::bus($emit) [expr {$ay - 2.2}]
+    set ::bus($coll) [expr {$top + 2.2}]
+    set ::bus($base) [expr {$top + 3.0}]
+    for {set i 0} {$i < 8} {incr i} {
+        set ox [expr {$ax + 3.35 + 6.7 * $i}]
+        set x [expr {$ox + 2.4}]
+        rect m3 [expr {$x - 0.15}] [expr {$ay - 1.25}] [expr {$x + 0.15}] [expr {$top + 1.25}]
+        stack $x [expr {$ay - 1.1}] via1 via2
+        stack $x [expr {$top + 1.1}] via1 via2
+        if {$i in {0 7}} continue
+        foreach net [list $base $coll] {
+            set x [expr {$ox + [dict get $offsets $net]}]
+            rect m3 [expr {$x - 0.15}] [expr {$ay + 7.11 + 2}] [expr {$x + 0.15}] [expr {$::bus($net) + 0.15}]
+            via via2 $x $::bus($net)
+        }
+        set x [expr {$ox + 1.6}]
+        rect m3 [expr {$x - 0.15}] [expr {$::bus($emit) - 0.15}] [expr {$x + 0.15}] [expr {$top - 7.11 - 2}]
+        via via2 $x $::bus($emit)
+    }
+    set left [expr {$ax + 3.35 + 6.7 - 2.6}]
+    set right [expr {$ax + 3.35 + 6.7 * 6 + 2.6}]
+    foreach net [list $emit $coll $base] { hwire m2 $::bus($net) $left $right 0.4 }
+}
+
+# place a resistor strip
+# Each strip stands upright with its top at the given height. The result is
+# the strip's centre x and the heights of its top and bottom pads.
+proc strip {name type w l x top} {
+    set head [expr {$type eq "rsil" ? 0.35 : 0.43}]
+    set y [expr {$top - $l - 2 * $head}]
+    at $x $y
+    magic::gencell sg13g2::$type $name w $w l $l bar 0 guard 0
+    set cx [expr {$x + $w / 2.0}]
+    set pad [expr {$type eq "rsil" ? 0.15 : 0.19}]
+    set ends [list [expr {$top - $pad}] [expr {$y + $pad}]]
+    foreach end $ends { rect m2 [expr {$cx - 0.2}] [expr {$end - 0.2}] [expr {$cx + 0.2}] [expr {$end + 0.2}] }
+    return [list $cx {*}$ends]
+}
+
+# read the npn unit
+puts "emel_bias: reading $npn_gds"
+gds readonly true
+gds rescale false
+gds read $npn_gds
+load emel_bias
+drc off
+
+# place the cores
+puts "emel_bias: drawing the cores"
+npn_core 5 51 pa pg eb
+npn_core 66 51 ca sg ed
+
+# draw the PTAT mirror row
+puts "emel_bias: drawing the MOS rows"
+# a: xmpa, b: xmpb, s: xmpsink, l: xmplo, x: dummy
+set half {a b s l a b s l a b s l}
+set fingers {{x 10}}
+foreach tag [concat $half [lreverse $half]] { lappend fingers [list $tag [expr {$tag eq "l" ? 12 : 10}]] }
+lappend fingers {x 10}
+set nets {x {vcc vcc vcc} a {pa pg sa} b {pg pg sb} s {nd pg ssink} l {ilo pg slo}}
+fet_row ptat pmos 5 120 $fingers $nets pg {vcc sa sb ssink slo pa pg nd ilo} {}
+
+# draw the stable mirror row
+# c: xmpc, d: xmpd, r: xmprep, w: xmpsw, n: xmpsense, x: dummy
+set half {r w c r d r w r c d r w r c r d w r r w c r d r w r c d r w r c r d w r}
+set fingers {{x 10}}
+foreach tag [concat $half n [lreverse $half]] { lappend fingers [list $tag [expr {$tag in {c d} ? 10 : 12}]] }
+lappend fingers {x 10}
+set nets {x {vcc vcc vcc} c {ca sg sc} d {sg sg sd} r {irep sg srep} w {isw sg ssw} n {ns sg ssense}}
+fet_row stable pmos 70 120 $fingers $nets sg {vcc sc sd srep ssw ssense ca sg irep isw ns} {}
+
+# draw the sink and start-up row
+# l/m: xmnl1/xmnl2, n: xmnd, then the start-up devices xmnoff1, xmnst1,
+# xmns, xmnoff2 and xmnst2 after one empty slot
+set fingers {{x 10} {l 10} {m 10} {n 10} {l 10} {l 10} {n 10} {m 10} {l 10} {x 10} {- 0}}
+lappend fingers {o1 2} {t1 1} {s 4} {o2 2} {t2 1}
+set nets {x {gnd gnd gnd} l {ilna1 nd snl1} m {ilna2 nd snl2} n {nd nd snd}
+    o1 {su1 nd gnd} t1 {pg su1 gnd} s {ns ns gnd} o2 {su2 ns gnd} t2 {sg su2 gnd}}
+fet_row nmos nmos 128 72 $fingers $nets nd {gnd vcc snd snl1 snl2 nd ilna1 ilna2 su1 su2 pg sg ns} {nd ns su1 su2 vcc gnd}
+
+# place the start-up pull-ups
+# Both gate contacts are kept, because with one the generator leaves only
+# 0.22 um of pSD past the 0.3 um channel. Drain and source step out past the
+# gate pads before they rise, and the source picks up an ntap strip.
+foreach {name x net} {xmpup1 150 su1 xmpup2 175 su2} {
+    set y 63.5
+    at [expr {$x - 10.96}] [expr {$y - 0.77}]
+    magic::gencell sg13g2::sg13_hv_pmos $name w 0.3 l 20 nf 1 guard 0 topc 1 botc 1
+    rect nwell [expr {$x - 11.6}] [expr {$y - 0.9}] [expr {$x + 11.6}] [expr {$y + 2.4}]
+    tap ntap [expr {$x - 10.0}] [expr {$y + 1.2}] [expr {$x + 11.0}] [expr {$y + 1.8}]
+    foreach {side to} [list -1 $net 1 vcc] {
+        rect m1 [expr {$x + $side * 10.04}] [expr {$y - 0.105}] [expr {$x + $side * 10.75}] [expr {$y + 0.105}]
+        rect m2 [expr {$x + $side * 10.09}] [expr {$y - 0.145}] [expr {$x + $side * 10.75}] [expr {$y + 0.145}]
+        set sx [expr {$x + $side * 10.6}]
+        rect m2 [expr {$sx - 0.1}] [expr {$y - 0.145}] [expr {$sx + 0.1}] $low(nmos,$to)
+        via via2 $sx $low(nmos,$to)
+    }
+    via via1 [expr {$x + 10.6}] [expr {$y + 1.5}]
+    rect m2 [expr {$x - 5.1}] [expr {$y + 0.225}] [expr {$x - 4.9}] $low(nmos,gnd)
+    via via2 [expr {$x - 5}] $low(nmos,gnd)
+}
+
+# place the kick capacitors
+# Their top plates share one TopMetal1 strip to a TopVia1 beside the second.
+foreach {name x} {xckick1 150 xckick2 172} {
+    at $x 38
+    magic::gencell sg13g2::cap_cmim $name w 18 l 18
+    set cx [expr {$x + 9.6}]
+    rect m5 [expr {$cx - 0.5}] 56.5 [expr {$cx + 0.5}] 58.5
+    via via4 $cx 58.0
+}
+rect m6 159.6 46.6 195.0 48.6
+rect m5 193.4 45.0 194.6 48.2
+rect via5 193.69 47.29 194.31 47.91
+via via4 194.0 45.5
+jump 194.0 45.5 $low(nmos,vcc)
+via via3 194.0 $low(nmos,vcc)
+
+# place the core resistors
+# xrstable is drawn as ten 38.4 um rsil strips in series, and its far end is
+# tied to the stable core's ring.
+puts "emel_bias: drawing the resistors"
+lassign [strip xrptat rppd 1 41 25 45.86] cx top bottom
+rect m2 [expr {$cx - 0.2}] $top [expr {$cx + 0.2}] $bus(eb)
+rect m1 [expr {$cx - 0.3}] 0.3 [expr {$cx + 0.3}] $bottom
+for {set k 0} {$k < 10} {incr k} {
+    set pads($k) [strip xrstable$k rsil 0.5 38.4 [expr {80 + 2 * $k}] 43.1]
+}
+lassign $pads(0) cx top
+rect m2 [expr {$cx - 0.2}] $top [expr {$cx + 0.2}] $bus(ed)
+for {set k 0} {$k < 9} {incr k} {
+    set index [expr {$k % 2 ? 1 : 2}]
+    hwire m2 [lindex $pads($k) $index] [expr {[lindex $pads($k) 0] - 0.18}] [expr {[lindex $pads([expr {$k + 1}]) 0] + 0.18}]
+}
+lassign $pads(9) cx top
+rect m1 [expr {$cx - 0.25}] [expr {$top - 0.15}] [expr {$cx + 0.25}] 50.0
+
+# place the source resistors
+# All are 0.5 um rppd strips. xrsrep is two strips in parallel and xrssense
+# five in series.
+set vccy 184.01
+hwire m3 $vccy 3 229 0.8
+set bank {
+    ptat xrsa sa 38 12
+    ptat xrsb sb 38 14
+    ptat xrssink ssink 38 16
+    ptat xrslo slo 31.6 18
+    stable xrsc sc 19 80
+    stable xrsd sd 19 82
+    stable xrsrep0 srep 11.9 84
+    stable xrsrep1 srep 11.9 86
+    stable xrssw ssw 11.9 88
+}
+foreach {row name net l x} $bank {
+    lassign [strip $name rppd 0.5 $l $x 184.2] cx top bottom
+    via via2 $cx $top
+    stack $cx $bottom via2 via3
+    jump $cx $bottom $track($row,$net)
+    via via3 $cx $track($row,$net)
+}
+for {set k 0} {$k < 5} {incr k} {
+    set pads($k) [strip xrssense$k rppd 0.5 38 [expr {90 + 2 * $k}] 184.2]
+}
+via via2 {*}[lrange $pads(0) 0 1]
+for {set k 0} {$k < 4} {incr k} {
+    set index [expr {$k % 2 ? 1 : 2}]
+    hwire m2 [lindex $pads($k) $index] [expr {[lindex $pads($k) 0] - 0.18}] [expr {[lindex $pads([expr {$k + 1}]) 0] + 0.18}]
+}
+lassign $pads(4) cx top bottom
+stack $cx $bottom via2 via3
+jump $cx $bottom $track(stable,ssense)
+via via3 $cx $track(stable,ssense)
+
+# place the sink resistors
+foreach {name net l x} {xrnd snd 38 130 xrnl1 snl1 19 132 xrnl2 snl2 38 134} {
+    lassign [strip $name rppd 0.5 $l $x 66.0] cx top bottom
+    stack $cx $top via2 via3
+    jump $cx $top $track(nmos,$net)
+    via via3 $cx $track(nmos,$net)
+    rect m1 [expr {$cx - 0.25}] 0.3 [expr {$cx + 0.25}] [expr {$bottom + 0.1}]
+}
+
+# ring the block with ptap
+puts "emel_bias: wiring the blocks"
+ring 0 0 232 187.2
+rect m1 0.3 80 3.9 80.6
+rect m1 64.6 0.3 65.2 50
+
+# join the supplies
+foreach {row x} {ptat 3.5 stable 68.5} {
+    stack $x $tapy($row) via1 via2 via3
+    jump $x $tapy($row) $vccy
+    via via3 $x $track($row,vcc)
+    via via3 $x $vccy
+}
+jump 127.0 $low(nmos,vcc) $track(stable,vcc)
+foreach y [list $low(nmos,vcc) $track(nmos,vcc) $track(stable,vcc)] { via via3 127.0 $y }
+stack 125.5 $tapy(nmos) via1 via2 via3
+stack 125.5 0.3 via1 via2 via3
+jump 125.5 0.3 $track(nmos,gnd)
+foreach y [list $low(nmos,gnd) $track(nmos,gnd)] { via via3 125.5 $y }
+
+# join the mirrors to the cores
+foreach {x row net} {22 ptat pa 24 ptat pg 104 stable ca 106 stable sg} {
+    jump $x $bus($net) $track($row,$net)
+    stack $x $bus($net) via2 via3
+    via via3 $x $track($row,$net)
+}
+foreach x {24 106} { via via3 $x 120.15 }
+
+# run the PTAT nets to the sink row
+foreach {x y net xn} {26 114.0 nd 138.5 24 115.5 pg 140.5} {
+    jump $x $y $track(ptat,$net)
+    via via3 $x $track(ptat,$net)
+    via via4 $x $y
+    hwire m5 $y $x $xn 0.4
+    via via4 $xn $y
+    jump $xn $y $track(nmos,$net)
+    via via3 $xn $track(nmos,$net)
+}
+jump 138.5 $low(nmos,nd) $track(nmos,nd)
+via via3 138.5 72.15
+via via3 138.5 $low(nmos,nd)
+
+# run the stable nets to the sink row
+foreach {x net} {136.5 sg 164.0 ns} {
+    jump $x $track(stable,$net) $track(nmos,$net)
+    via via3 $x $track(stable,$net)
+    via via3 $x $track(nmos,$net)
+}
+jump 164.0 $low(nmos,ns) $track(nmos,ns)
+via via3 164.0 $low(nmos,ns)
+
+# join the start-up nodes
+jump 159.6 58.0 $track(nmos,su1)
+foreach y [list $low(nmos,su1) $track(nmos,su1)] { via via3 159.6 $y }
+jump 181.6 58.0 $low(nmos,su2)
+via via3 181.6 $low(nmos,su2)
+jump 162.0 $low(nmos,su2) $track(nmos,su2)
+foreach y [list $low(nmos,su2) $track(nmos,su2)] { via via3 162.0 $y }
+
+# label the ports in subcircuit order
+tag vcc m3 100 $vccy
+port make
+tag gnd m1 100 0.3
+port make
+foreach {net row} {ilna1 nmos ilna2 nmos irep stable isw stable ilo ptat} {
+    tag $net m3 [expr {[lindex $span($row) 0] - 2.5}] $track($row,$net)
+    port make
+}
+
+# label the inner nets
+foreach {row nets} {
+    ptat {sa sb ssink slo pa pg nd}
+    stable {sc sd srep ssw ssense ca sg ns}
+    nmos {snd snl1 snl2 su1 su2}
+} {
+    foreach net $nets {
+        tag $net m3 [expr {[lindex $span($row) 0] - 2.5}] $track($row,$net)
+    }
+}
+tag eb m2 30 $bus(eb)
+tag ed m2 90 $bus(ed)
+
+# write the GDS, then the .mag
+puts "emel_bias: writing build/layout/emel_bias.gds"
+select top cell
+gds write build/layout/emel_bias.gds
+save build/layout/emel_bias
+quit -noprompt
