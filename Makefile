@@ -46,6 +46,9 @@ test:
 	$(TCLSH) tests/all.tcl
 
 # Runs kept out of CI
+noise:
+	$(TCLSH) benches/post/noise_breakdown.tcl
+
 plots: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/emel_lna.gds doc/emel_lna.png build/layout/emel_bias.gds doc/emel_bias.png
 

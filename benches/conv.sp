@@ -1,6 +1,9 @@
 EMEL conversion gain and supply current
 * CPU time of one run at tt: about 2 min (117 s) on one thread
 
+* KLU solves the extracted netlists' larger matrices about a third faster.
+.option klu
+
 .include $ROOT/circuits/emel_top.sp
 .include $ROOT/benches/ports.sp
 

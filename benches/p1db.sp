@@ -1,6 +1,9 @@
 EMEL input 1 dB compression
 * CPU time of one run at tt: about 9 min (524 s) on one thread
 
+* KLU solves the extracted netlists' larger matrices about a third faster.
+.option klu
+
 .include $ROOT/circuits/emel_top.sp
 .include $ROOT/benches/ports.sp
 

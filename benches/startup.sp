@@ -1,6 +1,9 @@
 EMEL start-up and HBT voltages
 * CPU time of one run at tt: about 5 min (299 s, with its post-processing) on one thread
 
+* KLU solves the extracted netlists' larger matrices about a third faster.
+.option klu
+
 .include $ROOT/circuits/emel_top.sp
 .include $ROOT/circuits/emel_bias.sp
 .include $ROOT/circuits/emel_lna.sp

@@ -1,6 +1,9 @@
 EMEL bias start-up, LO quiet
 * CPU time of one run at tt: 8 s on one thread
 
+* KLU solves the extracted netlists' larger matrices about a third faster.
+.option klu
+
 .include $ROOT/circuits/emel_top.sp
 .include $ROOT/circuits/emel_bias.sp
 .include $ROOT/circuits/emel_lna.sp

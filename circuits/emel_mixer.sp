@@ -10,7 +10,10 @@ xrb irep base gnd rppd w=0.5u l=19u                    ; R_B 10 kohm, lag with C
 * The replica base sits behind ten times R_B, so that its base current drops the same voltage as Q3's does through R_B.
 xrbr irep replica_base gnd rppd w=0.5u l=192u          ; 100 kohm, ten times R_B
 xqr irep replica_base replica_emitter gnd npn13G2 Nx=1 ; one unit at 32 uA, the density of each Q3 unit
-xrer replica_emitter gnd gnd rppd w=2u l=29.8u         ; 3.9 kohm, ten times Q3's DC degeneration, 125 mV
+* The replica's emitter resistor is rsil, whose 3100 ppm/K against rppd's 170
+* raises Q3's current with temperature about as fast as Vt, so Q3's gm and the
+* conversion gain hold at the hot end.
+xrer replica_emitter gnd gnd rsil w=0.5u l=298u        ; 4.17 kohm at 27 C, Q3 at 290, 335 and 375 uA at -20, 27 and 70 C
 
 * transconductor units
 xq3a fold base emitter_a gnd npn13G2 Nx=1              ; ten separate units of 32 uA average the area mismatch
@@ -23,20 +26,20 @@ xq3g fold base emitter_g gnd npn13G2 Nx=1
 xq3h fold base emitter_h gnd npn13G2 Nx=1
 xq3i fold base emitter_i gnd npn13G2 Nx=1
 xq3j fold base emitter_j gnd npn13G2 Nx=1
-xrea emitter_a degen gnd rppd w=2u l=2.87u             ; 400 ohm a unit, 40 ohm of RF degeneration in all
-xreb emitter_b degen gnd rppd w=2u l=2.87u
-xrec emitter_c degen gnd rppd w=2u l=2.87u
-xred emitter_d degen gnd rppd w=2u l=2.87u
-xree emitter_e degen gnd rppd w=2u l=2.87u
-xref emitter_f degen gnd rppd w=2u l=2.87u
-xreg emitter_g degen gnd rppd w=2u l=2.87u
-xreh emitter_h degen gnd rppd w=2u l=2.87u
-xrei emitter_i degen gnd rppd w=2u l=2.87u
-xrej emitter_j degen gnd rppd w=2u l=2.87u
+xrea emitter_a degen gnd rppd w=2u l=24.13u            ; 3.16 kohm a unit, 316 ohm of RF degeneration in all, four times re
+xreb emitter_b degen gnd rppd w=2u l=24.13u
+xrec emitter_c degen gnd rppd w=2u l=24.13u
+xred emitter_d degen gnd rppd w=2u l=24.13u
+xree emitter_e degen gnd rppd w=2u l=24.13u
+xref emitter_f degen gnd rppd w=2u l=24.13u
+xreg emitter_g degen gnd rppd w=2u l=24.13u
+xreh emitter_h degen gnd rppd w=2u l=24.13u
+xrei emitter_i degen gnd rppd w=2u l=24.13u
+xrej emitter_j degen gnd rppd w=2u l=24.13u
 
 * bypassed degeneration
 * This resistor brings the DC drop up to 125 mV for matching, and its bypass keeps it out of the RF gain.
-xrebp degen gnd gnd rppd w=4u l=5.17u                  ; 350 ohm
+xrebp degen gnd gnd rppd w=10u l=2.67u                 ; 74 ohm
 xcebp degen gnd cap_cmim w=141u l=141u                 ; 30 pF, 27 ohm at 200 MHz
 
 * fold into the switching pair

@@ -109,3 +109,62 @@ The second LNA loop rises through 0 dB at about 2.6 MHz with its phase
 ahead of zero, and the margin read 235 degrees as 180 plus the phase. The
 margin is now measured to the nearer of -180 and +180 degrees, which gives
 125 degrees there.
+
+Supply current read as a bias current
+-------------------------------------
+Once every current was read from a net, the mixer's supply current stood in
+for the bleed and tail devices. It took 3.9 us to settle at tt, because it
+carries the charging current of the bench's 220 pF IF coupling capacitor
+through the 10 kohm load. The bleed is now read as the drop on its own
+reference resistor (sink_source), which settles with the other stable
+currents.
+
+npn unit texts stripped for Magic
+---------------------------------
+The npn13G2 unit cell was first written without any of the PCell's text
+labels and pins, so that the flat extraction would not join every unit's
+terminals by name. The kit's DRC deck finds the transistor by the texts
+npn13G2 and E and by the emitter's Metal2 pin, so every unit failed nSDB.e
+and CntB.h1. The unit generator now keeps those three and strips the rest.
+Magic ignores the kept texts, and the units still extract with separate
+terminals.
+
+Minimum-area and spacing rules in the drawn blocks
+--------------------------------------------------
+The first drawn bias and LNA failed DRC on isolated 0.3 um via pads (M2.d,
+M3.d, 0.144 um2), on notches where 0.4 um pads met 0.3 um tracks (M3.b), on
+the long start-up PMOS with a gate contact on one side only (pSD.i, pSD.i1),
+on an ntap strip 0.2 um from the nwell edge (NW.e), on rings 0.3 um from the
+npn cells (pSD.b), and on a 1.2 um TopMetal1 tab (TM1.a). Pads are now
+0.4 um, tracks and gate buses 0.4 um, the start-up PMOS has gate contacts on
+both sides, the ntap strip stands 0.4 um inside the well, the rings stand
+0.4 um off the npn cells, and the MIM tabs are 1.8 um wide.
+
+EXTBlock shapes of neighbouring rppd strips
+-------------------------------------------
+EXTBlock is added to the GDS 0.2 um around each rppd body. Strips 0.48 um
+apart left EXTBlock shapes 0.08 um apart (EXTB.b), and strips 0.75 um apart
+left notches against pSD (EXTB.c). The strips of one resistor are drawn
+0.38 um apart, so that their EXTBlock shapes merge.
+
+LNA connections found by LVS
+----------------------------
+The first drawn LNA left the source nets sp1, sp2, sr1 and sr2 open, because
+the Metal3 link from each source bus stopped short of the first resistor
+strip, and R_E2 reached ground only through its own guard ring, that is
+through the substrate. The links now run to the first strip, and R_E2 has a
+Metal2 wire to the row's ring.
+
+Extracted blocks slow every transient
+-------------------------------------
+With the bias and the LNA extracted, the conversion bench took about 2.5
+times as long for each time point as on the schematics. Over 1.2 us at tt
+(195.7 s), leaving out the shorted dummies saved 37 s, merging the MOS
+fingers back into one device each saved a further 63 s, and dropping every
+wire capacitance saved about 30 s. Magic's generator extracts each finger
+as its own PSP device, and the drawn blocks held 166 PMOS devices against 15
+in the schematics. The transient decks now use KLU,
+which took the same run to 131.4 s with the same conversion gain to 0.0001
+dB on the schematic, and the MOS rows are drawn with fewer, wider fingers.
+The step limit was not raised, because 200 ps moved the conversion gain by
+0.18 dB.

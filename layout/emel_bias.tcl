@@ -119,9 +119,17 @@ proc fet_row {row type x0 y0 fingers nets bus up down} {
     }
 
     # tie the well
+    # A PMOS row with fingers over 18 um gets a second tap below them, because
+    # LU.a allows no more than 20 um from any P+ diffusion to a well tie.
     set ty [expr {$y0 + $wmax + 1.0}]
     if {$type eq "pmos"} {
-        rect nwell [expr {$x0 - 2.2}] [expr {$y0 - 0.25}] [expr {$xend + 0.62}] [expr {$y0 + $wmax + 2.4}]
+        set bottom [expr {$y0 - 0.25}]
+        if {$wmax > 18} {
+            set bottom [expr {$y0 - 2.4}]
+            tap ntap [expr {$x0 - 1.8}] [expr {$y0 - 2.0}] $xend [expr {$y0 - 1.4}]
+            set ::foot($row) [expr {$y0 - 1.7}]
+        }
+        rect nwell [expr {$x0 - 2.2}] $bottom [expr {$xend + 0.62}] [expr {$y0 + $wmax + 2.4}]
         tap ntap [expr {$x0 - 1.8}] $ty $xend [expr {$ty + 0.6}]
     } else {
         tap ptap [expr {$x0 - 2.8}] $ty $xend [expr {$ty + 0.6}]
@@ -224,26 +232,28 @@ npn_core 66 51 ca sg ed
 # draw the PTAT mirror row
 puts "emel_bias: drawing the MOS rows"
 # a: xmpa, b: xmpb, s: xmpsink, l: xmplo, x: dummy
-set half {a b s l a b s l a b s l}
-set fingers {{x 10}}
-foreach tag [concat $half [lreverse $half]] { lappend fingers [list $tag [expr {$tag eq "l" ? 12 : 10}]] }
-lappend fingers {x 10}
+# Most devices have an odd number of fingers, so neither PMOS row is mirror
+# symmetric. Each order still puts every device's centroid on the row centre.
+set order {x b l a s a s l s b l b l a l b a s a b s l x}
+set fingers {}
+foreach tag $order { lappend fingers [list $tag 12] }
 set nets {x {vcc vcc vcc} a {pa pg sa} b {pg pg sb} s {nd pg ssink} l {ilo pg slo}}
 fet_row ptat pmos 5 120 $fingers $nets pg {vcc sa sb ssink slo pa pg nd ilo} {}
 
 # draw the stable mirror row
 # c: xmpc, d: xmpd, r: xmprep, w: xmpsw, n: xmpsense, x: dummy
-set half {r w c r d r w r c d r w r c r d w r r w c r d r w r c d r w r c r d w r}
-set fingers {{x 10}}
-foreach tag [concat $half n [lreverse $half]] { lappend fingers [list $tag [expr {$tag in {c d} ? 10 : 12}]] }
-lappend fingers {x 10}
+set order {x r w r w c r d r c r d r d r w r w n r w c r c d r w r r w r w c r r d x}
+set fingers {}
+foreach tag $order { lappend fingers [list $tag [expr {$tag eq "n" ? 12 : 24}]] }
 set nets {x {vcc vcc vcc} c {ca sg sc} d {sg sg sd} r {irep sg srep} w {isw sg ssw} n {ns sg ssense}}
 fet_row stable pmos 70 120 $fingers $nets sg {vcc sc sd srep ssw ssense ca sg irep isw ns} {}
 
 # draw the sink and start-up row
 # l/m: xmnl1/xmnl2, n: xmnd, then the start-up devices xmnoff1, xmnst1,
-# xmns, xmnoff2 and xmnst2 after one empty slot
-set fingers {{x 10} {l 10} {m 10} {n 10} {l 10} {l 10} {n 10} {m 10} {l 10} {x 10} {- 0}}
+# xmns, xmnoff2 and xmnst2 after three empty slots
+# xmnl1 has two 20 um fingers against 10 um for the others, which keeps all
+# three on one centroid in six slots.
+set fingers {{x 10} {n 10} {l 20} {m 10} {m 10} {l 20} {n 10} {x 10} {- 0} {- 0} {- 0}}
 lappend fingers {o1 2} {t1 1} {s 4} {o2 2} {t2 1}
 set nets {x {gnd gnd gnd} l {ilna1 nd snl1} m {ilna2 nd snl2} n {nd nd snd}
     o1 {su1 nd gnd} t1 {pg su1 gnd} s {ns ns gnd} o2 {su2 ns gnd} t2 {sg su2 gnd}}
@@ -329,8 +339,10 @@ foreach {row name net l x} $bank {
     jump $cx $bottom $track($row,$net)
     via via3 $cx $track($row,$net)
 }
+# xrssense stands right of the stable row, because its strips reach down
+# into the row's tracks.
 for {set k 0} {$k < 5} {incr k} {
-    set pads($k) [strip xrssense$k rppd 0.5 38 [expr {90 + 2 * $k}] 184.2]
+    set pads($k) [strip xrssense$k rppd 0.5 38 [expr {152 + 2 * $k}] 184.2]
 }
 via via2 {*}[lrange $pads(0) 0 1]
 for {set k 0} {$k < 4} {incr k} {
@@ -338,6 +350,7 @@ for {set k 0} {$k < 4} {incr k} {
     hwire m2 [lindex $pads($k) $index] [expr {[lindex $pads($k) 0] - 0.18}] [expr {[lindex $pads([expr {$k + 1}]) 0] + 0.18}]
 }
 lassign $pads(4) cx top bottom
+hwire m3 $track(stable,ssense) [lindex $span(stable) 1] [expr {$cx + 0.2}] 0.4
 stack $cx $bottom via2 via3
 jump $cx $bottom $track(stable,ssense)
 via via3 $cx $track(stable,ssense)
@@ -364,6 +377,8 @@ foreach {row x} {ptat 3.5 stable 68.5} {
     via via3 $x $track($row,vcc)
     via via3 $x $vccy
 }
+stack 68.5 $foot(stable) via1 via2 via3
+jump 68.5 $foot(stable) $tapy(stable)
 jump 127.0 $low(nmos,vcc) $track(stable,vcc)
 foreach y [list $low(nmos,vcc) $track(nmos,vcc) $track(stable,vcc)] { via via3 127.0 $y }
 stack 125.5 $tapy(nmos) via1 via2 via3
@@ -394,13 +409,13 @@ via via3 138.5 72.15
 via via3 138.5 $low(nmos,nd)
 
 # run the stable nets to the sink row
-foreach {x net} {136.5 sg 164.0 ns} {
+foreach {x net} {136.5 sg 148.5 ns} {
     jump $x $track(stable,$net) $track(nmos,$net)
     via via3 $x $track(stable,$net)
     via via3 $x $track(nmos,$net)
 }
 jump 164.0 $low(nmos,ns) $track(nmos,ns)
-via via3 164.0 $low(nmos,ns)
+foreach y [list $low(nmos,ns) $track(nmos,ns)] { via via3 164.0 $y }
 
 # join the start-up nodes
 jump 159.6 58.0 $track(nmos,su1)

@@ -2,20 +2,20 @@
 
 # Size the devices
 set q1_units 4
-set q2_units 20
-set rf1_w 1;     set rf1_l 15.18
-set rf2_w 1;     set rf2_l 10.08
-set re2_w 4;     set re2_l 8.99
+set q2_units 10
+set rf1_w 1;     set rf1_l 15.12
+set rf2_w 1;     set rf2_l 22.9
+set re2_w 4;     set re2_l 5.21
 set rsr1_w 1;    set rsr1_l 42.53
-set rsp1_w 4;    set rsp1_l 11.96
+set rsp1_w 4;    set rsp1_l 9.78
 set rg1_w 0.5;   set rg1_l 155.37
 set rsr2_w 1;    set rsr2_l 85.33
-set rsp2_w 4;    set rsp2_l 10.43
+set rsp2_w 4;    set rsp2_l 11.91
 set rg2_w 0.5;   set rg2_l 155.37
 set mr1_w 16;    set mr1_l 0.5;  set mr1_ng 2
-set mp1_w 224;   set mp1_l 0.5;  set mp1_ng 28
+set mp1_w 272;   set mp1_l 0.5;  set mp1_ng 17
 set mr2_w 8;     set mr2_l 0.5;  set mr2_ng 1
-set mp2_w 256;   set mp2_l 0.5;  set mp2_ng 32
+set mp2_w 224;   set mp2_l 0.5;  set mp2_ng 14
 set cg1_w 44.72; set cg1_l 44.72
 set cg2_w 44.72; set cg2_l 44.72
 
@@ -265,18 +265,20 @@ wire m2 0.4 {*}$b [lindex $b 0] $in_y -0.6 $in_y
 stack -0.6 $in_y 1 2
 set in_pin $b
 
-# Place R_F2 beside Q2
+# Place R_F2 above R_F1
+# Both feedback resistors stand at the head of the rows, so that the two
+# loops close within a few microns of c1.
+set out_y [expr {$row_pitch + 1.5}]
 lassign [resistor xrf2 0 0 1 $rf2_w $rf2_l] a b
 lassign [bbox xrf2] x1 y1 x2 y2
-shift xrf2 [expr {$ring_q2 + 0.6 - $x1}] [expr {$c1_y - [lindex $a 1]}]
+lassign [bbox xrf1] f1 g1 f2 g2
+shift xrf2 [expr {$f1 - $x1}] [expr {$g2 + 0.6 - $y1}]
 lassign [list [pin xrf2/R2] [pin xrf2/R1]] a b
-set out_y [expr {$row_pitch + 1.5}]
-set q2_end [expr {$q2_right + 2.4}]
-wire m2 0.4 {*}$a $q2_end $c1_y
-stack $q2_end $c1_y 1 2
-set out_x [expr {[lindex $b 0] - 1.2}]
-wire m2 0.4 {*}$b $out_x [lindex $b 1] $out_x $out_y $q2_end $out_y
-stack $q2_end $out_y 1 2
+wire m2 0.4 {*}$a [lindex $a 0] $c1_y
+set route_x [expr {[lindex [bbox xrf2] 2] + 1.0}]
+stack {*}$b 2 3
+wire m3 0.5 {*}$b $route_x [lindex $b 1] $route_x $out_y -0.6 $out_y
+stack -0.6 $out_y 1 3
 set out_pin $b
 
 # Draw the mirror, filter and source of one stage
@@ -311,10 +313,11 @@ proc stage {n x y dir target} {
     lassign [resistor xrg$n [expr {$riser_x + 1.2}] $y $dir $rg_w $rg_l even] iba gb
     lassign [bbox xrg$n] gx1 gy1 gx2 gy2
 
-    # run the drain up
+    # run the drain to the row's rail
     set drain_x [expr {($px1 + $px2) / 2.0}]
-    wire m3 0.6 $drain_x [dict get $mp drain_y] $drain_x $target
-    stack $drain_x $target 1 3
+    set rail_x [expr {min($drain_x, $::q2_right + 2.0)}]
+    wire m3 0.6 $drain_x [dict get $mp drain_y] $drain_x $target $rail_x $target
+    stack $rail_x $target 1 3
 
     # feed the sources
     set sp_y [dict get $mp source_y]
@@ -352,8 +355,6 @@ proc stage {n x y dir target} {
     set vcc_y [expr {$far_y + $dir * 1.5}]
     rect m5 [expr {$cx2 - 2.0}] $far_y [expr {$cx2 - 0.6}] $vcc_y
     stack [expr {$cx2 - 1.3}] $vcc_y 3 5
-    wire m3 0.8 [expr {$cx2 - 1.3}] $vcc_y $::vcc_x $vcc_y
-    stack $::vcc_x $vcc_y 3 4
     wire m3 0.5 {*}$spb [lindex $spb 0] $vcc_y
     stack {*}$spb 2 3
     wire m3 0.5 {*}$srb [lindex $srb 0] $vcc_y
@@ -367,28 +368,46 @@ proc stage {n x y dir target} {
     label_on g$n m2 $via_x [expr {($plate_y + $gate_y) / 2.0}]
     label_on sp$n m3 [lindex $spa 0] [expr {($sp_y + [lindex $spa 1]) / 2.0}]
     label_on sr$n m3 [lindex $sra 0] [expr {($sr_y + [lindex $sra 1]) / 2.0}]
-    return [list $vcc_y [list [dict get $mr gx_last] $mirror_gate] $gx2]
+    return [list $vcc_y [list [dict get $mr gx_last] $mirror_gate] $gx2 [expr {$cx2 - 1.3}]]
 }
 
 # Draw both stages
-set vcc_x [expr {[lindex [bbox xrf2] 2] + 1.5}]
 set stage_x [expr {$ring_q1 + 3.0}]
-lassign [stage 1 $stage_x [expr {$ring_mid - $channel}] -1 $c1_y] vcc1_y ib1_pin stage1_right
-lassign [stage 2 $stage_x [expr {$ring_top + $channel}] 1 $out_y] vcc2_y ib2_pin
+lassign [stage 1 $stage_x [expr {$ring_mid - $channel}] -1 $c1_y] vcc1_y ib1_pin stage1_right vcc1_x
+lassign [stage 2 $stage_x [expr {$ring_top + $channel}] 1 $out_y] vcc2_y ib2_pin stage2_right vcc2_x
+
+# Join both stages to vcc
+set vcc_x [expr {max($stage1_right, $stage2_right, $ring_q2) + 1.5}]
+wire m3 0.8 $vcc1_x $vcc1_y $vcc_x $vcc1_y
+wire m3 0.8 $vcc2_x $vcc2_y $vcc_x $vcc2_y
+stack $vcc_x $vcc1_y 3 4
+stack $vcc_x $vcc2_y 3 4
 wire m4 1.0 $vcc_x $vcc1_y $vcc_x $vcc2_y
 
-# Place R_E2 under Q2
+# Place R_E2 beside stage 1
+# The Q2 emitter bus runs on Metal2 past the row's end to reach it.
 lassign [resistor xre2 [expr {$stage1_right + 3.0}] [expr {$ring_mid - $channel}] -1 $re2_w $re2_l] a b
-wire m2 0.6 {*}$a [lindex $a 0] $row_pitch
-set gnd_x [expr {[lindex $b 0] + $re2_w / 2.0 + 1.0}]
-wire m2 0.6 {*}$b $gnd_x [lindex $b 1] $gnd_x [expr {$ring_mid + 0.4}]
-stack $gnd_x [expr {$ring_mid + 0.4}] 1 2
+wire m2 0.6 {*}$a [lindex $a 0] $row_pitch [expr {$q2_right + 2.0}] $row_pitch
 set e2_pin $a
 
 # Ring the block with ptap
 select top cell
 lassign [box values] x1 y1 x2 y2
 ptap_ring [expr {$x1 - 2.0}] [expr {$y1 - 2.0}] [expr {$x2 + 2.0}] [expr {$y2 + 2.0}]
+
+# Ground R_E2 and its guard ring on the ring below it
+# The guard ring stands alone out here, so Metal1 ties it to the ground end.
+set gnd_x [expr {[lindex $b 0] + $re2_w / 2.0 + 1.0}]
+set ring_y [expr {$y1 - 1.6}]
+wire m1 0.4 {*}$b $gnd_x [lindex $b 1]
+wire m2 0.6 {*}$b $gnd_x [lindex $b 1] $gnd_x $ring_y
+stack $gnd_x $ring_y 1 2
+
+# Strap the outer ring to the Q1 ring
+set strap_x 10.0
+wire m2 0.6 $strap_x [expr {$ring_low + 0.4}] $strap_x $ring_y
+stack $strap_x [expr {$ring_low + 0.4}] 1 2
+stack $strap_x $ring_y 1 2
 
 # Label the ports in order
 label_on vcc m4 $vcc_x [expr {($vcc1_y + $vcc2_y) / 2.0}] 1

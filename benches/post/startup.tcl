@@ -16,10 +16,10 @@ set currents {
     bias_lobuf     v(vdd)                        v(xtop.xbias.slo)      0.1     ptat
     lna_q1_source  v(vdd)                        v(xtop.xlna.sp1)       0.110   ptat
     lna_q2_source  v(vdd)                        v(xtop.xlna.sp2)       0.110   ptat
-    lna_q2         v(xtop.xlna.e2)               -                      0.0607  ptat
-    lna_supply     i(vilna)                      -                      316e-6  ptat
-    mixer_replica  v(xtop.xmixer.replica_emitter) -                     0.125   stable
-    mixer_q3a      v(xtop.xmixer.emitter_a)      v(xtop.xmixer.degen)   0.0128  stable
+    lna_q2         v(xtop.xlna.e2)               -                      0.0385  ptat
+    lna_supply     i(vilna)                      -                      325e-6  ptat
+    mixer_replica  v(xtop.xmixer.replica_emitter) -                     0.133   stable
+    mixer_q3a      v(xtop.xmixer.emitter_a)      v(xtop.xmixer.degen)   0.104   stable
     mixer_tail     v(xtop.xmixer.tail_source)    -                      0.1024  stable
     mixer_bleed    v(xtop.xmixer.sink_source)    -                      0.1     stable
     lobuf_tail     v(xtop.xlobuf.tail_source)    -                      0.1     ptat
