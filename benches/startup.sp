@@ -49,7 +49,7 @@ save v(xtop.xlobuf.base_p) v(xtop.xlobuf.base_n)
 save v(xtop.xlobuf.pair_emitter) v(ref)
 
 * Run from the conducting operating point for the settled values
-tran 50p 2.8u 0 100p
+tran 50p 1.75u 0 100p
 wrdata settled.dat v(vdd) v(xtop.xbias.sa) v(xtop.xbias.sc) v(xtop.xbias.snl1) v(xtop.xbias.snl2) v(xtop.xbias.srep) v(xtop.xbias.ssw) v(xtop.xbias.slo) v(xtop.xlna.sp1) v(xtop.xlna.sp2) v(xtop.xlna.e2) i(vilna) v(xtop.xmixer.replica_emitter) v(xtop.xmixer.emitter_a) v(xtop.xmixer.degen) v(xtop.xmixer.tail_source) v(xtop.xmixer.sink_source) v(xtop.xlobuf.tail_source)
 let supply = v(ref)[0]
 

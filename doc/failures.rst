@@ -19,8 +19,9 @@ budget had left out the second stage (R_F2, R_E2 and the Q2 source) and the
 4:1 voltage division at the matched input, which makes R_F1 count about
 twice its 500/R_F1. Gain was moved into the first stage (R_F1 3.97 kohm,
 R_E2 595 ohm, Q2 five times the Q1 area), which brought the block alone to
-3.43 dB. The figure still misses the 2.5 dB target and the 3.5 dB stretch
-in the chain, but meets the 5 dB limit. This entry is open.
+3.43 dB and the chain's bench to 3.52 dB at tt. The second stage was then
+reworked (see the entry on its noise below), which gives 2.53 dB at tt on
+the schematic and 2.49 dB on the extracted LNA.
 
 LNA reference pins too low at slow_cold
 ---------------------------------------
@@ -168,3 +169,53 @@ which took the same run to 131.4 s with the same conversion gain to 0.0001
 dB on the schematic, and the MOS rows are drawn with fewer, wider fingers.
 The step limit was not raised, because 200 ps moved the conversion gain by
 0.18 dB.
+
+LNA second stage noise
+----------------------
+R_F2 (2.66 kohm) loaded c1 so heavily that the first stage gave only
+16.5 dB, and every noise current at lnaout was referred through it, so
+R_F2, R_E2 and the Q2 source added 0.48 of the source's noise. R_F2 was
+raised to 6 kohm, Q2 cut to ten Nx=2 units with R_E2 at 350 ohm, and the
+sources set to 1:17 and 1:28 so that only 28 uA flows through R_F2. The
+second stage now adds 0.11 of the source's noise (``make noise``), and the
+noise figure at tt is 2.53 dB on the schematic. The LNA gives 28.6 dB, and
+the mixer's degeneration takes the chain gain back. Three earlier attempts
+gave 2.66 dB (R_F2 5.5 kohm, 1:16), then the same with the rsil replica
+resistor, then 2.54 dB (mixer units at 3.36 kohm) with the hot, slow,
+1.3 V gain down at 20.96 dB.
+
+lnaout lifted by a light R_F2
+-----------------------------
+A 10 kohm R_F2 with the old 1:32 Q2 source put lnaout at 1.21 V and left
+the source PMOS with 0.09 V, because the current that Q2 does not take
+must flow through R_F2. The Q2 source now carries Q2's current plus the
+28 uA that lifts lnaout to 0.91 V.
+
+Conversion gain low at slow process, hot and low supply
+-------------------------------------------------------
+Q3 ran on a temperature-stable current, so its gm fell with re as the
+temperature rose, and the gain reached 20.57 dB at slow process, 70 C and
+1.3 V. Q3's RF degeneration was raised from 40 to 316 ohm, about four
+times re, and the replica's emitter resistor was made rsil so that Q3's
+current rises with temperature. The spread from -20 to 70 C fell from
+1.75 to 0.53 dB, and the least gain over the crossings on the schematic is
+21.39 dB.
+
+Noise names that hold spaces
+----------------------------
+The first reading of the noise breakdown stopped on names such as
+"nr1_body thermal noise" (r3_cmc), and PSP prints two flicker parts under
+one name. The script now reads a name up to the equals sign, allows a
+repeated name only for a part, and checks that the device totals add up to
+the output noise.
+
+R_F2 and the drain risers off the shortened Q2 row
+--------------------------------------------------
+With ten Q2 units instead of twenty, the LNA's layout placed the 22.9 um
+R_F2 at the row's end, inside the second stage's PMOS, and the drain
+risers of both PMOS sources landed past the end of the c1 and lnaout rails.
+R_F2 now stands above R_F1 at the head of the rows, the risers turn onto
+the rails, and the Q2 emitter bus runs on past the row to R_E2. R_E2's
+guard ring, alone beside the first stage, reached ground only through the
+substrate until Metal1 tied it to the grounded end and a strap joined the
+outer ptap ring to the Q1 ring.

@@ -62,6 +62,13 @@ test p1db-1.2 {a reference at -51 dBm is already compressed and reads about -46.
     list [near $point [exact_p1db -51] 0.05] [near $point -46.3 0.1]
 } -result {1 1}
 
+test p1db-1.6 {the bench's five levels read the cubic's 1 dB point within 0.2 dB} -body {
+    set benchLevels {-60 -48 -46 -44 -42}
+    set point [p1db $benchLevels [lmap level $benchLevels {cubic_gain $level}]]
+    puts "    bench levels: [format %.3f $point] dBm, exact [format %.3f [exact_p1db -60]] dBm"
+    near $point [exact_p1db -60] 0.2
+} -result 1
+
 test p1db-1.3 {pairs in reverse and shuffled order give the same point} -body {
     set forward [p1db $levels $gains]
     set backward [p1db [lreverse $levels] [lreverse $gains]]

@@ -46,7 +46,7 @@ proc column {run plus minus} {
 # Take the settled values from the run that starts conducting
 set settledRun [bench::data settled.dat]
 set settledTimes [dict get $settledRun time]
-set t0 1.5e-6
+set t0 0.5e-6
 set t1 [expr {$t0 + $bench::window}]
 set outOfRange 0
 foreach {name plus minus design kind} $currents {

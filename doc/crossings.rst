@@ -1,0 +1,199 @@
+Crossings
+=========
+
+The sign-off corners hold process, supply and temperature together: slow
+and cold at 1.3 V, fast and hot at 1.5 V. The crossings below pull them
+apart, and set transistors against passives, so that a block that only
+works where its worst cases happen to cancel is found. Each block's
+shortest testbench runs once at every crossing: conv for the mixer and the
+LO buffer (and the whole chain), nf for the LNA, the bias's own start-up
+deck with the LO quiet, and the full start-up deck for HBT breakdown from
+t = 0 at the high supply. The LNA and the bias are extracted from their
+layout, the mixer and the LO buffer are schematics.
+
+You run them with ``make crossings``, which runs
+``signoff run crossings/emel_crossings.toml``. The configuration lives
+outside signoff/, so CI does not run it.
+
+Corners
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - MOS
+     - HBT
+     - Resistors and capacitors
+     - Supply (V)
+     - Temperature (C)
+   * - tt
+     - tt
+     - typical
+     - typical
+     - 1.4
+     - 27
+   * - slow_cold_low
+     - ss
+     - wcs
+     - wcs
+     - 1.3
+     - -20
+   * - slow_hot_low
+     - ss
+     - wcs
+     - wcs
+     - 1.3
+     - 70
+   * - fast_hot_low
+     - ff
+     - bcs
+     - bcs
+     - 1.3
+     - 70
+   * - fast_cold_high
+     - ff
+     - bcs
+     - bcs
+     - 1.5
+     - -20
+   * - slow_cold_high
+     - ss
+     - wcs
+     - wcs
+     - 1.5
+     - -20
+   * - typical_devices_slow_passives
+     - tt
+     - typical
+     - wcs
+     - 1.4
+     - 27
+   * - typical_devices_fast_passives
+     - tt
+     - typical
+     - bcs
+     - 1.4
+     - 27
+   * - slow_devices_typical_passives
+     - ss
+     - wcs
+     - typical
+     - 1.4
+     - 27
+   * - fast_devices_typical_passives
+     - ff
+     - bcs
+     - typical
+     - 1.4
+     - 27
+   * - slow_devices_fast_passives
+     - ss
+     - wcs
+     - bcs
+     - 1.4
+     - 27
+   * - fast_devices_slow_passives
+     - ff
+     - bcs
+     - wcs
+     - 1.4
+     - 27
+
+Results
+-------
+
+Every figure comes from ``signoff run crossings/emel_crossings.toml``
+(signoff 1.6c) of 2026-12-20, which ended in SIGNOFF PASS. The conversion
+gain is held to the specification's 20 dB and, as a stretch row, to the
+20.8 dB bottom of the gain budget. HBT breakdown was run only at the two
+1.5 V cold crossings, where the full start-up deck runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Conversion gain (dB)
+     - LNA NF (dB)
+     - Bias start-up (us)
+     - Highest Vce (V)
+     - Highest reverse Veb (V)
+   * - tt
+     - 23.24
+     - 2.49
+     - 1.91
+     -
+     -
+   * - slow_cold_low
+     - 22.23
+     - 2.30
+     - 2.60
+     -
+     -
+   * - slow_hot_low
+     - 21.61
+     - 2.92
+     - 2.36
+     -
+     -
+   * - fast_hot_low
+     - 23.76
+     - 2.68
+     - 1.43
+     -
+     -
+   * - fast_cold_high
+     - 24.58
+     - 2.08
+     - 1.59
+     - 1.254
+     - 0.193
+   * - slow_cold_high
+     - 22.56
+     - 2.26
+     - 2.48
+     - 1.280
+     - 0.102
+   * - typical_devices_slow_passives
+     - 22.66
+     - 2.51
+     - 2.32
+     -
+     -
+   * - typical_devices_fast_passives
+     - 23.80
+     - 2.47
+     - 1.58
+     -
+     -
+   * - slow_devices_typical_passives
+     - 22.72
+     - 2.58
+     - 1.99
+     -
+     -
+   * - fast_devices_typical_passives
+     - 23.68
+     - 2.41
+     - 1.82
+     -
+     -
+   * - slow_devices_fast_passives
+     - 23.29
+     - 2.57
+     - 1.66
+     -
+     -
+   * - fast_devices_slow_passives
+     - 23.10
+     - 2.44
+     - 2.22
+     -
+     -
+
+No bias current settled outside its design range at any crossing. The
+least conversion gain is at slow process, 70 C and 1.3 V, which none of the
+sign-off corners covers, so signoff/emel.toml keeps that crossing as the
+project row conv_gain_slow_hot, held to 20.8 dB. The greatest gain, 24.58
+dB at fast process, -20 C and 1.5 V, lies 1.8 dB above the 22.8 dB top of
+the gain budget (see the failure log).
