@@ -1,5 +1,5 @@
 EMEL conversion gain and supply current
-* CPU time of one run at tt: about 2 min (117 s) on one thread
+* CPU time of one run at tt: about 3.6 min (214 s) on one thread, with the bias and LNA extracted
 
 * KLU solves the extracted netlists' larger matrices about a third faster.
 .option klu

@@ -1,5 +1,5 @@
 EMEL input 1 dB compression
-* CPU time of one run at tt: about 9 min (524 s) on one thread
+* CPU time of one run at tt: about 13 min on one thread, with the bias and LNA extracted (953 s for the six-level deck of 9.79 us)
 
 * KLU solves the extracted netlists' larger matrices about a third faster.
 .option klu
@@ -9,12 +9,11 @@ EMEL input 1 dB compression
 
 vsup vdd 0 {vdd}
 
-* RF EMF stepped through five levels in one run
-* -60 dBm first, for the small-signal reference, then -48, -46, -44 and
-* -42 dBm; each later level settles for 0.3 us before its 1.215 us window.
-vamp amp 0 pwl(0 0.63246m 2.215u 0.63246m 2.216u 2.5179m 3.73u 2.5179m
-+ 3.731u 3.1698m 5.245u 3.1698m 5.246u 3.9905m 6.76u 3.9905m
-+ 6.761u 5.0238m 8.275u 5.0238m)
+* RF EMF stepped through four levels in one run
+* -60 dBm first, for the small-signal reference, then -47, -44.5 and -42 dBm;
+* each later level settles for 0.3 us before its 1.215 us window.
+vamp amp 0 pwl(0 0.63246m 2.215u 0.63246m 2.216u 2.8251m 3.73u 2.8251m
++ 3.731u 3.7673m 5.245u 3.7673m 5.246u 5.0238m 6.76u 5.0238m)
 bemf emf 0 v = v(amp)*sin(2*pi*200e6*time)
 rsrc emf src 50
 xrf src rfin vdd 0 rf_port
@@ -28,7 +27,7 @@ xtop vdd vdd vdd vdd 0 rfin lop lon ifout emel_top
 set wr_singlescale
 set wr_vecnames
 save v(load)
-tran 20p 8.275u 0.99u 100p
+tran 20p 6.76u 0.99u 100p
 wrdata p1db.dat v(load)
 .endc
 .end

@@ -1,5 +1,5 @@
 EMEL start-up and HBT voltages
-* CPU time of one run at tt: about 5 min (299 s, with its post-processing) on one thread
+* CPU time of one run at tt: about 13 min (787 s, with a 2.8 us settled run) on one thread, with the bias and LNA extracted
 
 * KLU solves the extracted netlists' larger matrices about a third faster.
 .option klu

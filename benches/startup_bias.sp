@@ -1,5 +1,5 @@
 EMEL bias start-up, LO quiet
-* CPU time of one run at tt: 8 s on one thread
+* CPU time of one run at tt: 15 s on one thread, with the bias extracted
 
 * KLU solves the extracted netlists' larger matrices about a third faster.
 .option klu

@@ -1,5 +1,5 @@
 EMEL conversion gain over temperature
-* CPU time of one run at tt: about 6 min (371 s) on one thread
+* CPU time of one run at tt: about 10 min (589 s) on one thread, with the bias and LNA extracted
 
 * KLU solves the extracted netlists' larger matrices about a third faster.
 .option klu

@@ -35,7 +35,9 @@ Q2 base swing at slow_cold
 At slow_cold Q2 falls to 78 uA while its signal current stays near 38 uA,
 so its Vbe swings 0.48 Vt at -46 dBm against the 0.4 Vt target. A variant
 with 40 Q2 units and R_E2 568 ohm reaches 0.39 Vt but costs 20 uA, 44 HBT
-instances and a larger gain spread, and was not taken. This entry is open.
+instances and a larger gain spread, and was not taken. Q2 has since become
+ten units on 350 ohm for noise, and its swing has not been measured again.
+This entry is open.
 
 Chain gain above its budget
 ---------------------------
@@ -65,7 +67,9 @@ Mixer compression
 Q3 is modulated about 80% at -46 dBm while its bypassed DC degeneration
 holds its average current, so the mixer alone compresses 0.40 to 0.64 dB
 at 35 mV peak. More unbypassed degeneration cut this only to 0.39 dB and
-cost 1.2 dB of gain. More Q3 current is the remaining fix. This entry is
+cost 1.2 dB of gain. More Q3 current is the remaining fix. Q3's RF
+degeneration has since been raised to 316 ohm for the gain at the hot end,
+and the mixer's own compression has not been measured again. This entry is
 open.
 
 Mixer tail current low

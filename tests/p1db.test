@@ -62,11 +62,23 @@ test p1db-1.2 {a reference at -51 dBm is already compressed and reads about -46.
     list [near $point [exact_p1db -51] 0.05] [near $point -46.3 0.1]
 } -result {1 1}
 
-test p1db-1.6 {the bench's five levels read the cubic's 1 dB point within 0.2 dB} -body {
-    set benchLevels {-60 -48 -46 -44 -42}
+test p1db-1.6 {the bench's four levels read a 1 dB point between them within 0.2 dB} -setup {
+    set savedK $::cubicK
+    set ::cubicK [expr {(1 - 10 ** (-1 / 20.0)) / (0.75 * [emf_peak -45.5] ** 2)}]
+} -body {
+    set benchLevels {-60 -47 -44.5 -42}
     set point [p1db $benchLevels [lmap level $benchLevels {cubic_gain $level}]]
     puts "    bench levels: [format %.3f $point] dBm, exact [format %.3f [exact_p1db -60]] dBm"
     near $point [exact_p1db -60] 0.2
+} -cleanup {
+    set ::cubicK $savedK
+} -result 1
+
+test p1db-1.7 {a 1 dB point below the bench's lowest step reads low, never high} -body {
+    set benchLevels {-60 -47 -44.5 -42}
+    set point [p1db $benchLevels [lmap level $benchLevels {cubic_gain $level}]]
+    puts "    below the steps: [format %.3f $point] dBm, exact [format %.3f [exact_p1db -60]] dBm"
+    expr {$point < [exact_p1db -60] && $point > -60}
 } -result 1
 
 test p1db-1.3 {pairs in reverse and shuffled order give the same point} -body {

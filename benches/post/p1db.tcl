@@ -5,8 +5,8 @@ source [file join [file dirname [info script]] common.tcl]
 set data [bench::data p1db.dat]
 
 # Levels and their windows, as stepped in the deck
-set levels {-60 -48 -46 -44 -42}
-set starts {1.0e-6 2.514e-6 4.029e-6 5.544e-6 7.059e-6}
+set levels {-60 -47 -44.5 -42}
+set starts {1.0e-6 2.514e-6 4.029e-6 5.544e-6}
 
 # Measure the gain at each level from the available power's EMF
 set gains {}
