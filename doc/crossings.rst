@@ -104,7 +104,8 @@ Results
 -------
 
 Every figure comes from ``signoff run crossings/emel_crossings.toml``
-(signoff 1.6c) of 2026-12-20, which ended in SIGNOFF PASS. The conversion
+(signoff 1.6c) of 2026-12-20, on the circuits, layouts and testbenches of
+commit b4741be, which ended in SIGNOFF PASS. The conversion
 gain is held to the specification's 20 dB and, as a stretch row, to the
 20.8 dB bottom of the gain budget. HBT breakdown was run only at the two
 1.5 V cold crossings, where the full start-up deck runs.

@@ -20,7 +20,7 @@ budget had left out the second stage (R_F2, R_E2 and the Q2 source) and the
 twice its 500/R_F1. Gain was moved into the first stage (R_F1 3.97 kohm,
 R_E2 595 ohm, Q2 five times the Q1 area), which brought the block alone to
 3.43 dB and the chain's bench to 3.52 dB at tt. The second stage was then
-reworked (see the entry on its noise below), which gives 2.53 dB at tt on
+reworked (see the entry on its noise below), which gives 2.52 dB at tt on
 the schematic and 2.49 dB on the extracted LNA.
 
 LNA reference pins too low at slow_cold
@@ -43,10 +43,15 @@ Chain gain above its budget
 ---------------------------
 The LNA was sized against an estimated mixer input of 2 pF in series with
 4 kohm. The mixer's real input is lighter, so the LNA gives 18.5 dB instead
-of 17 dB at tt, and the chain reaches 23.03 dB at tt and 23.61 dB at
-fast_hot, above the 22.8 dB top of its budget. The 20 dB limit and the
-compression limit are still met, but the extra gain costs compression
-headroom. Trimming R_F2 is the intended fix. This entry is open.
+of 17 dB at tt, and the chain reached 23.03 dB at tt and 23.61 dB at
+fast_hot, above the 22.8 dB top of its budget. After the noise rework and
+the mixer's new degeneration it reaches 23.24 dB at tt, 24.17 dB at
+fast_hot and 24.58 dB at the fast, cold, 1.5 V crossing, with the LNA
+extracted. The 20 dB limit and the compression limit are still met, but
+the extra gain costs compression headroom. Taking the top down by 1.8 dB
+would leave the slow, hot, 1.3 V crossing (21.61 dB) under the 20.8 dB
+bottom of the budget, because the spread over the crossings is 3 dB
+against a 2 dB budget. This entry is open.
 
 Mixer gain 1.3 dB low in the first cut
 --------------------------------------
@@ -223,3 +228,22 @@ the rails, and the Q2 emitter bus runs on past the row to R_E2. R_E2's
 guard ring, alone beside the first stage, reached ground only through the
 substrate until Metal1 tied it to the grounded end and a strap joined the
 outer ptap ring to the Q1 ring.
+
+CI over its 30 minutes with the blocks drawn
+--------------------------------------------
+With the bias and the LNA extracted, every transient of the chain costs
+about twice as much a time point as on the schematics, and the whole
+.ci/run rose from 22 minutes to well over 30. Three attempts were made, all
+on 8 cores. First, KLU in the transient decks, wide MOS fingers in both
+drawn blocks, the start-up ramp run ended at 8 us, the bias's own start-up
+deck with the LO quiet, the three configurations side by side and the
+compression testbench cut from six levels to five: 2247 s. Second, the
+compression testbench cut to four levels (-60, -47, -44.5 and -42 dBm),
+which bracket every 1 dB point that the -47 dBm limit decides: 2211 s. The
+run ends with the three start-up runs of about 15 minutes, which the tool
+starts after the compression runs, and the planted fault's conversion run
+of about 3 minutes. Third, a 400 ps step limit in the start-up ramp run
+gave the same figures to 2 mV and 0.001 us but saved under a tenth of its
+CPU time, because the LO sets the step there, so it was not taken. The
+start-up runs keep the LO on and no row, corner or sample was dropped, so
+the run stays at 36.9 minutes. This entry is open.

@@ -10,14 +10,14 @@ EMEL is a 200 MHz receive front end IP on IHP SG13G2 for the body-worn link betw
                                             emel_bias --> a reference current to each block
 ```
 
-| Block | Content |
-|---|---|
-| emel_bias | PTAT core of 4 and 32 npn units on rppd for the LNA and LO buffer, a second core on rsil whose current holds over temperature for the mixer, start-up, five reference outputs |
-| emel_lna | Q1 with the Miller feedback resistor R_F1, DC-coupled Q2 with emitter degeneration and feedback R_F2, filtered sg13_hv PMOS sources |
-| emel_mixer | degenerated Q3 biased by a 1:10 replica, folding resistor and cap_cmim into the switching pair Q4 and Q5, NMOS tail, IF load with a PMOS bleed carrying Q4's DC |
-| emel_lobuf | AC-coupled npn differential pair with rppd loads and an NMOS tail, DC-coupled to the switching pair |
+| Block | Content | Drawn |
+|---|---|---|
+| emel_bias | PTAT core of 4 and 32 npn units on rppd for the LNA and LO buffer, a second core on rsil whose current holds over temperature for the mixer, start-up, five reference outputs | yes, 43,456 um2 (232 by 187 um) |
+| emel_lna | Q1 (four units) with the Miller feedback resistor R_F1, DC-coupled Q2 (ten units) with emitter degeneration and a light feedback R_F2, filtered sg13_hv PMOS sources | yes, 16,910 um2 |
+| emel_mixer | Q3 of ten units with 316 ohm of RF degeneration, biased by a 1:10 replica on rsil, folding resistor and cap_cmim into the switching pair Q4 and Q5, NMOS tail, IF load with a PMOS bleed carrying Q4's DC | no |
+| emel_lobuf | AC-coupled npn differential pair with rppd loads and an NMOS tail, DC-coupled to the switching pair | no |
 
-Each block is one SPICE subcircuit in `circuits/`. `emel_top` connects them and brings out a supply pin for each block, so that the testbenches can measure each block's current.
+Each block is one SPICE subcircuit in `circuits/`. `emel_top` connects them, carries the wire loads between blocks, and brings out a supply pin for each block, so that the testbenches can measure each block's current. The drawn blocks are Magic Tcl scripts in `layout/`, built into GDS by `make layout`. Both pass the kit's KLayout DRC and match their schematics in LVS. Their pictures are `doc/emel_lna.png` and `doc/emel_bias.png`.
 
 ## Ports
 
@@ -31,51 +31,72 @@ Each block is one SPICE subcircuit in `circuits/`. `emel_top` connects them and 
 
 ## Results
 
-All figures come from the sign-off run `signoff run signoff/emel.toml` (signoff 1.6c) of 2026-12-20, on the schematics of every block. No block is drawn yet, so none is extracted, and no figure comes from the model, which is not built yet.
+All figures come from the CI run of commit 22488b0 (`bash .ci/run` in a fresh clone, signoff 1.6c, 2026-12-20), which ended with SIGNOFF OPEN on `signoff/emel.toml` (only the model's agreement open) and SIGNOFF PASS on `signoff/emel_lna.toml` and `signoff/emel_bias.toml`. In `signoff/emel.toml` the LNA and the bias are simulated as extracted from their layout, with wire capacitance, and the mixer and the LO buffer as schematics. The tool's own tables call such a chain figure "on the schematic", because two of its blocks have no layout. No figure comes from the model, which is not built yet.
 
-| Figure | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| Conversion gain, EMF to 600 ohm (dB) | at least 20 | 23.03 | 22.54 | 23.61 |
-| LNA noise figure at 200 MHz (dB) | at most 5, stretch 3.5 at tt | 3.52 | 3.26 | 3.74 |
-| LNA input resistance at 200 MHz (ohm) | target 450 to 550 at tt | 510 | 555 | 471 |
-| Input 1 dB compression (dBm) | at least -47 | -44.27 | -45.44 | -43.22 |
-| Input 1 dB compression, worst of 8 mismatch seeds (dBm) | at least -47 | -44.61 | | |
-| Conversion gain, worst of 8 mismatch seeds (dB) | at least 20 | 22.21 | | |
-| Gain spread from -20 to 70 C, typical process, 1.4 V (dB) | at most 2 | 1.75 | | |
-| Start-up, time within 2% after the ramp (us) | at most 5 | 1.94 | 2.64 | 1.37 |
-| Supply current (mA) | at most 1.3 | 1.142 | | |
-| Highest HBT Vce (V) | at most 1.4 | 1.154 | 1.226 | 1.065 |
-| Highest reverse HBT Veb (V) | at most 1.0 | 0.102 | 0.116 | 0.102 |
-| Least phase margin of the LNA loops (deg) | at least 45 | 104.2 | 101.6 | 105.3 |
-| Model against transistors, conversion gain (dB) | at most 0.5 | not built | | |
+| Figure | Limit | Netlist | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| Conversion gain, EMF to 600 ohm (dB) | at least 20 | LNA and bias extracted | 23.24 | 22.23 | 24.17 |
+| Conversion gain at slow process, 1.3 V and 70 C (dB) | at least 20.8 (project row) | LNA and bias extracted | | 21.61 | |
+| LNA noise figure at 200 MHz (dB) | at most 5, stretch 3.5 at tt | LNA and bias extracted | 2.49 | 2.30 | 2.64 |
+| LNA noise figure at 200 MHz (dB) | at most 5 | LNA extracted, alone drawn | 2.49 | 2.31 | 2.65 |
+| LNA input resistance at 200 MHz (ohm) | target 450 to 550 at tt | LNA and bias extracted | 501 | 535 | 469 |
+| Input 1 dB compression (dBm) | at least -47 | LNA and bias extracted | -44.06 | -45.32 | -43.06 |
+| Input 1 dB compression, worst of 8 mismatch seeds (dBm) | at least -47 | LNA and bias extracted | -44.04 | | |
+| Conversion gain, worst of 8 mismatch seeds (dB) | at least 20 | LNA and bias extracted | 22.59 | | |
+| Gain spread from -20 to 70 C, typical process, 1.4 V (dB) | at most 2 | LNA and bias extracted | 0.48 | | |
+| Start-up with the LO on, time within 2% after the ramp (us) | at most 5 | LNA and bias extracted | 1.91 | 2.60 | 1.34 |
+| Start-up with the LO quiet (us) | at most 5 | bias extracted | 2.00 | 2.70 | 1.41 |
+| Start-up with the LO quiet, worst of 8 mismatch seeds (us) | at most 5 | bias extracted | 2.02 | | |
+| Supply current (mA) | at most 1.3 | LNA and bias extracted | 1.146 | | |
+| Highest HBT Vce (V) | at most 1.4 | LNA and bias extracted | 1.162 | 1.239 | 1.171 |
+| Highest reverse HBT Veb (V) | at most 1.0 | LNA and bias extracted | 0.102 | 0.102 | 0.103 |
+| Least phase margin of the LNA loops (deg) | at least 45 | LNA and bias extracted | 100.6 | 98.0 | 104.1 |
+| Model against transistors, conversion gain (dB) | at most 0.5 | | not built | | |
 
-At tt the supply current divides into 0.316 mA in the LNA, 0.665 mA in the mixer, 0.067 mA in the LO buffer and 0.094 mA in the bias. The gain is 23.96 dB at -20 C and 22.22 dB at 70 C. The noise figure misses the stretch goal of 3.5 dB at tt by 0.02 dB, and a stretch goal gates nothing. The open items are listed in `signoff/pending`.
+At tt the supply current divides into 0.329 mA in the LNA, 0.658 mA in the mixer, 0.067 mA in the LO buffer and 0.092 mA in the bias. The gain is 23.47 dB at -20 C and 23.00 dB at 70 C. Both planted faults are caught: the mixer's bypass capacitor typed at a tenth of its size takes the slow, hot, low-supply gain below 20.8 dB, and the bias's PTAT source resistor drawn 30 um long fails LVS. The open items are listed in `signoff/pending`.
+
+Every block's shortest testbench was also run outside CI (`make crossings`) at twelve crossings of process, supply, temperature and passives, with the LNA and the bias extracted. Every row was met there, and the least conversion gain was 21.61 dB at slow process, 70 C and 1.3 V. The document Crossings records the corners and every figure.
 
 ## Using the project
 
-You need ngspice 45 with OSDI, the IHP SG13G2 PDK under `$PDK_ROOT`, tclsh 8.6 with tcllib, GNU make, and the sign-off tool `signoff`, which judges every figure against the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`.
+You need ngspice 45 with OSDI, the IHP SG13G2 PDK under `$PDK_ROOT`, Magic, Netgen and KLayout, a Python with the `klayout` module in `$PYTHON_EXE`, tclsh 8.6 with tcllib, GNU make, and the sign-off tool `signoff`, which judges every figure against the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`.
 
-Build everything and run every testbench at the typical corner:
+Build the layouts and run every testbench at the typical corner:
 
 ```
 make all
 ```
 
-Run the measurement tests and the whole sign-off at every corner:
+Run the whole sign-off of the three configurations side by side, then the measurement tests:
 
 ```
 make check
 ```
 
-`make long` runs the compression bench over 30 mismatch samples, which is too long for CI.
+| Configuration | Kind | What it judges |
+|---|---|---|
+| signoff/emel.toml | models | every locked row of the specification on the whole chain, with the LNA and the bias extracted |
+| signoff/emel_lna.toml | analog | DRC, LVS and the noise figure of the drawn LNA |
+| signoff/emel_bias.toml | analog | DRC, LVS and the start-up of the drawn bias, also over 8 mismatch seeds |
+
+A whole `bash .ci/run` of commit 22488b0 in a fresh clone took 36.9 minutes (2211 s) on 8 cores, over the 30 minutes aimed at (see the failure log). Longer runs are kept out of CI:
+
+| Target | Run |
+|---|---|
+| `make crossings` | each block's shortest testbench at the crossings of the corners |
+| `make noise` | each device's share of the source's noise at 200 MHz, LNA on its schematic at tt |
+| `make plots` | the layout pictures under doc/, from the built GDS |
+| `make long` | the compression testbench over 30 mismatch samples |
 
 ## Layout of the repository
 
 | Folder | Content |
 |---|---|
 | circuits | one subcircuit a block, and emel_top |
+| layout | the Magic scripts of the drawn blocks, the npn unit generator and the GDS finishing step |
 | benches | ngspice testbenches, the shared bench ports, and their post-processing in Tcl |
 | meas | the Tcl measurement package `emelmeas` |
 | tests | tcltest suite of the measurement package, its inputs, and planted faults |
-| signoff | the locked limits, the sign-off configuration and the pending list |
-| doc | the design review table and the log of design failures |
+| signoff | the locked limits, the sign-off configurations and the pending list |
+| crossings | the configuration of the crossings run |
+| doc | the design review table, the crossings, the log of design failures and the layout pictures |
