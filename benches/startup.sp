@@ -30,11 +30,8 @@ set wr_vecnames
 
 * Bias currents as drops on their own source resistors
 * Only labelled nets survive extraction, so no current is read from a device.
-save v(vdd) v(xtop.xbias.sa) v(xtop.xbias.sc) v(xtop.xbias.snl1) v(xtop.xbias.snl2)
-save v(xtop.xbias.srep) v(xtop.xbias.ssw) v(xtop.xbias.slo)
-save v(xtop.xlna.sp1) v(xtop.xlna.sp2)
-save v(xtop.xmixer.degen) v(xtop.xmixer.tail_source) v(xtop.xlobuf.tail_source)
-save i(vilna) v(xtop.xmixer.sink_source)
+set currents = ( v(vdd) v(xtop.xbias.sa) v(xtop.xbias.sc) v(xtop.xbias.snl1) v(xtop.xbias.snl2) v(xtop.xbias.srep) v(xtop.xbias.ssw) v(xtop.xbias.slo) v(xtop.xlna.sp1) v(xtop.xlna.sp2) v(xtop.xlna.e2) i(vilna) v(xtop.xmixer.replica_emitter) v(xtop.xmixer.emitter_a) v(xtop.xmixer.degen) v(xtop.xmixer.tail_source) v(xtop.xmixer.sink_source) v(xtop.xlobuf.tail_source) )
+save $currents
 
 * HBT terminals, one set a group of units that share their nodes
 save v(xtop.xbias.pa) v(xtop.xbias.pg) v(xtop.xbias.eb)
@@ -50,14 +47,14 @@ save v(xtop.xlobuf.pair_emitter) v(ref)
 
 * Run from the conducting operating point for the settled values
 tran 50p 1.75u 0 100p
-wrdata settled.dat v(vdd) v(xtop.xbias.sa) v(xtop.xbias.sc) v(xtop.xbias.snl1) v(xtop.xbias.snl2) v(xtop.xbias.srep) v(xtop.xbias.ssw) v(xtop.xbias.slo) v(xtop.xlna.sp1) v(xtop.xlna.sp2) v(xtop.xlna.e2) i(vilna) v(xtop.xmixer.replica_emitter) v(xtop.xmixer.emitter_a) v(xtop.xmixer.degen) v(xtop.xmixer.tail_source) v(xtop.xmixer.sink_source) v(xtop.xlobuf.tail_source)
+wrdata settled.dat $currents
 let supply = v(ref)[0]
 
 * Ramp the supply from 0 V in 1 us
 * The run ends at 8 us, because the limit falls 5 us after the ramp.
 alter @vsup[pwl] = [ 0 0 1u $&supply 20u $&supply ]
 tran 50p 8u 0 200p
-wrdata ramp.dat v(vdd) v(xtop.xbias.sa) v(xtop.xbias.sc) v(xtop.xbias.snl1) v(xtop.xbias.snl2) v(xtop.xbias.srep) v(xtop.xbias.ssw) v(xtop.xbias.slo) v(xtop.xlna.sp1) v(xtop.xlna.sp2) v(xtop.xlna.e2) i(vilna) v(xtop.xmixer.replica_emitter) v(xtop.xmixer.emitter_a) v(xtop.xmixer.degen) v(xtop.xmixer.tail_source) v(xtop.xmixer.sink_source) v(xtop.xlobuf.tail_source)
+wrdata ramp.dat $currents
 
 * Write the peak Vce and reverse Veb of every HBT group from t = 0
 let vce_bias_qa = vecmax(v(xtop.xbias.pa))

@@ -173,11 +173,11 @@ times as long for each time point as on the schematics. Over 1.2 us at tt
 fingers back into one device each saved a further 63 s, and dropping every
 wire capacitance saved about 30 s. Magic's generator extracts each finger
 as its own PSP device, and the drawn blocks held 166 PMOS devices against 15
-in the schematics. The transient decks now use KLU,
-which took the same run to 131.4 s with the same conversion gain to 0.0001
-dB on the schematic, and the MOS rows are drawn with fewer, wider fingers.
-The step limit was not raised, because 200 ps moved the conversion gain by
-0.18 dB.
+in the schematics. The transient decks now use KLU, which took the same run
+to 131.4 s and gave the same conversion gain to 0.0001 dB on the schematic.
+The MOS rows are drawn with fewer, wider fingers (the bias's 118 MOS devices
+became 75, the LNA's 63 PMOS became 34). The step limit was not raised,
+because 200 ps moved the conversion gain by 0.18 dB.
 
 LNA second stage noise
 ----------------------
@@ -228,6 +228,14 @@ the rails, and the Q2 emitter bus runs on past the row to R_E2. R_E2's
 guard ring, alone beside the first stage, reached ground only through the
 substrate until Metal1 tied it to the grounded end and a strap joined the
 outer ptap ring to the Q1 ring.
+
+Wide fingers in the bias's mirror rows
+--------------------------------------
+With 24 um fingers in the stable row, P+ lay more than 20 um from the
+row's well tap and failed LU.a at 37 places. A second ntap now runs under
+every PMOS row whose fingers exceed 18 um, tied to vcc. Moving the ns link
+of the start-up sense dropped a Metal3 to Metal4 via and left the gates of
+xmns and xmnoff2 open in LVS. The via was put back.
 
 CI over its 30 minutes with the blocks drawn
 --------------------------------------------
