@@ -1,18 +1,18 @@
 # EMEL build, characterisation and sign-off
 
 CONFIGS := signoff/emel.toml signoff/emel_lna.toml signoff/emel_bias.toml
-BENCHES := conv nf p1db tempco startup stab
+BENCHES := conv nf p1db tempco startup stab model
 DRAWN := emel_lna emel_bias
 TCLSH ?= tclsh
 PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all build layout characterise check test signoff crossings noise plots long clean
+.PHONY: all build layout model characterise check test signoff crossings noise cascade curves plots long clean
 
 all: build characterise
 
-# Draw the blocks and read every sign-off configuration
-build: layout
+# Draw the blocks, compile the model and read every sign-off configuration
+build: layout model
 	for config in $(CONFIGS); do signoff validate $$config || exit 1; done
 
 layout: $(DRAWN:%=build/layout/%.gds)
@@ -23,6 +23,12 @@ build/layout/npn13G2_nx%.gds: layout/npn_unit.py
 build/layout/%.gds: layout/%.tcl layout/finish_gds.py build/layout/npn13G2_nx1.gds build/layout/npn13G2_nx2.gds
 	$(MAGIC) layout/$*.tcl </dev/null
 	$(PYTHON_EXE) layout/finish_gds.py $@ $@
+
+model: build/model/emel_fe.osdi
+
+build/model/emel_fe.osdi: model/emel_fe.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # Run every bench at the typical corner
 characterise: build
@@ -48,6 +54,12 @@ test:
 # Runs kept out of CI
 noise:
 	$(TCLSH) benches/post/noise_breakdown.tcl
+
+cascade:
+	$(TCLSH) benches/post/cascade_nf.tcl
+
+curves: build
+	$(TCLSH) benches/post/curves.tcl
 
 plots: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/emel_lna.gds doc/emel_lna.png build/layout/emel_bias.gds doc/emel_bias.png

@@ -11,39 +11,14 @@ set loops {
     lna_stage2 emel_lna {out c1} c1 xtop.xlna.c1
 }
 
-foreach variable {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR PDK_ROOT} {
-    if {![info exists ::env($variable)]} {
-        error "$variable is not set"
-    }
-}
-set runDir $::env(SIGNOFF_DIR)
-
-proc readFile {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc writeFile {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # Write the spiceinit that loads the kit's compiled models
-set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
-set init "set num_threads=1\nset ng_nomodcheck\n"
-foreach model {psp103.osdi psp103_nqs.osdi r3_cmc.osdi mosvar.osdi} {
-    append init "osdi [file join $osdi $model]\n"
-}
-writeFile [file join $runDir .spiceinit] $init
+set runDir [bench::commandSetup]
 cd $runDir
 
-set header [readFile $::env(SIGNOFF_HEADER)]
-set cells [readFile $::env(SIGNOFF_NETLIST)]
-set top [readFile [file join $root circuits emel_top.sp]]
-set ports [readFile [file join $root benches ports.sp]]
+set header [bench::readFile $::env(SIGNOFF_HEADER)]
+set cells [bench::readFile $::env(SIGNOFF_NETLIST)]
+set top [bench::readFile [file join $root circuits emel_top.sp]]
+set ports [bench::readFile [file join $root benches ports.sp]]
 
 # Run both injections for every loop
 set margins {}
@@ -77,7 +52,7 @@ wrdata ${loop}_$run.dat vr vi ir ii
 .end
 "
         set deckPath [file join $runDir ${loop}_$run.sp]
-        writeFile $deckPath $deck
+        bench::writeFile $deckPath $deck
         puts "stab: $loop, $run injection"
         if {[catch {exec ngspice -b $deckPath >& [file join $runDir ${loop}_$run.log]} message]} {
             error "ngspice failed on $loop ($run): $message"

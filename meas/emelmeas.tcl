@@ -5,8 +5,8 @@ package provide emelmeas 1.0
 
 namespace eval emelmeas {
     namespace export read_wrdata dft_bin gain_db p1db settle_time worst \
-        noise_figure_db loop_margin average moving_average read_figures \
-        tian_return_ratio cut_loop
+        noise_figure_db read_noise loop_margin average moving_average read_figures \
+        tian_return_ratio cut_loop fit_cubic iip3_dbm cubic_iip3_amplitude
 
     # Decimal numbers only, as ngspice prints them
     # A leading zero is refused because Tcl reads 010 as octal.
@@ -274,6 +274,91 @@ proc emelmeas::p1db {levels_dbm gains_db} {
         (no compression up to [lindex $pairs end 0] dBm)"
 }
 
+# Cubic fit to single-tone responses
+
+# A tone of peak A comes out of y = a1 x + a3 x^3 with a fundamental of
+# a1 A + 0.75 a3 A^3, so the gain is a straight line in A^2.
+proc emelmeas::fit_cubic {amplitudes responses} {
+    if {[llength $amplitudes] != [llength $responses]} {
+        error "fit_cubic: [llength $amplitudes] amplitudes but [llength $responses] responses"
+    }
+    if {[llength $amplitudes] < 2} {
+        error "fit_cubic: at least two points are needed"
+    }
+    foreach amplitude $amplitudes {
+        if {![IsFinite $amplitude] || $amplitude <= 0} {
+            error "fit_cubic: amplitude \"$amplitude\" is not a positive finite number"
+        }
+    }
+    foreach response $responses {
+        if {![IsFinite $response]} {
+            error "fit_cubic: response \"$response\" is not a finite number"
+        }
+    }
+
+    # Take the gain at each squared amplitude
+    set squares [lmap amplitude $amplitudes {expr {double($amplitude) ** 2}}]
+    set gains [lmap amplitude $amplitudes response $responses {
+        expr {double($response) / $amplitude}
+    }]
+    if {[::tcl::mathfunc::min {*}$squares] == [::tcl::mathfunc::max {*}$squares]} {
+        error "fit_cubic: every amplitude is the same, so the cubic term is undefined"
+    }
+
+    # Fit the line about the means
+    set count [llength $squares]
+    set meanSquare [expr {[::tcl::mathop::+ {*}$squares] / $count}]
+    set meanGain [expr {[::tcl::mathop::+ {*}$gains] / $count}]
+    set spread 0.0
+    set covariance 0.0
+    foreach square $squares gain $gains {
+        set spread [expr {$spread + ($square - $meanSquare) ** 2}]
+        set covariance [expr {$covariance + ($square - $meanSquare) * ($gain - $meanGain)}]
+    }
+    set slope [expr {$covariance / $spread}]
+    set linear [expr {$meanGain - $slope * $meanSquare}]
+    set cubic [expr {$slope / 0.75}]
+    if {!(abs($linear) < Inf && abs($cubic) < Inf)} {
+        error "fit_cubic: the fit overflows at these amplitudes"
+    }
+    return [dict create linear $linear cubic $cubic]
+}
+
+# Third-order intercept from one two-tone level
+
+proc emelmeas::iip3_dbm {input_dbm fundamental im3} {
+    if {![IsFinite $input_dbm]} {
+        error "iip3_dbm: input level \"$input_dbm\" is not a finite number"
+    }
+    foreach {name value} [list fundamental $fundamental im3 $im3] {
+        if {![IsFinite $value] || $value <= 0} {
+            error "iip3_dbm: $name is \"$value\", not a positive finite number"
+        }
+    }
+    if {$im3 >= $fundamental} {
+        error "iip3_dbm: im3 $im3 is not below the fundamental $fundamental,\
+            so the level is too near the intercept to extrapolate from"
+    }
+
+    # The product rises 3 dB for each dB of input, so the intercept lies
+    # above the input by half the dB gap between the tone and its product.
+    return [expr {$input_dbm + 20.0 * log10(double($fundamental) / $im3) / 2.0}]
+}
+
+# Intercept amplitude of y = a1 x + a3 x^3
+
+proc emelmeas::cubic_iip3_amplitude {a1 a3} {
+    foreach {name value} [list a1 $a1 a3 $a3] {
+        if {![IsFinite $value]} {
+            error "cubic_iip3_amplitude: $name is \"$value\", not a finite number"
+        }
+        if {$value == 0} {
+            error "cubic_iip3_amplitude: $name is zero, so there is no intercept"
+        }
+    }
+    return [expr {sqrt(4.0 / 3.0 * abs(double($a1) / $a3))}]
+}
+
 # Settling time
 
 proc emelmeas::settle_time {times values settled tol t_ref} {
@@ -459,6 +544,79 @@ proc emelmeas::read_figures {path} {
         error "read_figures: $path holds no figures"
     }
     return $figures
+}
+
+# Device totals of an ngspice noise print
+
+# The file is the noise1 plot's "print all" at one frequency. Part names can
+# hold spaces (r3_cmc), and PSP prints two flicker terms under one name, so a
+# repeated name is allowed for a part but never for a total. A part's name is
+# its device's name followed by _ and the part. Returns a dict of frequency,
+# onoise (the output density) and totals (each device's density squared).
+proc emelmeas::read_noise {path} {
+    if {[catch {open $path r} channel]} {
+        error "read_noise: $channel"
+    }
+    set text [read $channel]
+    close $channel
+
+    # Read every printed vector
+    set densities [dict create]
+    set repeated {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^\s*(\S.*?)\s*=\s*(\S+)\s*$} $line -> name value] || ![IsFinite $value]} {
+            error "read_noise: $path line $number is not \"name = number\": $line"
+        }
+        if {[dict exists $densities $name]} {
+            lappend repeated $name
+        }
+        dict set densities $name $value
+    }
+    foreach name {frequency onoise_spectrum} {
+        if {![dict exists $densities $name]} {
+            error "read_noise: $path has no $name"
+        }
+    }
+
+    # Keep each device's total
+    set totals [dict create]
+    dict for {name value} $densities {
+        if {![string match onoise_* $name] || $name eq "onoise_spectrum"} {
+            continue
+        }
+        set part 0
+        foreach index [lsearch -all [split $name ""] _] {
+            if {$index > 6 && [dict exists $densities [string range $name 0 $index-1]]} {
+                set part 1
+                break
+            }
+        }
+        if {$part} {
+            continue
+        }
+        if {$name in $repeated} {
+            error "read_noise: $path prints the device total $name twice"
+        }
+        dict set totals [string range $name 7 end] [expr {double($value) ** 2}]
+    }
+    if {![dict size $totals]} {
+        error "read_noise: $path holds no device noise"
+    }
+
+    # Check that the totals add up to the output noise
+    set output [expr {double([dict get $densities onoise_spectrum]) ** 2}]
+    set sum [tcl::mathop::+ {*}[dict values $totals]]
+    if {$output <= 0 || abs($sum / $output - 1) > 0.005} {
+        error [format "read_noise: device totals in %s add up to %.4g of the output noise" \
+            $path [expr {$output > 0 ? $sum / $output : Inf}]]
+    }
+    return [dict create frequency [dict get $densities frequency] \
+        onoise [dict get $densities onoise_spectrum] totals $totals]
 }
 
 # Return ratio from Tian's two injections

@@ -59,4 +59,60 @@ test noise-2.4 {a density that is not a number} -body {
     noise_figure_db inf 1e-17 27
 } -returnCodes error -match glob -result {*not a finite number*}
 
+# Device totals of a noise print
+set casesDir [file join [file dirname [file normalize [info script]]] cases]
+set noisePrint [file join $casesDir noise_print.txt]
+set scratchFiles {}
+
+proc printVariant {name edit} {
+    set channel [open $::noisePrint r]
+    set text [read $channel]
+    close $channel
+    set text [uplevel 1 [list apply [list text $edit] $text]]
+    set channel [file tempfile path $name]
+    puts -nonewline $channel $text
+    close $channel
+    lappend ::scratchFiles $path
+    return $path
+}
+
+test noise-3.1 {each device total is kept and squared, its parts are not} -body {
+    set totals [dict get [read_noise $noisePrint] totals]
+    lmap name [lsort [dict keys $totals]] {
+        format "%s %.3g" $name [dict get $totals $name]
+    }
+} -result {{d.xif.xesdn.diodevss_2kv 9e-18} {n.xtop.xlna.xmp1.sg13_hv_pmos 1.6e-17} {n.xtop.xlna.xrf1.nr1 1.44e-16} {rsrc 2.5e-17}}
+
+test noise-3.2 {the output density and frequency are returned} -body {
+    set noise [read_noise $noisePrint]
+    format "%.4g %.6g" [dict get $noise frequency] [dict get $noise onoise]
+} -result {2e+08 1.39284e-08}
+
+test noise-3.3 {totals that fall short of the output noise} -body {
+    read_noise [printVariant short.txt {string map {"onoise_rsrc = 5.0" "onoise_rsrc = 4.0"} $text}]
+} -returnCodes error -match glob -result {*add up to 0.95*}
+
+test noise-3.4 {a device total printed twice} -body {
+    read_noise [printVariant twice.txt {
+        string map {"onoise_rsrc = 5.0000000000e-09" "onoise_rsrc = 5.0000000000e-09\nonoise_rsrc = 5.0000000000e-09"} $text
+    }]
+} -returnCodes error -match glob -result {*total onoise_rsrc twice*}
+
+test noise-3.5 {a garbled density} -body {
+    read_noise [printVariant garbled.txt {string map {"1.2000000000e-08" "1.2000000000e-0x"} $text}]
+} -returnCodes error -match glob -result {*line 10 is not*}
+
+test noise-3.6 {no output density} -body {
+    read_noise [printVariant nospectrum.txt {regsub -line {^onoise_spectrum.*$} $text ""}]
+} -returnCodes error -match glob -result {*no onoise_spectrum*}
+
+test noise-3.7 {an empty print} -body {
+    read_noise [file join $casesDir empty.txt]
+} -returnCodes error -match glob -result {*no frequency*}
+
+test noise-3.8 {a missing file} -body {
+    read_noise [file join $casesDir no_such_print.txt]
+} -returnCodes error -match glob -result {read_noise: couldn't open*}
+
+file delete {*}$scratchFiles
 cleanupTests

@@ -31,3 +31,77 @@ proc bench::ifAmplitude {data t0} {
     set load [dict get $data v(load)]
     return [lindex [emelmeas::dft_bin $times $load $ifFreq $t0 [expr {$t0 + $window}]] 0]
 }
+
+# Return the EMF amplitude for an available power in dBm on 50 ohm
+proc bench::emf {level} {
+    return [expr {sqrt(8 * 50 * 1e-3 * 10 ** ($level / 10.0))}]
+}
+
+# Read and write whole files
+proc bench::readFile {path} {
+    if {[catch {open $path r} channel]} {
+        error "readFile: $channel"
+    }
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc bench::writeFile {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Check a command bench's settings and write its spiceinit
+# The kit's compiled models come first, then any of the project's own.
+proc bench::commandSetup {args} {
+    foreach variable {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR PDK_ROOT} {
+        if {![info exists ::env($variable)]} {
+            error "$variable is not set"
+        }
+    }
+    set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
+    set init "set num_threads=1\nset ng_nomodcheck\n"
+    foreach model {psp103.osdi psp103_nqs.osdi r3_cmc.osdi mosvar.osdi} {
+        append init "osdi [file join $osdi $model]\n"
+    }
+    foreach model $args {
+        if {![file isfile $model]} {
+            error "the compiled model $model is missing"
+        }
+        append init "osdi [file normalize $model]\n"
+    }
+    writeFile [file join $::env(SIGNOFF_DIR) .spiceinit] $init
+    return $::env(SIGNOFF_DIR)
+}
+
+# Run decks side by side in the run folder and wait for every one
+# Each deck is NAME.sp with its log in NAME.log; a failed run or an
+# ngspice error line fails the bench.
+proc bench::runDecks {runDir args} {
+    set pipes {}
+    foreach name $args {
+        puts "running $name"
+        flush stdout
+        set deck [file join $runDir $name.sp]
+        set log [file join $runDir $name.log]
+        lappend pipes $name [open "|ngspice -b [list $deck] >& [list $log]" w]
+    }
+    set failed {}
+    foreach {name pipe} $pipes {
+        if {[catch {close $pipe} message]} {
+            lappend failed "$name ($message)"
+        }
+    }
+    foreach name $args {
+        set log [readFile [file join $runDir $name.log]]
+        set errors [regexp -all -inline -line {^.*(?:[Ee]rror|interrupted).*$} $log]
+        if {[llength $errors]} {
+            lappend failed "$name ([lindex $errors 0])"
+        }
+    }
+    if {[llength $failed]} {
+        error "ngspice failed: [join $failed {, }]"
+    }
+}

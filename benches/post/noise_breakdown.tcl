@@ -15,15 +15,6 @@ proc addTo {dictName key value} {
     dict set table $key $value
 }
 
-proc readFile {path} {
-    if {[catch {open $path r} channel]} {
-        error "noise_breakdown: $channel"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Check the kit and the simulator
 if {![info exists ::env(PDK_ROOT)]} {
     error "noise_breakdown: PDK_ROOT is not set"
@@ -41,7 +32,7 @@ if {![file isfile $deck]} {
 }
 
 # Read the deck's temperature for the 290 K source reference
-set temps [regexp -all -inline -line {^\.temp\s+(\S+)\s*$} [readFile $deck]]
+set temps [regexp -all -inline -line {^\.temp\s+(\S+)\s*$} [bench::readFile $deck]]
 if {[llength $temps] != 2 || ![string is double -strict [lindex $temps 1]]} {
     error "noise_breakdown: $deck needs exactly one .temp line with a number"
 }
@@ -60,7 +51,7 @@ cd $runDir
 if {[catch {exec ngspice -b $deck >& $log} message]} {
     error "noise_breakdown: ngspice failed, see $log: $message"
 }
-set errors [regexp -all -inline -line {^.*(?:[Ee]rror|interrupted).*$} [readFile $log]]
+set errors [regexp -all -inline -line {^.*(?:[Ee]rror|interrupted).*$} [bench::readFile $log]]
 if {[llength $errors]} {
     error "noise_breakdown: ngspice reported [lindex $errors 0] (see $log)"
 }
@@ -74,66 +65,14 @@ foreach name {rin_ohm lna_gain_db} {
     bench::figure $name [dict get $match $name]
 }
 
-# Read every printed noise vector
-# Part names can hold spaces (r3_cmc), and PSP prints two flicker terms under
-# one name, so a repeated name is allowed for a part but never for a total.
-set path [file join $runDir noise_breakdown.txt]
-set densities [dict create]
-set repeated {}
-set number 0
-foreach line [split [readFile $path] \n] {
-    incr number
-    if {[string trim $line] eq ""} {
-        continue
-    }
-    if {![regexp {^\s*(\S.*?)\s*=\s*(\S+)\s*$} $line -> name value]
-            || ![string is double -strict $value]
-            || !(abs($value) < Inf)} {
-        error "noise_breakdown: $path line $number is not \"name = number\": $line"
-    }
-    if {[dict exists $densities $name]} {
-        lappend repeated $name
-    }
-    dict set densities $name $value
+# Read each device's total
+set noise [emelmeas::read_noise [file join $runDir noise_breakdown.txt]]
+if {abs([dict get $noise frequency] / $frequency - 1) > 1e-6} {
+    error "noise_breakdown: the noise run is at [dict get $noise frequency] Hz, not $frequency"
 }
-foreach name {frequency onoise_spectrum onoise_rsrc} {
-    if {![dict exists $densities $name]} {
-        error "noise_breakdown: $path has no $name"
-    }
-}
-if {abs([dict get $densities frequency] / $frequency - 1) > 1e-6} {
-    error "noise_breakdown: $path is at [dict get $densities frequency] Hz, not $frequency"
-}
-
-# Keep each device's total
-# A part's name is its device's name followed by _ and the part.
-set totals [dict create]
-dict for {name value} $densities {
-    if {![string match onoise_* $name] || $name eq "onoise_spectrum"} {
-        continue
-    }
-    set part 0
-    foreach index [lsearch -all [split $name ""] _] {
-        if {$index > 6 && [dict exists $densities [string range $name 0 $index-1]]} {
-            set part 1
-            break
-        }
-    }
-    if {$part} {
-        continue
-    }
-    if {$name in $repeated} {
-        error "noise_breakdown: $path prints the device total $name twice"
-    }
-    dict set totals [string range $name 7 end] [expr {$value ** 2}]
-}
-
-# Check that the totals add up to the output noise
-set output [expr {[dict get $densities onoise_spectrum] ** 2}]
-set sum [tcl::mathop::+ {*}[dict values $totals]]
-if {abs($sum / $output - 1) > 0.005} {
-    error [format "noise_breakdown: device totals add up to %.4f of the output noise" \
-        [expr {$sum / $output}]]
+set totals [dict get $noise totals]
+if {![dict exists $totals rsrc]} {
+    error "noise_breakdown: the noise run has no rsrc"
 }
 
 # Name each contribution by its device instance
@@ -207,4 +146,4 @@ puts [format "  %-36s %7.4f" "$restCount devices below $listFloor" $rest]
 bench::figure lna_stage1_share [dict get $stages first]
 bench::figure lna_stage2_share [dict get $stages second]
 bench::figure mixer_share [dict get $stages mixer]
-bench::figure lna_nf_db [emelmeas::noise_figure_db $output [dict get $totals rsrc] $temp]
+bench::figure lna_nf_db [emelmeas::noise_figure_db [expr {[dict get $noise onoise] ** 2}] [dict get $totals rsrc] $temp]

@@ -11,7 +11,7 @@ set starts {1.0e-6 2.514e-6 4.029e-6 5.544e-6}
 # Measure the gain at each level from the available power's EMF
 set gains {}
 foreach level $levels t0 $starts {
-    set emf [expr {sqrt(8 * 50 * 1e-3 * 10 ** ($level / 10.0))}]
+    set emf [bench::emf $level]
     set gain [emelmeas::gain_db [bench::ifAmplitude $data $t0] $emf]
     puts [format "level %g dBm: gain %.3f dB" $level $gain]
     lappend gains $gain
