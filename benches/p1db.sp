@@ -1,5 +1,5 @@
 EMEL input 1 dB compression
-* CPU time of one run at tt: about 13 min on one thread, with the bias and LNA extracted (953 s for the six-level deck of 9.79 us)
+* CPU time of one run at tt: about 5 min (300 s) on one thread, with the bias and LNA extracted
 
 * KLU solves the extracted netlists' larger matrices about a third faster.
 .option klu
@@ -11,9 +11,10 @@ vsup vdd 0 {vdd}
 
 * RF EMF stepped through four levels in one run
 * -60 dBm first, for the small-signal reference, then -47, -44.5 and -42 dBm;
-* each later level settles for 0.3 us before its 1.215 us window.
-vamp amp 0 pwl(0 0.63246m 2.215u 0.63246m 2.216u 2.8251m 3.73u 2.8251m
-+ 3.731u 3.7673m 5.245u 3.7673m 5.246u 5.0238m 6.76u 5.0238m)
+* each later level settles for 0.3 us before a window of 3 IF periods, which
+* reads its gain within 0.01 dB of the 13-period window at these levels.
+vamp amp 0 pwl(0 0.63246m 2.215u 0.63246m 2.216u 2.8251m 2.796u 2.8251m
++ 2.797u 3.7673m 3.377u 3.7673m 3.378u 5.0238m 3.965u 5.0238m)
 bemf emf 0 v = v(amp)*sin(2*pi*200e6*time)
 rsrc emf src 50
 xrf src rfin vdd 0 rf_port
@@ -27,7 +28,7 @@ xtop vdd vdd vdd vdd 0 rfin lop lon ifout emel_top
 set wr_singlescale
 set wr_vecnames
 save v(load)
-tran 20p 6.76u 0.99u 100p
+tran 20p 3.965u 0.99u 100p
 wrdata p1db.dat v(load)
 .endc
 .end

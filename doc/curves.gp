@@ -9,7 +9,8 @@ set key bottom left
 set output "doc/conv_gain.png"
 set xlabel "Available input power (dBm)"
 set ylabel "Conversion gain (dB)"
-set yrange [14:25]
+set xrange [-70:-26]
+set yrange [10:25]
 plot data."/model_gain.txt" using 1:2 with lines lw 2 title "Verilog-A model, fitted at tt", \
      data."/chain_gain.txt" using 1:2 with points pt 7 ps 1.2 title "Transistors, LNA and bias extracted, tt"
 

@@ -28,7 +28,7 @@ module emel_fe(rfin, lop, lon, ifout);
     parameter real cout = 0 from [0:inf);
     parameter real vout = 1.2;
 
-    real vin, vrf, irf, switching;
+    real vin, vlna, vrf, irf, switching, peak;
 
     analog begin
         // input resistance and capacitance at rfin
@@ -38,12 +38,25 @@ module emel_fe(rfin, lop, lon, ifout);
         V(sense) <+ V(rfin) - vin_dc + white_noise(vn * vn, "input");
 
         // LNA with its cubic term
+        // A compressing cubic is held at its peak beyond it, so that the
+        // output saturates there instead of turning back.
         vin = V(sense);
-        V(lna) <+ a1 * vin + a3 * vin * vin * vin;
+        vlna = a1 * vin + a3 * vin * vin * vin;
+        if (a1 * a3 < 0) begin
+            peak = sqrt(-a1 / (3 * a3));
+            if (abs(vin) > peak)
+                vlna = (vin > 0 ? 2 : -2) * a1 * peak / 3;
+        end
+        V(lna) <+ vlna;
 
         // transconductor and switching pair
         vrf = V(lna);
         irf = gm * (vrf + m3 * vrf * vrf * vrf);
+        if (m3 < 0) begin
+            peak = sqrt(-1 / (3 * m3));
+            if (abs(vrf) > peak)
+                irf = (vrf > 0 ? 2 : -2) * gm * peak / 3;
+        end
         switching = 0.5 * (1 + tanh(V(lop, lon) / vsw));
         I(ifout) <+ -switching * irf;
 

@@ -23,13 +23,17 @@ proc bench::figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
-# Return the IF amplitude across the load over one window
-proc bench::ifAmplitude {data t0} {
+# Return the IF amplitude across the load over one window, 13 IF periods
+# unless a shorter length is given
+proc bench::ifAmplitude {data t0 {length {}}} {
     variable ifFreq
     variable window
+    if {$length eq ""} {
+        set length $window
+    }
     set times [dict get $data time]
     set load [dict get $data v(load)]
-    return [lindex [emelmeas::dft_bin $times $load $ifFreq $t0 [expr {$t0 + $window}]] 0]
+    return [lindex [emelmeas::dft_bin $times $load $ifFreq $t0 [expr {$t0 + $length}]] 0]
 }
 
 # Return the EMF amplitude for an available power in dBm on 50 ohm

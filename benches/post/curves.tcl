@@ -87,6 +87,7 @@ let s11_re = real(s11)
 let s11_im = imag(s11)
 wrdata lna_match.dat s11_re s11_im
 noise v(xtop.lnaout) vemf lin 101 150meg 250meg
+setplot noise1
 wrdata lna_noise.dat inoise_spectrum
 .endc
 .end
@@ -95,7 +96,7 @@ wrdata lna_noise.dat inoise_spectrum
 # Sweep the model's conversion gain over input power
 # Each level settles for 0.3 us before its 13-period IF window, as in the p1db bench.
 set levels {}
-for {set level -70} {$level <= -30} {incr level 2} {
+for {set level -70} {$level <= -26} {incr level 2} {
     lappend levels $level
 }
 set settle 0.3e-6

@@ -6,13 +6,15 @@ set data [bench::data p1db.dat]
 
 # Levels and their windows, as stepped in the deck
 set levels {-60 -47 -44.5 -42}
-set starts {1.0e-6 2.514e-6 4.029e-6 5.544e-6}
+set starts {1.0e-6 2.515e-6 3.096e-6 3.677e-6}
+set short [expr {3 / $bench::ifFreq}]
+set lengths [list $bench::window $short $short $short]
 
 # Measure the gain at each level from the available power's EMF
 set gains {}
-foreach level $levels t0 $starts {
+foreach level $levels t0 $starts length $lengths {
     set emf [bench::emf $level]
-    set gain [emelmeas::gain_db [bench::ifAmplitude $data $t0] $emf]
+    set gain [emelmeas::gain_db [bench::ifAmplitude $data $t0 $length] $emf]
     puts [format "level %g dBm: gain %.3f dB" $level $gain]
     lappend gains $gain
 }
