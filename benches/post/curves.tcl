@@ -128,7 +128,7 @@ nfe rfin lop lon ifout emel_fe_fit
 set wr_singlescale
 set wr_vecnames
 save v(load)
-tran 20p $time 0.99u 100p
+tran 20p [expr {$time + 5e-9}] 0.99u 100p
 wrdata model_sweep.dat v(load)
 .endc
 .end
