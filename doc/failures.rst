@@ -255,3 +255,75 @@ gave the same figures to 2 mV and 0.001 us but saved under a tenth of its
 CPU time, because the LO sets the step there, so it was not taken. The
 start-up runs keep the LO on and no row, corner or sample was dropped, so
 the run stays at 36.9 minutes. This entry is open.
+
+Noise plot numbered after the runs before it
+--------------------------------------------
+The model testbench's small-signal deck runs an operating point and three
+AC analyses before .noise, and ngspice named the noise spectrum noise3, so
+``setplot noise1`` failed. The deck now prints the spectrum straight after
+the noise run, while it is still the current plot. That holds for a noise
+run at one frequency only. The curves' sweep over 101 frequencies left
+another plot current and failed with "no such vector inoise_spectrum", so
+it names noise1, which is right there because one AC run comes before it.
+
+Model chain overwrote the transistor chain's data
+-------------------------------------------------
+Both chains are made from the conv testbench, which writes conv.dat, so the
+model chain's run replaced the transistor chain's waveform and a hand rerun
+of the fit read a gain error of 0. Each copy of the deck now writes its own
+file, and the testbench fails unless exactly one wrdata line is renamed.
+
+Window end past the last time point
+-----------------------------------
+The block runs stopped exactly at the end of their last window, and
+wrdata's nine digits put the last time point a few femtoseconds before it,
+so dft_bin refused the window. The runs now go on 5 ns past it.
+
+Model gain turned back past the cubic's peak
+--------------------------------------------
+The first model's curve of gain against input power fell from 12.5 dB at
+-32 dBm to -25 dB at -30 dBm, because a compressing cubic turns back past
+its peak and its output passes through zero. Each cubic term is now held at
+its peak beyond it, so the output saturates. The peaks lie at 15 mV at rfin
+and 0.28 V at lnaout at tt, well above the levels of the model testbench,
+whose figures did not move.
+
+Frozen LO pulled the IF output into saturation
+----------------------------------------------
+With the LO frozen for the cascade noise estimate, Q4 sinks the whole tail
+through the 10 kohm load, and the first run split the tail 248 to 59 uA
+between Q4 and Q5, with the load resistor past its rated voltage. Switching
+leaves Q4 only half the tail on average. The estimate's mixer deck now holds
+ifout at its balanced-LO operating point through a 1 H choke, which is open
+at 10.7 MHz, and the tail splits 0.9999 to Q4.
+
+Frozen LO levels lost between analyses
+--------------------------------------
+In the cascade mixer deck, a vector made with let after op stays in that
+op's plot, so a later ``alter ... = $&vector`` after other analyses failed
+with "no such variable" and the off state repeated the on state. Only the
+script's search of the log for errors caught it. The levels are now copied
+into control variables with set.
+
+Cascade noise raised by IF-band feed-through
+--------------------------------------------
+The frozen-LO method leaves out noise at 10.7 MHz from the source, the match
+and the LNA, which the mixer passes to the IF through the LO's mean value. A
+copy of the conversion testbench with its tone at 10.7 MHz gave 17.46 dB
+from the EMF to the load with the LO running, against 23.28 dB frozen on, a
+ratio of 0.51 as the mean of the switching function predicts. Counted, this
+term adds 1.40 of the source's noise and takes the single-sideband estimate
+from 6.06 to 7.35 dB at tt (``make cascade``). The bleed's reference is the
+largest source on the IF side (0.50 of the source's noise), because the
+17:1 bleed mirror copies it into the IF node. A high-pass ahead of Q3 and an
+RC filter at the bleed's gate would lower both, and neither has been tried.
+This entry is open.
+
+Model IIP3 under its stretch goal at slow_cold
+----------------------------------------------
+The model's two-tone IIP3 is -34.96 dBm at tt and -36.07 dBm at slow_cold,
+0.07 dB under the -36 dBm stretch goal, because the cubic terms of the LNA
+and of the transconductor, each taken against its own gain, grow by about
+36% at slow_cold. The chain's 1 dB compression point there (-45.32 dBm)
+agrees with it. No change was made, since the row is a stretch goal and
+the limits that gate are met. This entry is open.

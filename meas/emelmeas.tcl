@@ -23,9 +23,10 @@ proc emelmeas::IsFinite {text} {
     return $finite
 }
 
+# Tcl's double() reads 010 as octal 8, so every value is held to the decimal form first.
 proc emelmeas::CheckNumbers {caller name values} {
     foreach value $values {
-        if {[catch {expr {abs(double($value)) < Inf}} finite] || !$finite} {
+        if {![IsFinite [string trim $value]]} {
             error "$caller: $name holds \"$value\", which is not a finite number"
         }
     }

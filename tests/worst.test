@@ -39,4 +39,8 @@ test worst-2.3 {an unknown mode} -body {
     worst least {1 2}
 } -returnCodes error -match glob -result {*not min or max*}
 
+test worst-2.4 {a value with a leading zero, which Tcl reads as octal} -body {
+    worst min {9 010}
+} -returnCodes error -match glob -result {*"010", which is not a finite number*}
+
 cleanupTests

@@ -17,6 +17,8 @@ EMEL is a 200 MHz receive front end IP on IHP SG13G2 for the body-worn link betw
 | emel_mixer | Q3 of ten units with 316 ohm of RF degeneration, biased by a 1:10 replica on rsil, folding resistor and cap_cmim into the switching pair Q4 and Q5, NMOS tail, IF load with a PMOS bleed carrying Q4's DC | no |
 | emel_lobuf | AC-coupled npn differential pair with rppd loads and an NMOS tail, DC-coupled to the switching pair | no |
 
+A Verilog-A model of the whole front end, `model/emel_fe.va`, is fitted from the block simulations at each corner, agrees with the transistors on conversion gain, and serves the records too long to simulate on transistors. The document Datasheet gives the pins, the figures with their sources, the curves, the cascade noise estimate and the model.
+
 Each block is one SPICE subcircuit in `circuits/`. `emel_top` connects them, carries the wire loads between blocks, and brings out a supply pin for each block, so that the testbenches can measure each block's current. The drawn blocks are Magic Tcl scripts in `layout/`, built into GDS by `make layout`. Both pass the kit's KLayout DRC and match their schematics in LVS. Their pictures are `doc/emel_lna.png` and `doc/emel_bias.png`.
 
 ## Ports
@@ -31,7 +33,7 @@ Each block is one SPICE subcircuit in `circuits/`. `emel_top` connects them, car
 
 ## Results
 
-All figures come from the CI run of commit 22488b0 (`bash .ci/run` in a fresh clone, signoff 1.6c, 2026-12-20), which ended with SIGNOFF OPEN on `signoff/emel.toml` (only the model's agreement open) and SIGNOFF PASS on `signoff/emel_lna.toml` and `signoff/emel_bias.toml`. In `signoff/emel.toml` the LNA and the bias are simulated as extracted from their layout, with wire capacitance, and the mixer and the LO buffer as schematics. The tool's own tables call such a chain figure "on the schematic", because two of its blocks have no layout. No figure comes from the model, which is not built yet.
+The transistor figures come from the CI run of commit 22488b0 (`bash .ci/run` in a fresh clone, signoff 1.6c, 2026-12-20), and the CI run of commit 8a0d517, whose circuits are the same, gave the same figures. In `signoff/emel.toml` the LNA and the bias are simulated as extracted from their layout, with wire capacitance, and the mixer and the LO buffer as schematics. The tool's own tables call such a chain figure "on the schematic", because two of its blocks have no layout. The model figures come from `signoff sim signoff/emel.toml model --corner CORNER` at each corner on commit bf69845, which adds the model to the circuits of 8a0d517.
 
 | Figure | Limit | Netlist | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -51,17 +53,22 @@ All figures come from the CI run of commit 22488b0 (`bash .ci/run` in a fresh cl
 | Highest HBT Vce (V) | at most 1.4 | LNA and bias extracted | 1.162 | 1.239 | 1.171 |
 | Highest reverse HBT Veb (V) | at most 1.0 | LNA and bias extracted | 0.102 | 0.102 | 0.103 |
 | Least phase margin of the LNA loops (deg) | at least 45 | LNA and bias extracted | 100.6 | 98.0 | 104.1 |
-| Model against transistors, conversion gain (dB) | at most 0.5 | | not built | | |
+| Conversion gain of the model (dB) | at least 20 (project row) | model | 23.24 | 22.21 | 24.17 |
+| Model against transistors, conversion gain (dB) | at most 0.5 | model and LNA and bias extracted | 0.004 | 0.020 | 0.002 |
+| Two-tone IIP3 of the model (dBm) | stretch, at least -36 | model | -34.96 | -36.07 | -33.82 |
+| LNA noise figure of the model (dB) | | model | 2.50 | 2.31 | 2.65 |
 
-At tt the supply current divides into 0.329 mA in the LNA, 0.658 mA in the mixer, 0.067 mA in the LO buffer and 0.092 mA in the bias. The gain is 23.47 dB at -20 C and 23.00 dB at 70 C. Both planted faults are caught: the mixer's bypass capacitor typed at a tenth of its size takes the slow, hot, low-supply gain below 20.8 dB, and the bias's PTAT source resistor drawn 30 um long fails LVS. The open items are listed in `signoff/pending`.
+At tt the supply current divides into 0.329 mA in the LNA, 0.658 mA in the mixer, 0.067 mA in the LO buffer and 0.092 mA in the bias. The gain is 23.47 dB at -20 C and 23.00 dB at 70 C. The model's IIP3 misses its stretch goal at slow_cold by 0.07 dB, which gates nothing. The planted faults are caught: the mixer's bypass capacitor typed at a tenth of its size takes the slow, hot, low-supply gain below 20.8 dB, the bias's PTAT source resistor drawn 30 um long fails LVS, and the mixer's IF load resistor typed at a tenth of its length takes the model's gain to 17.83 dB at tt (a `signoff sim` run of the patched copy). The open items are listed in `signoff/pending`.
 
 Every block's shortest testbench was also run outside CI (`make crossings`) at twelve crossings of process, supply, temperature and passives, with the LNA and the bias extracted. Every row was met there, and the least conversion gain was 21.61 dB at slow process, 70 C and 1.3 V. The document Crossings records the corners and every figure.
 
 ## Using the project
 
-You need ngspice 45 with OSDI, the IHP SG13G2 PDK under `$PDK_ROOT`, Magic, Netgen and KLayout, a Python with the `klayout` module in `$PYTHON_EXE`, tclsh 8.6 with tcllib, GNU make, and the sign-off tool `signoff`, which judges every figure against the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`.
+You need ngspice 45 with OSDI, OpenVAF, the IHP SG13G2 PDK under `$PDK_ROOT`, Magic, Netgen and KLayout, a Python with the `klayout` module in `$PYTHON_EXE`, tclsh 8.6 with tcllib, GNU make, and the sign-off tool `signoff`, which judges every figure against the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`.
 
-Build the layouts and run every testbench at the typical corner:
+`make curves` also needs gnuplot (Debian's gnuplot-nox).
+
+Build the layouts and the model, and run every testbench at the typical corner:
 
 ```
 make all
@@ -85,6 +92,8 @@ A whole `bash .ci/run` of commit 22488b0 in a fresh clone took 36.9 minutes (221
 |---|---|
 | `make crossings` | each block's shortest testbench at the crossings of the corners |
 | `make noise` | each device's share of the source's noise at 200 MHz, LNA on its schematic at tt |
+| `make cascade` | the single-sideband cascade noise estimate at tt on the schematics |
+| `make curves` | the datasheet's curves, from the model and compression testbenches at tt |
 | `make plots` | the layout pictures under doc/, from the built GDS |
 | `make long` | the compression testbench over 30 mismatch samples |
 
@@ -93,10 +102,11 @@ A whole `bash .ci/run` of commit 22488b0 in a fresh clone took 36.9 minutes (221
 | Folder | Content |
 |---|---|
 | circuits | one subcircuit a block, and emel_top |
+| model | the Verilog-A model of the front end |
 | layout | the Magic scripts of the drawn blocks, the npn unit generator and the GDS finishing step |
 | benches | ngspice testbenches, the shared bench ports, and their post-processing in Tcl |
 | meas | the Tcl measurement package `emelmeas` |
 | tests | tcltest suite of the measurement package, its inputs, and planted faults |
 | signoff | the locked limits, the sign-off configurations and the pending list |
 | crossings | the configuration of the crossings run |
-| doc | the design review table, the crossings, the log of design failures and the layout pictures |
+| doc | the datasheet and its curves, the design review table, the crossings, the log of design failures and the layout pictures |
