@@ -1,5 +1,5 @@
 # Verilog-A model fit and agreement
-# CPU time of one run at tt: about 11 min on one thread a run, 5 min of wall time
+# CPU time of one run at tt: about 9 min (540 s) on one thread, in runs side by side that take 4.4 min
 
 source [file join [file dirname [info script]] post common.tcl]
 

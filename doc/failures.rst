@@ -254,7 +254,15 @@ of about 3 minutes. Third, a 400 ps step limit in the start-up ramp run
 gave the same figures to 2 mV and 0.001 us but saved under a tenth of its
 CPU time, because the LO sets the step there, so it was not taken. The
 start-up runs keep the LO on and no row, corner or sample was dropped, so
-the run stays at 36.9 minutes. This entry is open.
+the run stayed at 36.9 minutes. A fourth attempt came with the model
+testbench, which adds a run of about 5 minutes at each corner and its
+fault's rerun at the end. The compression testbench now reads its three
+upper levels over 3 IF periods instead of 13, which moves each level's
+gain by at most 0.01 dB and cuts a run at tt from about 11 minutes to 5.
+The 1 dB points moved from -44.06, -45.32 and -43.06 dBm to -44.08, -45.37
+and -43.08 dBm. The whole .ci/run of commit 87fdbb9 took 35.4 minutes (2125 s). The
+start-up runs and the model runs now overlap near the end, and the two
+fault reruns, about 6 minutes, close the run. This entry is open.
 
 Noise plot numbered after the runs before it
 --------------------------------------------
@@ -324,6 +332,6 @@ Model IIP3 under its stretch goal at slow_cold
 The model's two-tone IIP3 is -34.96 dBm at tt and -36.07 dBm at slow_cold,
 0.07 dB under the -36 dBm stretch goal, because the cubic terms of the LNA
 and of the transconductor, each taken against its own gain, grow by about
-36% at slow_cold. The chain's 1 dB compression point there (-45.32 dBm)
+36% at slow_cold. The chain's 1 dB compression point there (-45.37 dBm)
 agrees with it. No change was made, since the row is a stretch goal and
 the limits that gate are met. This entry is open.

@@ -33,7 +33,7 @@ Each block is one SPICE subcircuit in `circuits/`. `emel_top` connects them, car
 
 ## Results
 
-The transistor figures come from the CI run of commit 22488b0 (`bash .ci/run` in a fresh clone, signoff 1.6c, 2026-12-20), and the CI run of commit 8a0d517, whose circuits are the same, gave the same figures. In `signoff/emel.toml` the LNA and the bias are simulated as extracted from their layout, with wire capacitance, and the mixer and the LO buffer as schematics. The tool's own tables call such a chain figure "on the schematic", because two of its blocks have no layout. The model figures come from `signoff sim signoff/emel.toml model --corner CORNER` at each corner on commit bf69845, which adds the model to the circuits of 8a0d517.
+All figures come from the CI run of commit 87fdbb9 (`bash .ci/run` in a fresh clone, signoff 1.6c, 2026-12-21), which ended with SIGNOFF PASS on all three configurations. In `signoff/emel.toml` the LNA and the bias are simulated as extracted from their layout, with wire capacitance, and the mixer and the LO buffer as schematics. The tool's own tables call such a chain figure "on the schematic", because two of its blocks have no layout. The model's figures come from the model testbench, which fits the model at each corner from the same netlists.
 
 | Figure | Limit | Netlist | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -42,8 +42,8 @@ The transistor figures come from the CI run of commit 22488b0 (`bash .ci/run` in
 | LNA noise figure at 200 MHz (dB) | at most 5, stretch 3.5 at tt | LNA and bias extracted | 2.49 | 2.30 | 2.64 |
 | LNA noise figure at 200 MHz (dB) | at most 5 | LNA extracted, alone drawn | 2.49 | 2.31 | 2.65 |
 | LNA input resistance at 200 MHz (ohm) | target 450 to 550 at tt | LNA and bias extracted | 501 | 535 | 469 |
-| Input 1 dB compression (dBm) | at least -47 | LNA and bias extracted | -44.06 | -45.32 | -43.06 |
-| Input 1 dB compression, worst of 8 mismatch seeds (dBm) | at least -47 | LNA and bias extracted | -44.04 | | |
+| Input 1 dB compression (dBm) | at least -47 | LNA and bias extracted | -44.08 | -45.37 | -43.08 |
+| Input 1 dB compression, worst of 8 mismatch seeds (dBm) | at least -47 | LNA and bias extracted | -44.01 | | |
 | Conversion gain, worst of 8 mismatch seeds (dB) | at least 20 | LNA and bias extracted | 22.59 | | |
 | Gain spread from -20 to 70 C, typical process, 1.4 V (dB) | at most 2 | LNA and bias extracted | 0.48 | | |
 | Start-up with the LO on, time within 2% after the ramp (us) | at most 5 | LNA and bias extracted | 1.91 | 2.60 | 1.34 |
@@ -58,7 +58,7 @@ The transistor figures come from the CI run of commit 22488b0 (`bash .ci/run` in
 | Two-tone IIP3 of the model (dBm) | stretch, at least -36 | model | -34.96 | -36.07 | -33.82 |
 | LNA noise figure of the model (dB) | | model | 2.50 | 2.31 | 2.65 |
 
-At tt the supply current divides into 0.329 mA in the LNA, 0.658 mA in the mixer, 0.067 mA in the LO buffer and 0.092 mA in the bias. The gain is 23.47 dB at -20 C and 23.00 dB at 70 C. The model's IIP3 misses its stretch goal at slow_cold by 0.07 dB, which gates nothing. The planted faults are caught: the mixer's bypass capacitor typed at a tenth of its size takes the slow, hot, low-supply gain below 20.8 dB, the bias's PTAT source resistor drawn 30 um long fails LVS, and the mixer's IF load resistor typed at a tenth of its length takes the model's gain to 17.83 dB at tt (a `signoff sim` run of the patched copy). The open items are listed in `signoff/pending`.
+At tt the supply current divides into 0.329 mA in the LNA, 0.658 mA in the mixer, 0.067 mA in the LO buffer and 0.092 mA in the bias. The gain is 23.47 dB at -20 C and 23.00 dB at 70 C. The model's IIP3 misses its stretch goal at slow_cold by 0.07 dB, which gates nothing. The planted faults are caught: the mixer's bypass capacitor typed at a tenth of its size takes the slow, hot, low-supply gain to 20.30 dB, below 20.8 dB, the bias's PTAT source resistor drawn 30 um long fails LVS, and the mixer's IF load resistor typed at a tenth of its length takes the model's gain to 17.83, 16.94 and 18.56 dB at the three corners. The open items are listed in `signoff/pending`.
 
 Every block's shortest testbench was also run outside CI (`make crossings`) at twelve crossings of process, supply, temperature and passives, with the LNA and the bias extracted. Every row was met there, and the least conversion gain was 21.61 dB at slow process, 70 C and 1.3 V. The document Crossings records the corners and every figure.
 
@@ -86,7 +86,7 @@ make check
 | signoff/emel_lna.toml | analog | DRC, LVS and the noise figure of the drawn LNA |
 | signoff/emel_bias.toml | analog | DRC, LVS and the start-up of the drawn bias, also over 8 mismatch seeds |
 
-A whole `bash .ci/run` of commit 22488b0 in a fresh clone took 36.9 minutes (2211 s) on 8 cores, over the 30 minutes aimed at (see the failure log). Longer runs are kept out of CI:
+A whole `bash .ci/run` of commit 87fdbb9 in a fresh clone took 35.4 minutes (2125 s) on 8 cores, over the 30 minutes aimed at (see the failure log). Longer runs are kept out of CI:
 
 | Target | Run |
 |---|---|

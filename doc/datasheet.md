@@ -40,7 +40,7 @@ The source column says where each figure comes from:
 - **model**: the Verilog-A model, fitted at the same corner from the extracted block runs;
 - **estimate**: built from noise runs on the schematics, because ngspice has no periodic noise analysis.
 
-Gain and compression are referred to the EMF of the 50 ohm source and its available power. The transistor figures come from the CI run of commit 8a0d517 (`bash .ci/run` in a fresh clone, signoff 1.6c). The model figures come from `signoff sim signoff/emel.toml model --corner CORNER` at each corner on commit bf69845, whose circuits are those of 8a0d517.
+Gain and compression are referred to the EMF of the 50 ohm source and its available power. The transistor and model figures come from the CI run of commit 87fdbb9 (`bash .ci/run` in a fresh clone, signoff 1.6c), and the cascade estimate from `make cascade` on commit bf69845, whose circuits are the same.
 
 | Parameter | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
@@ -48,7 +48,7 @@ Gain and compression are referred to the EMF of the 50 ohm source and its availa
 | Conversion gain at slow process, 1.3 V and 70 C (dB) | at least 20.8 (project row) | | 21.61 | | extracted |
 | LNA noise figure at 200 MHz (dB) | at most 5, 3.5 at tt as a stretch goal | 2.49 | 2.30 | 2.64 | extracted |
 | LNA input resistance at 200 MHz (ohm) | | 501 | 535 | 469 | extracted |
-| Input 1 dB compression (dBm) | at least -47 | -44.06 | -45.32 | -43.06 | extracted |
+| Input 1 dB compression (dBm) | at least -47 | -44.08 | -45.37 | -43.08 | extracted |
 | Gain spread from -20 to 70 C at tt and 1.4 V (dB) | at most 2 | 0.48 | | | extracted |
 | Start-up after a 1 us supply ramp, every bias current within 2% (us) | at most 5 | 1.91 | 2.60 | 1.34 | extracted |
 | Supply current (mA) | at most 1.3 | 1.146 | | | extracted |
@@ -60,7 +60,7 @@ Gain and compression are referred to the EMF of the 50 ohm source and its availa
 | LNA noise figure at 200 MHz (dB) | | 2.50 | 2.31 | 2.65 | model |
 | Single-sideband cascade noise figure (dB) | | 7.35 | | | estimate |
 
-At tt the supply current divides into 0.329 mA in the LNA, 0.658 mA in the mixer, 0.067 mA in the LO buffer and 0.092 mA in the bias. Over 8 fixed-seed mismatch samples at tt the least conversion gain is 22.59 dB and the least 1 dB compression point is -44.04 dBm. The model's IIP3 misses its stretch goal at slow_cold by 0.07 dB, where the chain's 1 dB compression point is lowest. The model's noise figure, read at ifout with the switch held on, agrees with the transistors' within 0.01 dB at every corner.
+At tt the supply current divides into 0.329 mA in the LNA, 0.658 mA in the mixer, 0.067 mA in the LO buffer and 0.092 mA in the bias. Over 8 fixed-seed mismatch samples at tt the least conversion gain is 22.59 dB and the least 1 dB compression point is -44.01 dBm. The model's IIP3 misses its stretch goal at slow_cold by 0.07 dB, where the chain's 1 dB compression point is lowest. The model's noise figure, read at ifout with the switch held on, agrees with the transistors' within 0.01 dB at every corner.
 
 ## Curves
 
@@ -94,7 +94,7 @@ Without the feed-through term the estimate is 6.06 dB. The image band counts ful
 
 The Verilog-A model `model/emel_fe.va` has the pins rfin, lop, lon and ifout and is built with `make model` into `build/model/emel_fe.osdi`, which ngspice loads with `osdi`. It is an input resistance with capacitance at rfin, an input noise voltage, the LNA's voltage gain with a cubic term, a transconductor with its own cubic term whose current is steered to ifout by 0.5(1 + tanh(V(lop, lon)/vsw)), and the IF output resistance with capacitance around a DC level.
 
-The model testbench fits every parameter at the corner it runs at. It runs the LNA with its real load (the whole front end with the LO quiet), and the mixer and LO buffer from the LNA's own output impedance (the whole front end with the RF source at zero and a current driven into lnaout). The transconductance is then scaled so that the model's mixer alone gives the mixer run's conversion. The model and the transistor chain finally run through the same conversion testbench and window. The fitted card is written as `emel_fe_fit.mod` in the testbench's run folder.
+The model testbench fits every parameter at the corner it runs at, and the table gives the fit of the CI run of commit 87fdbb9. It runs the LNA with its real load (the whole front end with the LO quiet), and the mixer and LO buffer from the LNA's own output impedance (the whole front end with the RF source at zero and a current driven into lnaout). The transconductance is then scaled so that the model's mixer alone gives the mixer run's conversion. The model and the transistor chain finally run through the same conversion testbench and window. The fitted card is written as `emel_fe_fit.mod` in the testbench's run folder.
 
 | Parameter | Meaning | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -114,4 +114,4 @@ The switching voltage vsw is 10 mV at every corner. The LO buffer's gain of abou
 
 - The conversion gain lies above the 22.8 dB top of its budget at tt and fast_hot (24.58 dB at the fast, cold, 1.5 V crossing).
 - The cascade noise figure counts the IF-band noise of the source and LNA that the mixer passes. A high-pass ahead of the transconductor, or a filter on the bleed's reference, would lower it, and neither is built.
-- A whole CI run takes longer than the 30 minutes aimed at.
+- A whole CI run takes 35.4 minutes on 8 cores, longer than the 30 minutes aimed at.
