@@ -335,3 +335,11 @@ and of the transconductor, each taken against its own gain, grow by about
 36% at slow_cold. The chain's 1 dB compression point there (-45.37 dBm)
 agrees with it. No change was made, since the row is a stretch goal and
 the limits that gate are met. This entry is open.
+
+Measured numbers read as octal
+------------------------------
+The measurement package's common number check passed every value through
+Tcl's double(), which reads 010 as octal 8, so a garbled field with a
+leading zero was taken as a number by dft_bin, worst and the other procs
+that use it. The check now holds each value to the decimal form that
+ngspice prints before it is used, and a worst case with 010 must fail.

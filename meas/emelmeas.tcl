@@ -5,7 +5,7 @@ package provide emelmeas 1.0
 
 namespace eval emelmeas {
     namespace export read_wrdata dft_bin gain_db p1db settle_time worst \
-        noise_figure_db read_noise loop_margin average moving_average read_figures \
+        noise_figure_db read_noise noise_device loop_margin average moving_average read_figures \
         tian_return_ratio cut_loop fit_cubic iip3_dbm cubic_iip3_amplitude
 
     # Decimal numbers only, as ngspice prints them
@@ -618,6 +618,26 @@ proc emelmeas::read_noise {path} {
     }
     return [dict create frequency [dict get $densities frequency] \
         onoise [dict get $densities onoise_spectrum] totals $totals]
+}
+
+# Device instance that holds a noise source
+
+# name is a device total's name from read_noise (n.xtop.xlna.x0.nr1), and
+# containers lists the subcircuit instances that hold devices (xtop,
+# xtop.xlna). The type letter is dropped, and so is anything inside a kit
+# cell, so that the name stops at the instance in the project's netlist.
+proc emelmeas::noise_device {name containers} {
+    set segments [split $name .]
+    if {[llength $segments] > 1} {
+        set segments [lrange $segments 1 end]
+    }
+    set depth 0
+    for {set index 1} {$index < [llength $segments]} {incr index} {
+        if {[join [lrange $segments 0 $index-1] .] in $containers} {
+            set depth $index
+        }
+    }
+    return [join [lrange $segments 0 $depth] .]
 }
 
 # Return ratio from Tian's two injections

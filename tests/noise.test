@@ -114,5 +114,28 @@ test noise-3.8 {a missing file} -body {
     read_noise [file join $casesDir no_such_print.txt]
 } -returnCodes error -match glob -result {read_noise: couldn't open*}
 
+# Device instance of a noise source
+set containers {xrf xtop xtop.xlna xtop.xmixer}
+
+test noise-4.1 {a device inside a kit cell is named by its instance} -body {
+    noise_device n.xtop.xlna.xrf1.nr1 $containers
+} -result xtop.xlna.xrf1
+
+test noise-4.2 {an extracted device keeps its own name} -body {
+    noise_device n.xtop.xlna.x0.nr1 $containers
+} -result xtop.xlna.x0
+
+test noise-4.3 {a bench part in a port subcircuit} -body {
+    noise_device r.xrf.rcoil $containers
+} -result xrf.rcoil
+
+test noise-4.4 {a top-level resistor, which has no type letter in its name} -body {
+    noise_device rsrc $containers
+} -result rsrc
+
+test noise-4.5 {a device in a subcircuit that is not listed stops at that instance} -body {
+    noise_device d.xif.xesdn.diodevss_2kv $containers
+} -result xif
+
 file delete {*}$scratchFiles
 cleanupTests

@@ -52,22 +52,6 @@ proc number {value what} {
     return $value
 }
 
-# Name the device instance that holds a noise source
-# The type letter is dropped, and so is anything inside a kit cell.
-proc deviceOf {name containers} {
-    set segments [split $name .]
-    if {[llength $segments] > 1} {
-        set segments [lrange $segments 1 end]
-    }
-    set depth 0
-    for {set index 1} {$index < [llength $segments]} {incr index} {
-        if {[join [lrange $segments 0 $index-1] .] in $containers} {
-            set depth $index
-        }
-    }
-    return [join [lrange $segments 0 $depth] .]
-}
-
 # Read one noise print into device powers at the output, in V^2/Hz
 proc readNoise {runDir file frequency containers} {
     set path [file join $runDir $file]
@@ -80,7 +64,7 @@ proc readNoise {runDir file frequency containers} {
     }
     set devices [dict create]
     dict for {name power} [dict get $noise totals] {
-        set device [deviceOf $name $containers]
+        set device [emelmeas::noise_device $name $containers]
         dict set devices $device [expr {[valueOrZero $devices $device] + $power}]
     }
     return [dict create output [expr {[dict get $noise onoise] ** 2}] devices $devices]

@@ -76,22 +76,10 @@ if {![dict exists $totals rsrc]} {
 }
 
 # Name each contribution by its device instance
-# The type letter is dropped, and so is anything inside a kit cell.
 set shares [dict create]
 set reference [expr {[dict get $totals rsrc] * 290.0 / ($temp + 273.15)}]
 dict for {name power} $totals {
-    set segments [split $name .]
-    if {[llength $segments] > 1} {
-        set segments [lrange $segments 1 end]
-    }
-    set depth 0
-    for {set index 1} {$index < [llength $segments]} {incr index} {
-        if {[join [lrange $segments 0 $index-1] .] in $containers} {
-            set depth $index
-        }
-    }
-    set device [join [lrange $segments 0 $depth] .]
-    addTo shares $device [expr {$power / $reference}]
+    addTo shares [emelmeas::noise_device $name $containers] [expr {$power / $reference}]
 }
 dict unset shares rsrc
 
