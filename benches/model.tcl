@@ -387,6 +387,14 @@ set inputNoise [dict get [emelmeas::read_figures model_noise.txt] inoise_spectru
 set sourceNoise [expr {4 * 1.380649e-23 * ($temp + 273.15) * 50.0}]
 set modelNf [emelmeas::noise_figure_db [expr {$inputNoise ** 2}] $sourceNoise $temp]
 
+# Refer each stage's own intercept to the available power at the EMF
+# These show which stage sets the two-tone figure.
+proc emfDbm {amplitude} {
+    expr {10 * log10($amplitude ** 2 / (8 * 50) / 1e-3)}
+}
+set lnaIntercept [emelmeas::cubic_iip3_amplitude $a1 $a3]
+set mixerIntercept [expr {[emelmeas::cubic_iip3_amplitude 1 $m3] / $a1}]
+
 # Report the fit and the agreement
 bench::figure lna_rin_ohm $rin
 bench::figure lna_cin_ff [expr {1e15 * $cin}]
@@ -399,6 +407,8 @@ bench::figure mixer_cubic $m3
 bench::figure mixer_gm_ms [expr {1e3 * $gm}]
 bench::figure if_rout_ohm $rout
 bench::figure if_cout_ff [expr {1e15 * $cout}]
+bench::figure lna_iip3_dbm [emfDbm [expr {$lnaIntercept / $matchAc}]]
+bench::figure mixer_iip3_dbm [emfDbm [expr {$mixerIntercept / $matchAc}]]
 bench::figure model_nf_db $modelNf
 bench::figure chain_gain_db $chainGain
 bench::figure model_gain_db $modelGain

@@ -285,7 +285,15 @@ Window end past the last time point
 -----------------------------------
 The block runs stopped exactly at the end of their last window, and
 wrdata's nine digits put the last time point a few femtoseconds before it,
-so dft_bin refused the window. The runs now go on 5 ns past it.
+so dft_bin refused the window. The runs now go on 5 ns past it. The
+curves' model sweep met the same refusal later and was given the same 5 ns.
+
+Side-by-side runs refused by Tcl's pipe
+---------------------------------------
+The first helper that starts the model testbench's decks side by side
+opened each ngspice as a read pipe with its output sent to a log, which Tcl
+refuses ("standard output was redirected"), so no deck ran. Each ngspice is
+now opened as a write pipe, and closing it waits for its exit status.
 
 Model gain turned back past the cubic's peak
 --------------------------------------------

@@ -51,6 +51,20 @@ proc emelmeas::CheckSeries {caller times values} {
     }
 }
 
+# Whole text of a file, with the caller's name on any error
+
+proc emelmeas::ReadText {caller path} {
+    if {[catch {open $path r} channel]} {
+        error "$caller: $channel"
+    }
+    set failed [catch {read $channel} text]
+    close $channel
+    if {$failed} {
+        error "$caller: cannot read $path: $text"
+    }
+    return $text
+}
+
 # Linear interpolation on a sorted abscissa
 
 proc emelmeas::Interpolate {xs ys x} {
@@ -74,15 +88,7 @@ proc emelmeas::Interpolate {xs ys x} {
 # ngspice wrdata reader
 
 proc emelmeas::read_wrdata {path} {
-    # Read the whole file
-    if {[catch {open $path r} channel]} {
-        error "read_wrdata: $channel"
-    }
-    set failed [catch {read $channel} text]
-    close $channel
-    if {$failed} {
-        error "read_wrdata: cannot read $path: $text"
-    }
+    set text [ReadText read_wrdata $path]
 
     # Find the header line
     set lines [split $text \n]
@@ -522,11 +528,7 @@ proc emelmeas::average {times values t0 t1} {
 # Scalars printed by ngspice as name = value
 
 proc emelmeas::read_figures {path} {
-    if {[catch {open $path r} channel]} {
-        error "read_figures: $channel"
-    }
-    set text [read $channel]
-    close $channel
+    set text [ReadText read_figures $path]
 
     set figures [dict create]
     set number 0
@@ -555,11 +557,7 @@ proc emelmeas::read_figures {path} {
 # its device's name followed by _ and the part. Returns a dict of frequency,
 # onoise (the output density) and totals (each device's density squared).
 proc emelmeas::read_noise {path} {
-    if {[catch {open $path r} channel]} {
-        error "read_noise: $channel"
-    }
-    set text [read $channel]
-    close $channel
+    set text [ReadText read_noise $path]
 
     # Read every printed vector
     set densities [dict create]

@@ -43,12 +43,7 @@ proc bench::emf {level} {
 
 # Read and write whole files
 proc bench::readFile {path} {
-    if {[catch {open $path r} channel]} {
-        error "readFile: $channel"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
+    return [emelmeas::ReadText readFile $path]
 }
 
 proc bench::writeFile {path text} {
