@@ -260,8 +260,8 @@ fault's rerun at the end. The compression testbench now reads its three
 upper levels over 3 IF periods instead of 13, which moves each level's
 gain by at most 0.01 dB and cuts a run at tt from about 11 minutes to 5.
 The 1 dB points moved from -44.06, -45.32 and -43.06 dBm to -44.08, -45.37
-and -43.08 dBm. The whole .ci/run of commit 87fdbb9 took 35.4 minutes (2125 s). The
-start-up runs and the model runs now overlap near the end, and the two
+and -43.08 dBm. The whole .ci/run of commit 87fdbb9 took 35.4 minutes
+(2125 s). The start-up runs and the model runs now overlap near the end, and the two
 fault reruns, about 6 minutes, close the run. This entry is open.
 
 Noise plot numbered after the runs before it
@@ -290,8 +290,8 @@ curves' model sweep met the same refusal later and was given the same 5 ns.
 
 Side-by-side runs refused by Tcl's pipe
 ---------------------------------------
-The first helper that starts the model testbench's decks side by side
-opened each ngspice as a read pipe with its output sent to a log, which Tcl
+The first version of the proc that starts the model testbench's decks side
+by side opened each ngspice as a read pipe with its output sent to a log, which Tcl
 refuses ("standard output was redirected"), so no deck ran. Each ngspice is
 now opened as a write pipe, and closing it waits for its exit status.
 
