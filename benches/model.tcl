@@ -72,7 +72,7 @@ xrf src rfpad vdd 0 rf_port
 vprobe rfpad rfin 0
 rlop lop 0 50
 rlon lon 0 50
-xtop vdd vdd vdd vdd 0 rfin lop lon ifout emel_top
+xtop vdd vdd vdd vdd 0 rfin lop lon ifout 0 emel_top
 ilna 0 xtop.lnaout dc 0 ac 0
 iif 0 ifout dc 0 ac 0
 
@@ -186,7 +186,7 @@ xrf src rfin vdd 0 rf_port
 rlop lop 0 50
 rlon lon 0 50
 xif ifout load vdd 0 if_port
-xtop vdd vdd vdd vdd 0 rfin lop lon ifout emel_top
+xtop vdd vdd vdd vdd 0 rfin lop lon ifout 0 emel_top
 
 .control
 set wr_singlescale
@@ -217,7 +217,7 @@ rsrc src 0 50
 xrf src rfin vdd 0 rf_port
 xlo lop lon vdd 0 lo_port
 xif ifout load vdd 0 if_port
-xtop vdd vdd vdd vdd 0 rfin lop lon ifout emel_top
+xtop vdd vdd vdd vdd 0 rfin lop lon ifout 0 emel_top
 vdrive drive 0 pwl($mixerPwl)
 bdrive 0 xtop.lnaout i = v(drive)*sin(2*pi*200e6*time)
 

@@ -25,7 +25,7 @@ rlop lop 0 50
 rlon lon 0 50
 xif ifout load vdd 0 if_port
 
-xtop vcc_lna vdd vdd vdd 0 rfin lop lon ifout emel_top
+xtop vcc_lna vdd vdd vdd 0 rfin lop lon ifout 0 emel_top
 
 .control
 set wr_singlescale

@@ -17,7 +17,7 @@ xrf src rfin vdd 0 rf_port
 xlo lop lon vdd 0 lo_port
 xif ifout load vdd 0 if_port
 
-xtop vdd vdd vdd vdd 0 rfin lop lon ifout emel_top
+xtop vdd vdd vdd vdd 0 rfin lop lon ifout 0 emel_top
 
 .control
 set wr_singlescale

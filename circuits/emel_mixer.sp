@@ -1,6 +1,6 @@
 * EMEL mixer
 
-.subckt emel_mixer vcc gnd rf lo_p lo_n if irep isw
+.subckt emel_mixer vcc gnd rf lo_p lo_n if irep isw pd
 
 * couple the RF into Q3
 xcin rf base cap_cmim w=44.7u l=44.7u                 ; 3 pF, 265 ohm at 200 MHz beside the 10 kohm base feed
