@@ -5,9 +5,10 @@ BENCHES := conv nf p1db tempco startup stab model
 DRAWN := emel_lna emel_bias
 TCLSH ?= tclsh
 PYTHON_EXE ?= python3
+SHELL := bash
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all build layout model characterise check test signoff crossings noise cascade curves plots long clean
+.PHONY: all build layout model characterise check test signoff pending crossings noise cascade curves plots long clean
 
 all: build characterise
 
@@ -34,14 +35,17 @@ build/model/emel_fe.osdi: model/emel_fe.va
 characterise: build
 	signoff sim signoff/emel.toml $(BENCHES) --corner tt --samples 0
 
-# Run the whole sign-off, then the measurement tests
-check: build signoff test
+# Run the whole sign-off, list what is open, then run the measurement tests
+check: build signoff pending test
 
 # Run the configurations side by side, each printed whole when it ends
 signoff:
-	start=$$(date +%s); \
-	$(MAKE) -j3 --output-sync=target $(CONFIGS:signoff/%.toml=signoff-%); status=$$?; \
-	echo "signoff: every configuration done in $$(( $$(date +%s) - start )) s"; exit $$status
+	TIMEFORMAT="signoff: every configuration done in %0R s, user %0U s, system %0S s"; \
+	time $(MAKE) -j3 --output-sync=target $(CONFIGS:signoff/%.toml=signoff-%)
+
+pending:
+	@echo "==== open items in signoff/pending"
+	@cat signoff/pending
 
 signoff-%:
 	mkdir -p build/logs

@@ -15,9 +15,9 @@ xesdn vcc rfin gnd diodevss_2kv
 
 * LO port
 * 200 mV peak differential at 210.7 MHz from 50 ohm a side
-.subckt lo_port lop lon vcc gnd
-vlop sp gnd dc 0 sin(0 0.1 210.7meg)
-vlon sn gnd dc 0 sin(0 -0.1 210.7meg)
+.subckt lo_port lop lon vcc gnd amplitude=0.1
+vlop sp gnd dc 0 sin(0 {amplitude} 210.7meg)
+vlon sn gnd dc 0 sin(0 {-amplitude} 210.7meg)
 rlop sp lop 50
 rlon sn lon 50
 xpadp lop gnd cparasitic c=80f

@@ -10,6 +10,34 @@ namespace eval bench {
     variable emfSmall 0.63246e-3
 }
 
+# HBT groups, one a set of units that share their nodes
+# Each entry: name, collector, base, emitter, as saved by the deck (0 is ground).
+namespace eval bench {
+    variable hbtGroups {
+        bias_qa    v(xtop.xbias.pa)              v(xtop.xbias.pa)            0
+        bias_qb    v(xtop.xbias.pg)              v(xtop.xbias.pa)            v(xtop.xbias.eb)
+        bias_qc    v(xtop.xbias.ca)              v(xtop.xbias.ca)            0
+        bias_qd    v(xtop.xbias.sg)              v(xtop.xbias.ca)            v(xtop.xbias.ed)
+        lna_q1     v(xtop.xlna.c1)               v(rfin)                     0
+        lna_q2     v(xtop.lnaout)                v(xtop.xlna.c1)             v(xtop.xlna.e2)
+        mixer_qr   v(xtop.irep)                  v(xtop.xmixer.replica_base) v(xtop.xmixer.replica_emitter)
+        mixer_q3a  v(xtop.xmixer.fold)           v(xtop.xmixer.base)         v(xtop.xmixer.emitter_a)
+        mixer_q3b  v(xtop.xmixer.fold)           v(xtop.xmixer.base)         v(xtop.xmixer.emitter_b)
+        mixer_q3c  v(xtop.xmixer.fold)           v(xtop.xmixer.base)         v(xtop.xmixer.emitter_c)
+        mixer_q3d  v(xtop.xmixer.fold)           v(xtop.xmixer.base)         v(xtop.xmixer.emitter_d)
+        mixer_q3e  v(xtop.xmixer.fold)           v(xtop.xmixer.base)         v(xtop.xmixer.emitter_e)
+        mixer_q3f  v(xtop.xmixer.fold)           v(xtop.xmixer.base)         v(xtop.xmixer.emitter_f)
+        mixer_q3g  v(xtop.xmixer.fold)           v(xtop.xmixer.base)         v(xtop.xmixer.emitter_g)
+        mixer_q3h  v(xtop.xmixer.fold)           v(xtop.xmixer.base)         v(xtop.xmixer.emitter_h)
+        mixer_q3i  v(xtop.xmixer.fold)           v(xtop.xmixer.base)         v(xtop.xmixer.emitter_i)
+        mixer_q3j  v(xtop.xmixer.fold)           v(xtop.xmixer.base)         v(xtop.xmixer.emitter_j)
+        mixer_q4   v(ifout)                      v(xtop.lo_p)                v(xtop.xmixer.pair_emitter)
+        mixer_q5   v(vdd)                        v(xtop.lo_n)                v(xtop.xmixer.pair_emitter)
+        lobuf_qp   v(xtop.lo_n)                  v(xtop.xlobuf.base_p)       v(xtop.xlobuf.pair_emitter)
+        lobuf_qn   v(xtop.lo_p)                  v(xtop.xlobuf.base_n)       v(xtop.xlobuf.pair_emitter)
+    }
+}
+
 # Read a data file that the deck wrote in its run folder
 proc bench::data {name} {
     if {![info exists ::env(SIGNOFF_DIR)]} {
@@ -103,4 +131,36 @@ proc bench::runDecks {runDir args} {
     if {[llength $failed]} {
         error "ngspice failed: [join $failed {, }]"
     }
+}
+
+# Return the highest Vce and reverse Veb of every HBT group over the given
+# data files, as a dict with the keys vce and veb
+proc bench::hbtPeaks {names} {
+    variable hbtGroups
+    set vceMax -Inf
+    set vebMax -Inf
+    foreach name $names {
+        set data [data $name]
+        set zeros [lmap time [dict get $data time] {expr {0.0}}]
+        dict set data 0 $zeros
+        foreach {group collector base emitter} $hbtGroups {
+            foreach node [list $collector $base $emitter] {
+                if {![dict exists $data $node]} {
+                    error "$name holds no column $node for $group"
+                }
+            }
+            set vce [::tcl::mathfunc::max {*}[lmap c [dict get $data $collector] e [dict get $data $emitter] {expr {$c - $e}}]]
+            set veb [::tcl::mathfunc::max {*}[lmap b [dict get $data $base] e [dict get $data $emitter] {expr {$e - $b}}]]
+            if {$vce > $vceMax} {
+                set vceMax $vce
+                set vceGroup "$group in $name"
+            }
+            if {$veb > $vebMax} {
+                set vebMax $veb
+                set vebGroup "$group in $name"
+            }
+        }
+    }
+    puts [format "hbt: highest Vce %.4f V (%s), highest reverse Veb %.4f V (%s)" $vceMax $vceGroup $vebMax $vebGroup]
+    return [dict create vce $vceMax veb $vebMax]
 }

@@ -44,25 +44,35 @@ proc column {run plus minus} {
 }
 
 # Take the settled values from the run that starts conducting
-set settledRun [bench::data settled.dat]
-set settledTimes [dict get $settledRun time]
-set t0 0.5e-6
-set t1 [expr {$t0 + $bench::window}]
-set outOfRange 0
-foreach {name plus minus design kind} $currents {
-    set value [emelmeas::average $settledTimes [column $settledRun $plus $minus] $t0 $t1]
-    dict set settled $name $value
-    lassign [dict get $ranges $kind] low high
-    set ratio [expr {$value / $design}]
-    if {$ratio < $low || $ratio > $high} {
-        puts [format "startup: %s settles at %.4g, %.2f times its design value" $name $value $ratio]
-        incr outOfRange
+# The LO-quiet ramp is held to these values. The currents at the end of the
+# ramp with the LO on must lie in their design range as well.
+proc settledValues {file t0} {
+    global currents ranges outOfRange
+    set run [bench::data $file]
+    set times [dict get $run time]
+    set t1 [expr {$t0 + $bench::window}]
+    set values [dict create]
+    foreach {name plus minus design kind} $currents {
+        set value [emelmeas::average $times [column $run $plus $minus] $t0 $t1]
+        dict set values $name $value
+        lassign [dict get $ranges $kind] low high
+        set ratio [expr {$value / $design}]
+        if {$ratio < $low || $ratio > $high} {
+            puts [format "startup: %s settles at %.4g in %s, %.2f times its design value" $name $value $file $ratio]
+            incr outOfRange
+        }
     }
+    return $values
+}
+
+set outOfRange 0
+set settled [settledValues settled.dat 0.5e-6]
+if {!$currentsOnly} {
+    settledValues ramp_lo.dat 2.75e-6
 }
 
 # Time each current into its 2% band after the ramp
-# The mixer and LO buffer currents carry LO ripple, so every current is
-# averaged over one LO period before it is held to its band.
+# Any LO ripple is averaged over one LO period before a current is held to its band.
 set rampRun [bench::data ramp.dat]
 set rampTimes [dict get $rampRun time]
 set rampEnd 1e-6
@@ -89,8 +99,7 @@ if {$currentsOnly} {
     return
 }
 
-# Report the worst HBT voltages
-foreach {file figure} {vce.txt vce_max_v veb.txt veb_max_v} {
-    set values [dict values [emelmeas::read_figures [file join $::env(SIGNOFF_DIR) $file]]]
-    bench::figure $figure [emelmeas::worst max $values]
-}
+# Report the worst HBT voltages, from t = 0 of the ramp and with the LO on
+set peaks [bench::hbtPeaks {ramp_hbt.dat ramp_lo_hbt.dat}]
+bench::figure vce_max_v [dict get $peaks vce]
+bench::figure veb_max_v [dict get $peaks veb]
