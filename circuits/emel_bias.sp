@@ -1,6 +1,6 @@
 * EMEL bias
 
-.subckt emel_bias vcc gnd ilna1 ilna2 irep isw ilo
+.subckt emel_bias vcc gnd ilna1 ilna2 irep isw ilo pd
 
 * PTAT core
 * Qa and Qb are 4 and 32 separate units, so the 10% area draw of each unit
@@ -51,8 +51,8 @@ xrptat eb gnd gnd rppd w=1u l=41u  ; 10.8 kohm
 xmpa pa pg sa vcc sg13_hv_pmos w=60u l=1u ng=6 as=16.2e-12 ad=16.2e-12 ps=70.2u pd=70.2u  ; 0.08 uA/um
 xmpb pg pg sb vcc sg13_hv_pmos w=60u l=1u ng=6 as=16.2e-12 ad=16.2e-12 ps=70.2u pd=70.2u  ; diode, matched to xmpa
 * 0.1 V at 5 uA, so rppd sets the ratios of every PTAT copy
-xrsa vcc sa gnd rppd w=0.5u l=38u  ; 20 kohm
-xrsb vcc sb gnd rppd w=0.5u l=38u  ; 20 kohm
+xrsa rail sa gnd rppd w=0.5u l=38u  ; 20 kohm
+xrsb rail sb gnd rppd w=0.5u l=38u  ; 20 kohm
 
 * Stable core
 * same 4 and 32 unit core, but on rsil, whose 3100 ppm/K nearly cancels
@@ -98,13 +98,13 @@ xrstable ed gnd gnd rsil w=0.5u l=384u  ; 5.4 kohm, 10 uA from 53.8 mV
 * Stable mirror
 xmpc ca sg sc vcc sg13_hv_pmos w=120u l=1u ng=12 as=32.4e-12 ad=32.4e-12 ps=140.4u pd=140.4u  ; same density as the PTAT mirror
 xmpd sg sg sd vcc sg13_hv_pmos w=120u l=1u ng=12 as=32.4e-12 ad=32.4e-12 ps=140.4u pd=140.4u  ; diode, matched to xmpc
-xrsc vcc sc gnd rppd w=0.5u l=19u  ; 10 kohm, 0.1 V at 10 uA
-xrsd vcc sd gnd rppd w=0.5u l=19u  ; 10 kohm
+xrsc rail sc gnd rppd w=0.5u l=19u  ; 10 kohm, 0.1 V at 10 uA
+xrsd rail sd gnd rppd w=0.5u l=19u  ; 10 kohm
 
 * PTAT outputs
 * sink master: one PTAT copy into a degenerated NMOS diode
 xmpsink nd pg ssink vcc sg13_hv_pmos w=60u l=1u ng=6 as=16.2e-12 ad=16.2e-12 ps=70.2u pd=70.2u  ; 5 uA, a copy of xmpb
-xrssink vcc ssink gnd rppd w=0.5u l=38u  ; 20 kohm
+xrssink rail ssink gnd rppd w=0.5u l=38u  ; 20 kohm
 xmnd nd nd snd gnd sg13_hv_nmos w=20u l=1u ng=2 as=5.4e-12 ad=5.4e-12 ps=23.4u pd=23.4u  ; weak inversion, low Vdsat in the sinks
 xrnd snd gnd gnd rppd w=0.5u l=38u  ; 20 kohm, 0.1 V at 5 uA
 * LNA sinks
@@ -114,31 +114,54 @@ xmnl2 ilna2 nd snl2 gnd sg13_hv_nmos w=20u l=1u ng=2 as=5.4e-12 ad=5.4e-12 ps=23
 xrnl2 snl2 gnd gnd rppd w=0.5u l=38u  ; 20 kohm
 * LO buffer source
 xmplo ilo pg slo vcc sg13_hv_pmos w=72u l=1u ng=6 as=19.4e-12 ad=19.4e-12 ps=84.2u pd=84.2u  ; 6 uA, 1.2 times xmpb
-xrslo vcc slo gnd rppd w=0.5u l=31.6u  ; 16.7 kohm
+xrslo rail slo gnd rppd w=0.5u l=31.6u  ; 16.7 kohm
 
 * Stable outputs
 * Mixer sources
 xmprep irep sg srep vcc sg13_hv_pmos w=384u l=1u ng=32 as=103.7e-12 ad=103.7e-12 ps=449u pd=449u  ; 32 uA, 3.2 times xmpd
-xrsrep vcc srep gnd rppd w=1u l=11.9u  ; 3.1 kohm
+xrsrep rail srep gnd rppd w=1u l=11.9u  ; 3.1 kohm
 xmpsw isw sg ssw vcc sg13_hv_pmos w=192u l=1u ng=16 as=51.8e-12 ad=51.8e-12 ps=225u pd=225u  ; 16 uA
-xrssw vcc ssw gnd rppd w=0.5u l=11.9u  ; 6.2 kohm
+xrssw rail ssw gnd rppd w=0.5u l=11.9u  ; 6.2 kohm
 * Stable core sense
 xmpsense ns sg ssense vcc sg13_hv_pmos w=12u l=1u ng=1 as=3.2e-12 ad=3.2e-12 ps=14u pd=14u  ; 1 uA for the start-up
-xrssense vcc ssense gnd rppd w=0.5u l=190u  ; 100 kohm
+xrssense rail ssense gnd rppd w=0.5u l=190u  ; 100 kohm
 xmns ns ns gnd gnd sg13_hv_nmos w=4u l=1u ng=1 as=1.1e-12 ad=1.1e-12 ps=6.5u pd=6.5u  ; turns xmnoff2 on
 
 * Start-up
-* A kick capacitor lifts each start node with the supply ramp, so the start
-* NMOS conducts from about 0.7 V of supply, and a weak PMOS holds the node up
-* for a slow ramp. The start NMOS pulls the core's PMOS gates down until the
+* A kick capacitor lifts each start node as the rail rises, on the supply ramp
+* or when pd falls, so the start NMOS conducts from about 0.7 V of rail, and a
+* weak PMOS holds the node up for a slow ramp. With the rail down both start
+* nodes sit at ground, which disarms the start-up. The start NMOS pulls the core's PMOS gates down until the
 * core's own current, sensed by an NMOS diode, turns the start node off again.
-xmpup1 su1 gnd vcc vcc sg13_hv_pmos w=0.3u l=20u as=0.1e-12 ad=0.1e-12 ps=1.3u pd=1.3u  ; long, well under 1 uA
-xckick1 vcc su1 cap_cmim w=18u l=18u  ; 0.5 pF, far above the gate load
+xmpup1 su1 gnd rail rail sg13_hv_pmos w=0.3u l=20u as=0.1e-12 ad=0.1e-12 ps=1.3u pd=1.3u  ; long, well under 1 uA
+xckick1 rail su1 cap_cmim w=18u l=18u  ; 0.5 pF, far above the gate load
 xmnoff1 su1 nd gnd gnd sg13_hv_nmos w=2u l=1u as=0.54e-12 ad=0.54e-12 ps=4.5u pd=4.5u  ; outruns xmpup1
 xmnst1 pg su1 gnd gnd sg13_hv_nmos w=1u l=1u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u  ; small, off once running
-xmpup2 su2 gnd vcc vcc sg13_hv_pmos w=0.3u l=20u as=0.1e-12 ad=0.1e-12 ps=1.3u pd=1.3u  ; same as xmpup1
-xckick2 vcc su2 cap_cmim w=18u l=18u  ; 0.5 pF
+xmpup2 su2 gnd rail rail sg13_hv_pmos w=0.3u l=20u as=0.1e-12 ad=0.1e-12 ps=1.3u pd=1.3u  ; same as xmpup1
+xckick2 rail su2 cap_cmim w=18u l=18u  ; 0.5 pF
 xmnoff2 su2 ns gnd gnd sg13_hv_nmos w=2u l=1u as=0.54e-12 ad=0.54e-12 ps=4.5u pd=4.5u  ; as xmnoff1
 xmnst2 sg su2 gnd gnd sg13_hv_nmos w=1u l=1u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u  ; as xmnst1
+
+* Power-down inverter
+* Its output is the bias's own supply rail, which feeds every source resistor
+* and the start-up. With pd high the rail is grounded, so no PMOS can pull a
+* core collector up to vcc and every source stops.
+xmprail rail pd vcc vcc sg13_hv_pmos w=288u l=1u ng=12 as=77.8e-12 ad=77.8e-12 ps=339u pd=339u  ; about 10 mV at the bias's 92 uA at slow_cold
+xmnrail rail pd gnd gnd sg13_hv_nmos w=2u l=1u as=0.54e-12 ad=0.54e-12 ps=4.5u pd=4.5u  ; discharges the rail in tens of ns
+
+* Power-down clamps
+* A node that nothing drives once the rail is down is held at ground: the
+* core collectors, so that no HBT collector drifts up on junction leakage,
+* and the sink master and the two NMOS references, so that their diode
+* currents do not decay slowly through the mirrors of the other blocks.
+xmncpg pg pd gnd gnd sg13_hv_nmos w=1u l=1u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u  ; small, carries no current
+xmncsg sg pd gnd gnd sg13_hv_nmos w=1u l=1u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
+xmncnd nd pd gnd gnd sg13_hv_nmos w=1u l=1u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
+xmncsw isw pd gnd gnd sg13_hv_nmos w=1u l=1u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
+xmnclo ilo pd gnd gnd sg13_hv_nmos w=1u l=1u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
+* The LNA's reference diodes are PMOS, so their nodes are pulled up to vcc
+* instead, which shuts the LNA's mirrors at once.
+xmpul1 ilna1 rail vcc vcc sg13_hv_pmos w=1u l=1u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u  ; off while the rail is up
+xmpul2 ilna2 rail vcc vcc sg13_hv_pmos w=1u l=1u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
 
 .ends emel_bias

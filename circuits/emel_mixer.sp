@@ -43,7 +43,7 @@ xrebp degen gnd gnd rppd w=10u l=2.67u                 ; 74 ohm
 xcebp degen gnd cap_cmim w=141u l=141u                 ; 30 pF, 27 ohm at 200 MHz
 
 * fold into the switching pair
-xrf vcc fold gnd rppd w=4u l=16.7u                     ; 1.1 kohm, 350 mV drop leaves Q3 near Vcb 0 at 1.3 V
+xrf fold_supply fold gnd rppd w=4u l=16.2u              ; 1.07 kohm plus the switch's 32 ohm, 350 mV drop leaves Q3 near Vcb 0 at 1.3 V
 xcf fold pair_emitter cap_cmim w=81.6u l=81.6u         ; 10 pF, 80 ohm at 200 MHz against 1.1 kohm of R_F
 xwfold fold gnd cparasitic c=30f                      ; wire to the fold capacitor
 
@@ -74,5 +74,21 @@ xwif if gnd cparasitic c=20f                           ; wire to the pad
 * filter the LO at the IF node
 * The LO feedthrough at if is shunted here because its peaks would push Q4 toward saturation.
 xcif if gnd cap_cmim w=44.7u l=44.7u                   ; 3 pF, 250 ohm at 210.7 MHz and 5 kohm at 10.7 MHz
+
+* power-down switches
+* With pd high the fold would hang on R_F at vcc while Q3's emitters sit at
+* ground, so R_F is fed through a PMOS switch and the fold is grounded.
+* The switch drops 11 mV at Q3's 335 uA (32 ohm at tt, 40 ohm at slow_cold),
+* which is taken out of R_F so that the fold keeps its DC level.
+xmpf fold_supply switch_gate vcc vcc sg13_hv_pmos w=400u l=0.45u ng=20 as=77.8p ad=77.8p ps=427u pd=427u ; 32 ohm at tt
+xmnf fold pd gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u         ; carries no current
+* The switch's gate follows pd at once when pd rises, but lags it by about
+* 0.3 us when pd falls, so that the fold is not lifted to vcc before the bias
+* has brought Q3's current up.
+xmpi pd_bar pd vcc vcc sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u        ; local inverter
+xmni pd_bar pd gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+xmpr switch_gate pd_bar vcc vcc sg13_hv_pmos w=4u l=0.5u ng=1 as=1.4p ad=1.4p ps=8.7u pd=8.7u ; lifts the gate in a few ns
+xrsg pd switch_gate gnd rppd w=0.5u l=380u             ; 200 kohm
+xcsg switch_gate gnd cap_cmim w=25.8u l=25.8u          ; 1 pF, 0.3 us with the gate
 
 .ends emel_mixer

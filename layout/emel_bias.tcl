@@ -257,7 +257,7 @@ set fingers {{x 10} {n 10} {l 20} {m 10} {m 10} {l 20} {n 10} {x 10} {- 0} {- 0}
 lappend fingers {o1 2} {t1 1} {s 4} {o2 2} {t2 1}
 set nets {x {gnd gnd gnd} l {ilna1 nd snl1} m {ilna2 nd snl2} n {nd nd snd}
     o1 {su1 nd gnd} t1 {pg su1 gnd} s {ns ns gnd} o2 {su2 ns gnd} t2 {sg su2 gnd}}
-fet_row nmos nmos 128 72 $fingers $nets nd {gnd vcc snd snl1 snl2 nd ilna1 ilna2 su1 su2 pg sg ns} {nd ns su1 su2 vcc gnd}
+fet_row nmos nmos 128 72 $fingers $nets nd {gnd rail snd snl1 snl2 nd ilna1 ilna2 su1 su2 pg sg ns} {nd ns su1 su2 rail gnd}
 
 # place the start-up pull-ups
 # Both gate contacts are kept, because with one the generator leaves only
@@ -269,7 +269,7 @@ foreach {name x net} {xmpup1 150 su1 xmpup2 175 su2} {
     magic::gencell sg13g2::sg13_hv_pmos $name w 0.3 l 20 nf 1 guard 0 topc 1 botc 1
     rect nwell [expr {$x - 11.6}] [expr {$y - 0.9}] [expr {$x + 11.6}] [expr {$y + 2.4}]
     tap ntap [expr {$x - 10.0}] [expr {$y + 1.2}] [expr {$x + 11.0}] [expr {$y + 1.8}]
-    foreach {side to} [list -1 $net 1 vcc] {
+    foreach {side to} [list -1 $net 1 rail] {
         rect m1 [expr {$x + $side * 10.04}] [expr {$y - 0.105}] [expr {$x + $side * 10.75}] [expr {$y + 0.105}]
         rect m2 [expr {$x + $side * 10.09}] [expr {$y - 0.145}] [expr {$x + $side * 10.75}] [expr {$y + 0.145}]
         set sx [expr {$x + $side * 10.6}]
@@ -294,8 +294,8 @@ rect m6 159.6 46.6 195.0 48.6
 rect m5 193.4 45.0 194.6 48.2
 rect via5 193.69 47.29 194.31 47.91
 via via4 194.0 45.5
-jump 194.0 45.5 $low(nmos,vcc)
-via via3 194.0 $low(nmos,vcc)
+jump 194.0 45.5 $low(nmos,rail)
+via via3 194.0 $low(nmos,rail)
 
 # place the core resistors
 # xrstable is drawn as ten 38.4 um rsil strips in series, and its far end is
@@ -319,7 +319,9 @@ rect m1 [expr {$cx - 0.25}] [expr {$top - 0.15}] [expr {$cx + 0.25}] 50.0
 # place the source resistors
 # All are 0.5 um rppd strips. xrsrep is two strips in parallel and xrssense
 # five in series.
-set vccy 184.01
+set raily 184.01
+set vccy 185.4
+hwire m3 $raily 3 229 0.8
 hwire m3 $vccy 3 229 0.8
 set bank {
     ptat xrsa sa 38 12
@@ -379,8 +381,8 @@ foreach {row x} {ptat 3.5 stable 68.5} {
 }
 stack 68.5 $foot(stable) via1 via2 via3
 jump 68.5 $foot(stable) $tapy(stable)
-jump 127.0 $low(nmos,vcc) $track(stable,vcc)
-foreach y [list $low(nmos,vcc) $track(nmos,vcc) $track(stable,vcc)] { via via3 127.0 $y }
+jump 127.0 $low(nmos,rail) $raily
+foreach y [list $low(nmos,rail) $track(nmos,rail) $raily] { via via3 127.0 $y }
 stack 125.5 $tapy(nmos) via1 via2 via3
 stack 125.5 0.3 via1 via2 via3
 jump 125.5 0.3 $track(nmos,gnd)
@@ -425,6 +427,64 @@ via via3 181.6 $low(nmos,su2)
 jump 162.0 $low(nmos,su2) $track(nmos,su2)
 foreach y [list $low(nmos,su2) $track(nmos,su2)] { via via3 162.0 $y }
 
+# draw the power-down rows
+# The inverter's PMOS feeds the rail, and its NMOS sits in one row with the
+# clamps, every gate on the pd bus.
+puts "emel_bias: drawing the power-down switches"
+set fingers {}
+for {set k 0} {$k < 12} {incr k} { lappend fingers {v 24} }
+fet_row switch pmos 190 125 $fingers {v {rail pd vcc}} pd {vcc rail} {}
+set fingers {{r 2} {p 1} {g 1} {n 1} {w 1} {o 1}}
+set nets {r {rail pd gnd} p {pg pd gnd} g {sg pd gnd} n {nd pd gnd} w {isw pd gnd} o {ilo pd gnd}}
+fet_row pdn nmos 186 80 $fingers $nets pd {gnd rail pg sg nd isw ilo} {}
+fet_row pullup pmos 168 108 {{u 1} {t 1}} {u {ilna1 rail vcc} t {ilna2 rail vcc}} rail {vcc ilna1 ilna2} {}
+
+# join the switch to vcc and the rail
+stack 188.5 $tapy(switch) via1 via2 via3
+stack 188.5 $foot(switch) via1 via2 via3
+jump 188.5 $foot(switch) $vccy
+foreach y [list $track(switch,vcc) $vccy] { via via3 188.5 $y }
+jump 200.0 $track(pdn,rail) $raily
+foreach y [list $track(pdn,rail) $track(switch,rail) $raily] { via via3 200.0 $y }
+
+# join the pull-ups to vcc and the rail
+stack 166.5 $tapy(pullup) via1 via2 via3
+jump 166.5 $tapy(pullup) $vccy
+foreach y [list $track(pullup,vcc) $vccy] { via via3 166.5 $y }
+hwire m3 [expr {108 + 0.15}] 170.7 200.2 0.4
+via via3 200.0 [expr {108 + 0.15}]
+
+# join the clamp row to gnd and the pd bus
+rect m1 [lindex $span(pdn) 1] [expr {$tapy(pdn) - 0.3}] 204.0 [expr {$tapy(pdn) + 0.3}]
+stack 203.5 $tapy(pdn) via1 via2 via3
+stack 203.5 0.3 via1 via2 via3
+jump 203.5 0.3 $track(pdn,gnd)
+via via3 203.5 $track(pdn,gnd)
+jump 196.0 [expr {80 + 0.15}] [expr {125 + 0.15}]
+foreach y {80.15 125.15} { via via3 196.0 $y }
+
+# run the clamped nets to the clamp row
+foreach {net x} {nd 183.4 pg 184.2 sg 185.0} {
+    hwire m3 $track(nmos,$net) 166.0 [expr {$x + 0.2}] 0.4
+    jump $x $track(pdn,$net) $track(nmos,$net)
+    foreach y [list $track(pdn,$net) $track(nmos,$net)] { via via3 $x $y }
+}
+foreach {net x} {ilna1 170.0 ilna2 170.8} {
+    hwire m3 $track(nmos,$net) 166.0 [expr {$x + 0.2}] 0.4
+    jump $x $track(nmos,$net) $track(pullup,$net)
+    foreach y [list $track(nmos,$net) $track(pullup,$net)] { via via3 $x $y }
+}
+hwire m3 $track(stable,isw) 151.0 186.0 0.4
+jump 185.8 $track(pdn,isw) $track(stable,isw)
+foreach y [list $track(pdn,isw) $track(stable,isw)] { via via3 185.8 $y }
+jump 50.0 117.0 $track(ptat,ilo)
+via via3 50.0 $track(ptat,ilo)
+via via4 50.0 117.0
+hwire m5 117.0 50.0 186.6 0.4
+via via4 186.6 117.0
+jump 186.6 $track(pdn,ilo) 117.0
+via via3 186.6 $track(pdn,ilo)
+
 # label the ports in subcircuit order
 tag vcc m3 100 $vccy
 port make
@@ -434,6 +494,8 @@ foreach {net row} {ilna1 nmos ilna2 nmos irep stable isw stable ilo ptat} {
     tag $net m3 [expr {[lindex $span($row) 0] - 2.5}] $track($row,$net)
     port make
 }
+tag pd m3 190.0 80.15
+port make
 
 # label the inner nets
 foreach {row nets} {
@@ -445,6 +507,7 @@ foreach {row nets} {
         tag $net m3 [expr {[lindex $span($row) 0] - 2.5}] $track($row,$net)
     }
 }
+tag rail m3 100 $raily
 tag eb m2 30 $bus(eb)
 tag ed m2 90 $bus(ed)
 

@@ -1,4 +1,4 @@
-# Start-up bench coverage of every HBT
+# Start-up and power-down bench coverage of every HBT
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -55,10 +55,10 @@ proc flatName {node prefix pinMap} {
 }
 
 # Collect every HBT's flat collector, base and emitter
-proc hbtGroups {root} {
+proc hbtGroups {root {deckName startup.sp}} {
     set files [glob [file join $root circuits *.sp]]
     set subckts [parseSubckts $files]
-    set deck [readLines [file join $root benches startup.sp]]
+    set deck [readLines [file join $root benches $deckName]]
     set topLine [lsearch -inline -regexp $deck {^xtop\s}]
     set topNodes [lrange [regexp -all -inline {\S+} $topLine] 1 end-1]
     set topPins [dict create]
@@ -89,11 +89,11 @@ proc hbtGroups {root} {
     return $groups
 }
 
-# Read the start-up deck's peak expressions
-proc peakExpressions {root} {
+# Read a deck's peak expressions
+proc peakExpressions {root {deckName startup.sp}} {
     set expressions {}
-    foreach line [readLines [file join $root benches startup.sp]] {
-        if {[regexp {^let (vce|veb)_\S+ = vecmax\((.*)\)$} $line -> kind body]} {
+    foreach line [readLines [file join $root benches $deckName]] {
+        if {[regexp {^\s*let (vce|veb)_\S+ = vecmax\((.*)\)$} $line -> kind body]} {
             lappend expressions [string map {" " ""} $body]
         }
     }
@@ -141,6 +141,18 @@ test coverage-1.3 {every HBT has its reverse Veb peak in the start-up deck} -bod
         lassign $group collector base emitter
         if {[difference $emitter $base] ni $expressions} {
             lappend missing "$emitter to $base"
+        }
+    }
+    set missing
+} -result {}
+
+test coverage-2.1 {every HBT has its Vce peak in the power-down deck} -body {
+    set expressions [peakExpressions $root powerdown.sp]
+    set missing {}
+    foreach group [hbtGroups $root powerdown.sp] {
+        lassign $group collector base emitter
+        if {[difference $collector $emitter] ni $expressions} {
+            lappend missing "$collector to $emitter"
         }
     }
     set missing

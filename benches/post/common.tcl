@@ -10,6 +10,48 @@ namespace eval bench {
     variable emfSmall 0.63246e-3
 }
 
+# Bias currents as the drop on their own resistor, or a block's supply current
+# Each entry: name, column, column subtracted (or -), design value at tt and
+# kind. The bias's source resistors hang on its power-down rail. PTAT
+# currents may move from 0.6 to 1.5 times the value over corners, stable ones
+# from 0.7 to 1.4 times; outside that a branch is dead or runaway.
+namespace eval bench {
+    variable currents {
+        bias_ptat      v(xtop.xbias.rail)            v(xtop.xbias.sa)       0.1     ptat
+        bias_stable    v(xtop.xbias.rail)            v(xtop.xbias.sc)       0.1     stable
+        bias_lna1      v(xtop.xbias.snl1)            -                      0.1     ptat
+        bias_lna2      v(xtop.xbias.snl2)            -                      0.1     ptat
+        bias_replica   v(xtop.xbias.rail)            v(xtop.xbias.srep)     0.099   stable
+        bias_switch    v(xtop.xbias.rail)            v(xtop.xbias.ssw)      0.099   stable
+        bias_lobuf     v(xtop.xbias.rail)            v(xtop.xbias.slo)      0.1     ptat
+        lna_q1_source  v(vdd)                        v(xtop.xlna.sp1)       0.110   ptat
+        lna_q2_source  v(vdd)                        v(xtop.xlna.sp2)       0.110   ptat
+        lna_q2         v(xtop.xlna.e2)               -                      0.0385  ptat
+        lna_supply     i(vilna)                      -                      325e-6  ptat
+        mixer_replica  v(xtop.xmixer.replica_emitter) -                     0.133   stable
+        mixer_q3a      v(xtop.xmixer.emitter_a)      v(xtop.xmixer.degen)   0.104   stable
+        mixer_tail     v(xtop.xmixer.tail_source)    -                      0.1024  stable
+        mixer_bleed    v(xtop.xmixer.sink_source)    -                      0.1     stable
+        lobuf_tail     v(xtop.xlobuf.tail_source)    -                      0.1     ptat
+    }
+    variable ranges {ptat {0.6 1.5} stable {0.7 1.4}}
+}
+
+# Return one current of bench::currents from a run, as magnitudes
+proc bench::column {run plus minus} {
+    set values {}
+    if {$minus eq "-"} {
+        foreach value [dict get $run $plus] {
+            lappend values [expr {abs($value)}]
+        }
+        return $values
+    }
+    foreach high [dict get $run $plus] low [dict get $run $minus] {
+        lappend values [expr {abs($high - $low)}]
+    }
+    return $values
+}
+
 # Read a data file that the deck wrote in its run folder
 proc bench::data {name} {
     if {![info exists ::env(SIGNOFF_DIR)]} {

@@ -2,46 +2,8 @@
 
 source [file join [file dirname [info script]] common.tcl]
 
-# Bias currents as the drop on their own resistor, or a block's supply current
-# Each entry: name, column, column subtracted (or -), design value at tt.
-# PTAT currents may move from 0.6 to 1.5 times the value over corners, stable
-# ones from 0.7 to 1.4 times; outside that a branch is dead or runaway.
-set currents {
-    bias_ptat      v(vdd)                        v(xtop.xbias.sa)       0.1     ptat
-    bias_stable    v(vdd)                        v(xtop.xbias.sc)       0.1     stable
-    bias_lna1      v(xtop.xbias.snl1)            -                      0.1     ptat
-    bias_lna2      v(xtop.xbias.snl2)            -                      0.1     ptat
-    bias_replica   v(vdd)                        v(xtop.xbias.srep)     0.099   stable
-    bias_switch    v(vdd)                        v(xtop.xbias.ssw)      0.099   stable
-    bias_lobuf     v(vdd)                        v(xtop.xbias.slo)      0.1     ptat
-    lna_q1_source  v(vdd)                        v(xtop.xlna.sp1)       0.110   ptat
-    lna_q2_source  v(vdd)                        v(xtop.xlna.sp2)       0.110   ptat
-    lna_q2         v(xtop.xlna.e2)               -                      0.0385  ptat
-    lna_supply     i(vilna)                      -                      325e-6  ptat
-    mixer_replica  v(xtop.xmixer.replica_emitter) -                     0.133   stable
-    mixer_q3a      v(xtop.xmixer.emitter_a)      v(xtop.xmixer.degen)   0.104   stable
-    mixer_tail     v(xtop.xmixer.tail_source)    -                      0.1024  stable
-    mixer_bleed    v(xtop.xmixer.sink_source)    -                      0.1     stable
-    lobuf_tail     v(xtop.xlobuf.tail_source)    -                      0.1     ptat
-}
-set ranges {ptat {0.6 1.5} stable {0.7 1.4}}
-
 # Skip the HBT voltages for a deck that holds only the currents
 set currentsOnly [expr {"--currents-only" in $argv}]
-
-proc column {run plus minus} {
-    set values {}
-    if {$minus eq "-"} {
-        foreach value [dict get $run $plus] {
-            lappend values [expr {abs($value)}]
-        }
-        return $values
-    }
-    foreach high [dict get $run $plus] low [dict get $run $minus] {
-        lappend values [expr {abs($high - $low)}]
-    }
-    return $values
-}
 
 # Take the settled values from the run that starts conducting
 set settledRun [bench::data settled.dat]
@@ -49,10 +11,10 @@ set settledTimes [dict get $settledRun time]
 set t0 0.5e-6
 set t1 [expr {$t0 + $bench::window}]
 set outOfRange 0
-foreach {name plus minus design kind} $currents {
-    set value [emelmeas::average $settledTimes [column $settledRun $plus $minus] $t0 $t1]
+foreach {name plus minus design kind} $bench::currents {
+    set value [emelmeas::average $settledTimes [bench::column $settledRun $plus $minus] $t0 $t1]
     dict set settled $name $value
-    lassign [dict get $ranges $kind] low high
+    lassign [dict get $bench::ranges $kind] low high
     set ratio [expr {$value / $design}]
     if {$ratio < $low || $ratio > $high} {
         puts [format "startup: %s settles at %.4g, %.2f times its design value" $name $value $ratio]
@@ -69,8 +31,8 @@ set rampEnd 1e-6
 set runEnd [lindex $rampTimes end]
 set loPeriod [expr {1 / 210.7e6}]
 set times {}
-foreach {name plus minus design kind} $currents {
-    set values [column $rampRun $plus $minus]
+foreach {name plus minus design kind} $bench::currents {
+    set values [bench::column $rampRun $plus $minus]
     lassign [emelmeas::moving_average $rampTimes $values $loPeriod] meanTimes means
     set settle [emelmeas::settle_time $meanTimes $means [dict get $settled $name] 0.02 $rampEnd]
     puts [format "startup: %s within 2%% at %.3f us after the ramp" $name [expr {1e6 * $settle}]]

@@ -1,0 +1,111 @@
+EMEL power-down, wake-up and HBT voltages, LO quiet
+* CPU time of one run at tt: 84 s on one thread, with the bias and LNA extracted
+
+* KLU solves the extracted netlists' larger matrices about a third faster.
+.option klu
+
+.include $ROOT/circuits/emel_top.sp
+.include $ROOT/circuits/emel_bias.sp
+.include $ROOT/circuits/emel_lna.sp
+.include $ROOT/circuits/emel_mixer.sp
+.include $ROOT/circuits/emel_lobuf.sp
+.include $ROOT/benches/ports.sp
+
+* Supply and block ammeters
+vsup vdd 0 pwl(0 {vdd} 40u {vdd})
+vref ref 0 {vdd}
+vilna vdd vcc_lna 0
+vimix vdd vcc_mix 0
+vilo vdd vcc_lo 0
+vibias vdd vcc_bias 0
+
+* Drive pd from the supply through 5 ns edges
+* Off at 1.8 us, first wake at 7.8 us, off again at 14 us, second wake at
+* 16 us. Each wake is watched for 6 us, past the 5 us limit.
+vpdctl pdctl 0 pwl(0 0 1.8u 0 1.805u 1 7.8u 1 7.805u 0 14u 0 14.005u 1 16u 1 16.005u 0)
+bpd pd 0 v = v(vdd) * v(pdctl)
+
+* RF and LO quiet
+rsrc src 0 50
+xrf src rfin vdd 0 rf_port
+rlop lop 0 50
+rlon lon 0 50
+xif ifout load vdd 0 if_port
+
+xtop vcc_lna vcc_mix vcc_lo vcc_bias 0 rfin lop lon ifout pd emel_top
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* Bias currents as drops on their own source resistors
+set currents = ( v(xtop.xbias.rail) v(xtop.xbias.sa) v(xtop.xbias.sc) v(xtop.xbias.snl1) v(xtop.xbias.snl2) v(xtop.xbias.srep) v(xtop.xbias.ssw) v(xtop.xbias.slo) v(vdd) v(xtop.xlna.sp1) v(xtop.xlna.sp2) v(xtop.xlna.e2) i(vilna) v(xtop.xmixer.replica_emitter) v(xtop.xmixer.emitter_a) v(xtop.xmixer.degen) v(xtop.xmixer.tail_source) v(xtop.xmixer.sink_source) v(xtop.xlobuf.tail_source) )
+save $currents v(ref) v(pd) i(vimix) i(vilo) i(vibias) v(load) v(src)
+
+* HBT terminals, one set a group of units that share their nodes
+save v(xtop.xbias.pa) v(xtop.xbias.pg) v(xtop.xbias.eb)
+save v(xtop.xbias.ca) v(xtop.xbias.sg) v(xtop.xbias.ed)
+save v(xtop.xlna.c1) v(xtop.lnaout)
+save v(xtop.irep) v(xtop.xmixer.replica_emitter)
+save v(xtop.xmixer.fold) v(xtop.xmixer.emitter_a) v(xtop.xmixer.emitter_b)
+save v(xtop.xmixer.emitter_c) v(xtop.xmixer.emitter_d) v(xtop.xmixer.emitter_e) v(xtop.xmixer.emitter_f)
+save v(xtop.xmixer.emitter_g) v(xtop.xmixer.emitter_h) v(xtop.xmixer.emitter_i) v(xtop.xmixer.emitter_j)
+save v(ifout) v(xtop.lo_p) v(xtop.lo_n) v(xtop.xmixer.pair_emitter) v(vcc_mix)
+save v(xtop.xlobuf.pair_emitter)
+
+* Run from the conducting operating point through both wakes
+tran 1n 22.2u 0 5n
+let supply = v(ref)[0]
+
+* Sum the pins' current less what flows out into the bench's coupling capacitors
+* The 220 pF at the IF port recharges through the 10 kohm load for about
+* 10 us after pd rises, so its current (v(load) on 600 ohm) is taken out, and
+* so is the RF port's (v(src) on 50 ohm), rather than holding pd high that long.
+* Only outflow counts, because charge that a capacitor returns through a base
+* lowers no pin's current.
+let if_outflow = (v(load) + abs(v(load))) / 1200
+let rf_outflow = (v(src) + abs(v(src))) / 100
+let off_current = i(vilna) + i(vimix) + i(vilo) + i(vibias) - if_outflow - rf_outflow
+wrdata cycle.dat $currents v(pd) off_current
+set pass = 1
+repeat 2
+  * Write the peak Vce of every HBT group
+  let vce_bias_qa = vecmax(v(xtop.xbias.pa))
+  let vce_bias_qb = vecmax(v(xtop.xbias.pg) - v(xtop.xbias.eb))
+  let vce_bias_qc = vecmax(v(xtop.xbias.ca))
+  let vce_bias_qd = vecmax(v(xtop.xbias.sg) - v(xtop.xbias.ed))
+  let vce_lna_q1 = vecmax(v(xtop.xlna.c1))
+  let vce_lna_q2 = vecmax(v(xtop.lnaout) - v(xtop.xlna.e2))
+  let vce_mixer_qr = vecmax(v(xtop.irep) - v(xtop.xmixer.replica_emitter))
+  let vce_mixer_q3a = vecmax(v(xtop.xmixer.fold) - v(xtop.xmixer.emitter_a))
+  let vce_mixer_q3b = vecmax(v(xtop.xmixer.fold) - v(xtop.xmixer.emitter_b))
+  let vce_mixer_q3c = vecmax(v(xtop.xmixer.fold) - v(xtop.xmixer.emitter_c))
+  let vce_mixer_q3d = vecmax(v(xtop.xmixer.fold) - v(xtop.xmixer.emitter_d))
+  let vce_mixer_q3e = vecmax(v(xtop.xmixer.fold) - v(xtop.xmixer.emitter_e))
+  let vce_mixer_q3f = vecmax(v(xtop.xmixer.fold) - v(xtop.xmixer.emitter_f))
+  let vce_mixer_q3g = vecmax(v(xtop.xmixer.fold) - v(xtop.xmixer.emitter_g))
+  let vce_mixer_q3h = vecmax(v(xtop.xmixer.fold) - v(xtop.xmixer.emitter_h))
+  let vce_mixer_q3i = vecmax(v(xtop.xmixer.fold) - v(xtop.xmixer.emitter_i))
+  let vce_mixer_q3j = vecmax(v(xtop.xmixer.fold) - v(xtop.xmixer.emitter_j))
+  let vce_mixer_q4 = vecmax(v(ifout) - v(xtop.xmixer.pair_emitter))
+  let vce_mixer_q5 = vecmax(v(vcc_mix) - v(xtop.xmixer.pair_emitter))
+  let vce_lobuf_qp = vecmax(v(xtop.lo_n) - v(xtop.xlobuf.pair_emitter))
+  let vce_lobuf_qn = vecmax(v(xtop.lo_p) - v(xtop.xlobuf.pair_emitter))
+  if $pass = 1
+    print vce_bias_qa vce_bias_qb vce_bias_qc vce_bias_qd vce_lna_q1 vce_lna_q2 vce_mixer_qr vce_mixer_q3a vce_mixer_q3b vce_mixer_q3c vce_mixer_q3d vce_mixer_q3e vce_mixer_q3f vce_mixer_q3g vce_mixer_q3h vce_mixer_q3i vce_mixer_q3j vce_mixer_q4 vce_mixer_q5 vce_lobuf_qp vce_lobuf_qn > vce_cycle.txt
+
+    * Ramp the supply from 0 V in 1 us with pd high, then wake at 3 us
+    alter @vsup[pwl] = [ 0 0 1u $&supply 40u $&supply ]
+    alter @vpdctl[pwl] = [ 0 1 3u 1 3.005u 0 ]
+    tran 1n 9u 0 5n
+    let if_outflow = (v(load) + abs(v(load))) / 1200
+    let rf_outflow = (v(src) + abs(v(src))) / 100
+    let off_current = i(vilna) + i(vimix) + i(vilo) + i(vibias) - if_outflow - rf_outflow
+    wrdata ramp.dat $currents v(pd) off_current
+  else
+    print vce_bias_qa vce_bias_qb vce_bias_qc vce_bias_qd vce_lna_q1 vce_lna_q2 vce_mixer_qr vce_mixer_q3a vce_mixer_q3b vce_mixer_q3c vce_mixer_q3d vce_mixer_q3e vce_mixer_q3f vce_mixer_q3g vce_mixer_q3h vce_mixer_q3i vce_mixer_q3j vce_mixer_q4 vce_mixer_q5 vce_lobuf_qp vce_lobuf_qn > vce_ramp.txt
+  end
+  set pass = 2
+end
+.endc
+.end
