@@ -351,3 +351,23 @@ Tcl's double(), which reads 010 as octal 8, so a garbled field with a
 leading zero was taken as a number by dft_bin, worst and the other procs
 that use it. The check now holds each value to the decimal form that
 ngspice prints before it is used, and a worst case with 010 must fail.
+
+Q3 above BVCEO as pd falls
+--------------------------
+The first power-down mixer drove the PMOS switch above the folding resistor
+straight from pd. When pd fell, the switch lifted the fold to vcc within a
+few nanoseconds while the bias was still bringing Q3's current up, and Q3's
+Vce reached 1.408 V at tt. A plain RC on the switch's gate fixed the wake,
+but at pd's rising edge the slowly closing switch then outran the small
+clamp on the fold, and Q3 reached 1.399 V at fast_hot. The gate now lags pd
+by about 0.3 us only when pd falls (200 kohm and 1 pF), and a local inverter
+with a PMOS lifts it at once when pd rises. The highest Vce over the
+powerdown run is now that of Q5 while running.
+
+LNA current decaying slowly after power-down
+--------------------------------------------
+With the bias off, the LNA's PMOS reference diodes lost their sinks but
+their nodes rose only as their own falling current discharged them, so the
+LNA's 17:1 and 28:1 mirrors still drew 1.5 uA six microseconds into the off
+hold at tt. Two small PMOS pull-ups in the bias, gated by the bias rail, now
+lift ilna1 and ilna2 to vcc while off, and the off current is 0.07 uA.

@@ -507,7 +507,7 @@ foreach {row nets} {
         tag $net m3 [expr {[lindex $span($row) 0] - 2.5}] $track($row,$net)
     }
 }
-tag rail m3 100 $raily
+tag rail m3 140 $raily
 tag eb m2 30 $bus(eb)
 tag ed m2 90 $bus(ed)
 
