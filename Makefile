@@ -1,7 +1,7 @@
 # EMEL build, characterisation and sign-off
 
 CONFIGS := signoff/emel.toml signoff/emel_lna.toml signoff/emel_bias.toml
-BENCHES := conv nf p1db tempco startup stab model
+BENCHES := conv nf p1db tempco startup powerdown stab model
 DRAWN := emel_lna emel_bias
 TCLSH ?= tclsh
 PYTHON_EXE ?= python3

@@ -1,5 +1,5 @@
 EMEL power-down, wake-up and HBT voltages, LO quiet
-* CPU time of one run at tt: 84 s on one thread, with the bias and LNA extracted
+* CPU time of one run at tt: 71 s on one thread, with the bias and LNA extracted
 
 * KLU solves the extracted netlists' larger matrices about a third faster.
 .option klu
@@ -97,7 +97,7 @@ repeat 2
     * Ramp the supply from 0 V in 1 us with pd high, then wake at 3 us
     alter @vsup[pwl] = [ 0 0 1u $&supply 40u $&supply ]
     alter @vpdctl[pwl] = [ 0 1 3u 1 3.005u 0 ]
-    tran 1n 9u 0 5n
+    tran 1n 9.2u 0 5n
     let if_outflow = (v(load) + abs(v(load))) / 1200
     let rf_outflow = (v(src) + abs(v(src))) / 100
     let off_current = i(vilna) + i(vimix) + i(vilo) + i(vibias) - if_outflow - rf_outflow

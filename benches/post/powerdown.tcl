@@ -69,9 +69,14 @@ set current [emelmeas::average $rampTimes [dict get $rampRun off_current] [expr 
 puts [format "powerdown: %.4g uA off after the supply ramp with pd high" [expr {1e6 * $current}]]
 
 # Time each current into its 2% band after every wake
-# A current still outside its band at the window's end reports the whole window.
+# A current still outside its band at the window's end reports the whole
+# window, and so does a dead or runaway branch, which has no band to enter.
 set wakeTimes {}
 foreach {run wake} [list $cycle [lindex $wakes 0] $cycle [lindex $wakes 1] $rampRun $rampWake] {
+    if {$outOfRange > 0} {
+        lappend wakeTimes $window
+        continue
+    }
     set times [dict get $run time]
     set worst 0.0
     foreach {name plus minus design kind} $bench::currents {
@@ -83,13 +88,10 @@ foreach {run wake} [list $cycle [lindex $wakes 0] $cycle [lindex $wakes 1] $ramp
         [expr {1e6 * $worst}] [expr {1e6 * $wake}]]
     lappend wakeTimes $worst
 }
-set wakeUs [expr {1e6 * [emelmeas::worst max $wakeTimes]}]
-
-# Report a dead or runaway branch as never settled
 if {$outOfRange > 0} {
     puts "powerdown: $outOfRange settled values lie outside their design range"
-    set wakeUs [expr {1e6 * $window}]
 }
+set wakeUs [expr {1e6 * [emelmeas::worst max $wakeTimes]}]
 
 # Report the figures
 bench::figure idd_off_ua [expr {1e6 * [lindex $offCurrents 0]}]
