@@ -318,7 +318,7 @@ rect m1 [expr {$cx - 0.25}] [expr {$top - 0.15}] [expr {$cx + 0.25}] 50.0
 
 # place the source resistors
 # All are 0.5 um rppd strips. xrsrep is two strips in parallel and xrssense
-# five in series.
+# five in series. Their tops land on the rail line, with vcc just above it.
 set raily 184.01
 set vccy 185.4
 hwire m3 $raily 3 229 0.8
@@ -429,7 +429,7 @@ foreach y [list $low(nmos,su2) $track(nmos,su2)] { via via3 162.0 $y }
 
 # draw the power-down rows
 # The inverter's PMOS feeds the rail, and its NMOS sits in one row with the
-# clamps, every gate on the pd bus.
+# clamps, every gate on the pd bus. The two LNA pull-ups are gated by the rail.
 puts "emel_bias: drawing the power-down switches"
 set fingers {}
 for {set k 0} {$k < 12} {incr k} { lappend fingers {v 24} }
