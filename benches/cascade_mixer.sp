@@ -30,7 +30,7 @@ xrf src rfin vdd 0 rf_port
 xif ifout load vdd 0 if_port
 
 * Front end as in emel_top, without the LO buffer
-xbias vdd 0 ilna1 ilna2 irep isw ilo emel_bias
+xbias vdd 0 ilna1 ilna2 irep isw ilo 0 emel_bias
 xlna vdd 0 rfin lnaout ilna1 ilna2 emel_lna
 xmixer vdd 0 lnaout lo_p lo_n ifout irep isw 0 emel_mixer
 xcwlna lnaout 0 cparasitic c=30f

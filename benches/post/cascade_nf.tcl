@@ -17,6 +17,7 @@ set q3Side {
     xq3a xq3b xq3c xq3d xq3e xq3f xq3g xq3h xq3i xq3j
     xrea xreb xrec xred xree xref xreg xreh xrei xrej
     xrebp xcebp xrf xcf xwfold xmd xrsd xmt xrst xwpair
+    xmpf xmnf xmpi xmni xmpr xrsg xcsg
 }
 set ifoutSide {xq4 xq5 xwlop xwlon xms xrss xmpd xmb xrl xwif xcif}
 
