@@ -37,7 +37,7 @@ set wr_vecnames
 
 * Bias currents as drops on their own source resistors
 * Only labelled nets survive extraction, so no current is read from a device.
-set currents = ( v(vdd) v(xtop.xbias.sa) v(xtop.xbias.sc) v(xtop.xbias.snl1) v(xtop.xbias.snl2) v(xtop.xbias.srep) v(xtop.xbias.ssw) v(xtop.xbias.slo) v(xtop.xlna.sp1) v(xtop.xlna.sp2) v(xtop.xlna.e2) i(vilna) v(xtop.xmixer.replica_emitter) v(xtop.xmixer.emitter_a) v(xtop.xmixer.degen) v(xtop.xmixer.tail_source) v(xtop.xmixer.sink_source) v(xtop.xlobuf.tail_source) )
+set currents = ( v(xtop.xbias.rail) v(vdd) v(xtop.xbias.sa) v(xtop.xbias.sc) v(xtop.xbias.snl1) v(xtop.xbias.snl2) v(xtop.xbias.srep) v(xtop.xbias.ssw) v(xtop.xbias.slo) v(xtop.xlna.sp1) v(xtop.xlna.sp2) v(xtop.xlna.e2) i(vilna) v(xtop.xmixer.replica_emitter) v(xtop.xmixer.emitter_a) v(xtop.xmixer.degen) v(xtop.xmixer.tail_source) v(xtop.xmixer.sink_source) v(xtop.xlobuf.tail_source) )
 
 * HBT terminals, as listed in the post script's groups
 set terminals = ( v(vdd) v(xtop.xbias.pa) v(xtop.xbias.pg) v(xtop.xbias.eb) v(xtop.xbias.ca) v(xtop.xbias.sg) v(xtop.xbias.ed) v(xtop.xlna.c1) v(rfin) v(xtop.lnaout) v(xtop.xlna.e2) v(xtop.irep) v(xtop.xmixer.replica_base) v(xtop.xmixer.replica_emitter) v(xtop.xmixer.fold) v(xtop.xmixer.base) v(xtop.xmixer.emitter_a) v(xtop.xmixer.emitter_b) v(xtop.xmixer.emitter_c) v(xtop.xmixer.emitter_d) v(xtop.xmixer.emitter_e) v(xtop.xmixer.emitter_f) v(xtop.xmixer.emitter_g) v(xtop.xmixer.emitter_h) v(xtop.xmixer.emitter_i) v(xtop.xmixer.emitter_j) v(ifout) v(xtop.lo_p) v(xtop.lo_n) v(xtop.xmixer.pair_emitter) v(xtop.xlobuf.base_p) v(xtop.xlobuf.base_n) v(xtop.xlobuf.pair_emitter) )

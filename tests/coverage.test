@@ -1,4 +1,4 @@
-# Start-up bench coverage of every HBT
+# Start-up and power-down bench coverage of every HBT
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -89,25 +89,36 @@ proc hbtGroups {root} {
     return $groups
 }
 
-# Read the start-up deck's peak expressions
-proc peakExpressions {root} {
-    set expressions {}
-    foreach line [readLines [file join $root benches startup.sp]] {
-        if {[regexp {^let (vce|veb)_\S+ = vecmax\((.*)\)$} $line -> kind body]} {
-            lappend expressions [string map {" " ""} $body]
+# Read the post scripts' table of HBT groups
+proc groupTable {root} {
+    set script [file join $root benches post common.tcl]
+    set interpreter [interp create]
+    $interpreter eval [list source $script]
+    set table [$interpreter eval {set bench::hbtGroups}]
+    interp delete $interpreter
+    set groups {}
+    foreach {name collector base emitter} [string tolower $table] {
+        set nodes {}
+        foreach node [list $collector $base $emitter] {
+            regexp {^v\((.*)\)$} $node -> node
+            lappend nodes $node
         }
+        lappend groups $nodes
     }
-    return $expressions
+    return $groups
 }
 
-proc difference {plus minus} {
-    if {$minus eq "0"} {
-        return "v($plus)"
+# Read the nodes that a deck writes as its HBT terminals
+proc savedTerminals {root deckName} {
+    foreach line [readLines [file join $root benches $deckName]] {
+        if {[regexp {^set terminals = \((.*)\)$} $line -> body]} {
+            return [lmap node [regexp -all -inline {\S+} $body] {
+                regexp {^v\((.*)\)$} $node -> node
+                set node
+            }]
+        }
     }
-    if {$plus eq "0"} {
-        return "-v($minus)"
-    }
-    return "v($plus)-v($minus)"
+    return {}
 }
 
 test coverage-1.1 {the circuits hold HBT groups in every block} -body {
@@ -122,28 +133,41 @@ test coverage-1.1 {the circuits hold HBT groups in every block} -body {
     lsort $blocks
 } -result {xbias xlna xlobuf xmixer}
 
-test coverage-1.2 {every HBT has its Vce peak in the start-up deck} -body {
-    set expressions [peakExpressions $root]
+test coverage-1.2 {every HBT of the circuits is a group of the post scripts} -body {
+    set table [groupTable $root]
     set missing {}
     foreach group [hbtGroups $root] {
-        lassign $group collector base emitter
-        if {[difference $collector $emitter] ni $expressions} {
-            lappend missing "$collector to $emitter"
+        if {$group ni $table} {
+            lappend missing $group
         }
     }
     set missing
 } -result {}
 
-test coverage-1.3 {every HBT has its reverse Veb peak in the start-up deck} -body {
-    set expressions [peakExpressions $root]
-    set missing {}
-    foreach group [hbtGroups $root] {
-        lassign $group collector base emitter
-        if {[difference $emitter $base] ni $expressions} {
-            lappend missing "$emitter to $base"
+test coverage-1.3 {the post scripts hold no group that the circuits lack} -body {
+    set groups [hbtGroups $root]
+    set extra {}
+    foreach group [groupTable $root] {
+        if {$group ni $groups} {
+            lappend extra $group
         }
     }
-    set missing
+    set extra
 } -result {}
+
+foreach {number deckName} {1 startup.sp 2 powerdown.sp} {
+    test coverage-2.$number "the deck $deckName writes every HBT terminal" -body {
+        set saved [savedTerminals $root $deckName]
+        set missing {}
+        foreach group [groupTable $root] {
+            foreach node $group {
+                if {$node ne "0" && $node ni $saved && $node ni $missing} {
+                    lappend missing $node
+                }
+            }
+        }
+        list [llength $saved] $missing
+    } -match glob -result {[1-9]* {}}
+}
 
 cleanupTests
