@@ -3,12 +3,14 @@
 .subckt emel_mixer vcc gnd rf lo_p lo_n if irep isw pd
 
 * couple the RF into Q3
-xcin rf base cap_cmim w=44.7u l=44.7u                 ; 3 pF, 265 ohm at 200 MHz beside the 10 kohm base feed
-xrb irep base gnd rppd w=0.5u l=19u                    ; R_B 10 kohm, lag with C_in near 35 ns at wcs
+* R_B is large because it also loads lnaout, whose output impedance is over a
+* kilohm at 200 MHz. Its lag with C_in is the only one on Q3's bias path.
+xcin rf base cap_cmim w=44.7u l=44.7u                 ; 3 pF, 265 ohm at 200 MHz beside the 70 kohm base feed
+xrb irep base gnd rppd w=0.5u l=133u                   ; R_B 70 kohm, lag with C_in 0.21 us at tt
 
 * replica bias
 * The replica base sits behind ten times R_B, so that its base current drops the same voltage as Q3's does through R_B.
-xrbr irep replica_base gnd rppd w=0.5u l=192u          ; 100 kohm, ten times R_B
+xrbr irep replica_base gnd rppd w=0.5u l=1344u         ; 700 kohm, ten times R_B
 xqr irep replica_base replica_emitter gnd npn13G2 Nx=1 ; one unit at 32 uA, the density of each Q3 unit
 * The replica's emitter resistor is rsil, whose 3100 ppm/K against rppd's 170
 * raises Q3's current with temperature about as fast as Vt, so Q3's gm and the
@@ -44,7 +46,10 @@ xcebp degen gnd cap_cmim w=141u l=141u                 ; 30 pF, 27 ohm at 200 MH
 
 * fold into the switching pair
 xrf vcc fold gnd rppd w=4u l=16.7u                     ; 1.1 kohm, 350 mV drop leaves Q3 near Vcb 0 at 1.3 V
-xcf fold pair_emitter cap_cmim w=81.6u l=81.6u         ; 10 pF, 80 ohm at 200 MHz against 1.1 kohm of R_F
+* C_F makes the fold a high-pass near 100 MHz with R_F and the pair's emitters,
+* because the LNA's noise at 10.7 MHz would otherwise reach the IF through the
+* LO's mean value. R_B's lighter load on lnaout wins back most of the 200 MHz loss.
+xcf fold pair_emitter cap_cmim w=29.5u l=29.5u         ; 1.3 pF, 16 dB down at 10.7 MHz
 xwfold fold gnd cparasitic c=30f                      ; wire to the fold capacitor
 
 * switching pair
@@ -57,7 +62,11 @@ xwpair pair_emitter gnd cparasitic c=20f               ; wire to the tail
 * tail mirror
 xmd isw isw diode_source gnd sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u          ; 16 uA, low overdrive for headroom at isw
 xrsd diode_source gnd gnd rppd w=1u l=24.4u                                                           ; 6.4 kohm, 100 mV
-xmt pair_emitter isw tail_source gnd sg13_hv_nmos w=220u l=0.5u ng=22 as=43.3p ad=43.3p ps=238.7u pd=238.7u ; 22 times the diode to make up for its lower Vds, short to keep its drain load off the RF
+* filter the tail gate
+* The tail's reference noise would reach the IF through the LO's mean value.
+xrtg isw tail_gate gnd rppd w=0.5u l=38u                ; 20 kohm
+xctg tail_gate gnd cap_cmim w=73u l=73u                ; 8 pF, corner 1 MHz, lag 0.16 us
+xmt pair_emitter tail_gate tail_source gnd sg13_hv_nmos w=220u l=0.5u ng=22 as=43.3p ad=43.3p ps=238.7u pd=238.7u ; 22 times the diode to make up for its lower Vds, short to keep its drain load off the RF
 xrst tail_source gnd gnd rppd w=4u l=4.7u                                                             ; 320 ohm, 100 mV
 
 * bleed reference
@@ -65,9 +74,14 @@ xms bleed_gate isw sink_source gnd sg13_hv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p
 xrss sink_source gnd gnd rppd w=1u l=49u                                                              ; 12.8 kohm, 100 mV
 xmpd bleed_gate bleed_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 as=5.3p ad=5.3p ps=31.1u pd=31.1u       ; 8 uA, wide for a low Vsg at 1.3 V
 
+* filter the bleed gate
+* The 17:1 mirror would copy its reference's noise into the IF node.
+xrbf bleed_gate bleed_filter gnd rppd w=0.5u l=48u     ; 25 kohm
+xcbf vcc bleed_filter cap_cmim w=63u l=63u             ; 6 pF to the bleed's source, corner 1 MHz, lag 0.15 us
+
 * IF load and bleed
 * The bleed tracks the tail through isw and takes 136 of Q4's 160 uA, so the load resistor drops only about 0.2 V.
-xmb if bleed_gate vcc vcc sg13_hv_pmos w=340u l=1u ng=34 as=66.1p ad=66.1p ps=363.2u pd=363.2u        ; 17 times the diode, saturated at 0.11 V Vds
+xmb if bleed_filter vcc vcc sg13_hv_pmos w=340u l=1u ng=34 as=66.1p ad=66.1p ps=363.2u pd=363.2u        ; 17 times the diode, saturated at 0.11 V Vds
 xrl vcc if gnd rppd w=1u l=38.3u                                                                     ; 10 kohm
 xwif if gnd cparasitic c=20f                           ; wire to the pad
 
