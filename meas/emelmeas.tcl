@@ -6,7 +6,7 @@ package provide emelmeas 1.0
 namespace eval emelmeas {
     namespace export read_wrdata dft_bin gain_db p1db settle_time worst \
         noise_figure_db read_noise noise_device loop_margin average moving_average read_figures \
-        tian_return_ratio cut_loop fit_cubic iip3_dbm cubic_iip3_amplitude
+        tian_return_ratio cut_loop fit_cubic iip3_dbm cubic_iip3_amplitude sort_by_nets
 
     # Decimal numbers only, as ngspice prints them
     # A leading zero is refused because Tcl reads 010 as octal.
@@ -806,4 +806,163 @@ proc emelmeas::IsResistor {words} {
         set model $word
     }
     return [expr {[info exists model] && $model in {rppd rsil rhigh}}]
+}
+
+# Devices of a subcircuit sorted by the nets they touch
+
+# sides is a list of side names, each followed by its labelled nets, the
+# first side taking precedence when a device touches more than one. Shared
+# nets (supplies, references) decide nothing. A device that touches only
+# shared and unlabelled nets takes the side of the devices it shares an
+# unlabelled net with, so resistors split by extraction still sort. Plain
+# capacitors make no noise and are left out. Returns a dict of device name
+# (lower case) to side. A labelled net that the subcircuit lacks, a line
+# that cannot be read, and a device that joins both sides through an
+# unlabelled net or reaches no labelled net at all are errors.
+proc emelmeas::sort_by_nets {netlist subckt sides shared} {
+    set subckt [string tolower $subckt]
+    set netSide [dict create]
+    set order {}
+    foreach {side nets} $sides {
+        lappend order $side
+        foreach net [string tolower $nets] {
+            if {[dict exists $netSide $net]} {
+                error "sort_by_nets: net $net is given twice"
+            }
+            dict set netSide $net $side
+        }
+    }
+    set shared [string tolower $shared]
+
+    # Join continuation lines and drop comments
+    set lines {}
+    foreach line [split [string tolower $netlist] \n] {
+        set line [string trim [lindex [split $line ";"] 0]]
+        if {[string match +* $line] && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } elseif {$line ne "" && [string index $line 0] ne "*"} {
+            lappend lines $line
+        }
+    }
+
+    # Read each device's terminals inside the subcircuit
+    set inside 0
+    set seen 0
+    set devices [dict create]
+    set present [dict create]
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set first [lindex $words 0]
+        if {$first eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq $subckt}]
+            if {$inside} {
+                set seen 1
+                foreach port [lrange $words 2 end] {
+                    dict set present $port 1
+                }
+            }
+            continue
+        }
+        if {$first eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {![regexp {^[xrlqmdc]\S*$} $first]} {
+            error "sort_by_nets: cannot read \"$line\" in $subckt"
+        }
+        set positional {}
+        foreach word [lrange $words 1 end] {
+            if {[string first = $word] >= 0} {
+                break
+            }
+            lappend positional $word
+        }
+        if {[llength $positional] < 3} {
+            error "sort_by_nets: cannot read \"$line\" in $subckt"
+        }
+        set terminals [lrange $positional 0 end-1]
+        foreach net $terminals {
+            dict set present $net 1
+        }
+        if {[string index $first 0] eq "c"} {
+            continue
+        }
+        if {[dict exists $devices $first]} {
+            error "sort_by_nets: $first appears twice in $subckt"
+        }
+        dict set devices $first $terminals
+    }
+    if {!$seen} {
+        error "sort_by_nets: no subcircuit $subckt"
+    }
+    foreach net [dict keys $netSide] {
+        if {![dict exists $present $net]} {
+            error "sort_by_nets: labelled net $net is not in $subckt"
+        }
+    }
+
+    # Sort by the labelled nets, the first side winning
+    set result [dict create]
+    set open {}
+    dict for {device terminals} $devices {
+        set found {}
+        foreach net $terminals {
+            if {[dict exists $netSide $net]} {
+                lappend found [dict get $netSide $net]
+            }
+        }
+        foreach side $order {
+            if {$side in $found} {
+                dict set result $device $side
+                break
+            }
+        }
+        if {![dict exists $result $device]} {
+            lappend open $device
+        }
+    }
+
+    # Spread the sides across unlabelled nets until nothing changes
+    set changed 1
+    while {$changed} {
+        set changed 0
+        set floating [dict create]
+        dict for {device side} $result {
+            foreach net [dict get $devices $device] {
+                if {[dict exists $netSide $net] || $net in $shared} {
+                    continue
+                }
+                if {[dict exists $floating $net] && [dict get $floating $net] ne $side} {
+                    error "sort_by_nets: unlabelled net $net joins both sides in $subckt"
+                }
+                dict set floating $net $side
+            }
+        }
+        set still {}
+        foreach device $open {
+            set found {}
+            foreach net [dict get $devices $device] {
+                if {[dict exists $floating $net]} {
+                    lappend found [dict get $floating $net]
+                }
+            }
+            set found [lsort -unique $found]
+            if {[llength $found] > 1} {
+                error "sort_by_nets: $device joins both sides in $subckt"
+            } elseif {[llength $found]} {
+                dict set result $device [lindex $found 0]
+                set changed 1
+            } else {
+                lappend still $device
+            }
+        }
+        set open $still
+    }
+    if {[llength $open]} {
+        error "sort_by_nets: [join [lsort -dictionary $open] {, }] reach no labelled net in $subckt"
+    }
+    return $result
 }

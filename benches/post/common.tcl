@@ -8,6 +8,16 @@ namespace eval bench {
     variable ifFreq 10.7e6
     variable window [expr {13 / 10.7e6}]
     variable emfSmall 0.63246e-3
+
+    # Labelled nets of emel_mixer by the way their noise reaches the IF
+    # Noise on the ifout side reaches the IF without being switched, and it
+    # wins where a device touches both. The shared nets decide nothing.
+    variable mixerSides {
+        ifout {if lo_p lo_n bleed_gate bleed_filter sink_source}
+        q3 {rf base replica_base replica_emitter irep degen fold pair_emitter
+            tail_gate tail_source diode_source}
+    }
+    variable mixerShared {vcc gnd isw pd}
 }
 
 # Read a data file that the deck wrote in its run folder
