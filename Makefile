@@ -1,7 +1,7 @@
 # EMEL build, characterisation and sign-off
 
 CONFIGS := signoff/emel.toml signoff/emel_lna.toml signoff/emel_bias.toml
-BENCHES := conv nf p1db tempco startup stab model
+BENCHES := conv nf p1db tempco startup stab model cascade
 DRAWN := emel_lna emel_bias
 TCLSH ?= tclsh
 PYTHON_EXE ?= python3
@@ -51,12 +51,13 @@ signoff-%:
 test:
 	$(TCLSH) tests/all.tcl
 
+# Run the receiver's cascade noise estimate at tt
+cascade: build
+	signoff sim signoff/emel.toml cascade --corner tt
+
 # Runs kept out of CI
 noise:
 	$(TCLSH) benches/post/noise_breakdown.tcl
-
-cascade:
-	$(TCLSH) benches/post/cascade_nf.tcl
 
 curves: build
 	$(TCLSH) benches/post/curves.tcl

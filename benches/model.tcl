@@ -11,7 +11,6 @@ set header [bench::readFile $::env(SIGNOFF_HEADER)]
 set cells [bench::readFile $::env(SIGNOFF_NETLIST)]
 set top [bench::readFile [file join $root circuits emel_top.sp]]
 set ports [bench::readFile [file join $root benches ports.sp]]
-set conv [bench::readFile [file join $root benches conv.sp]]
 
 set pi [expr {acos(-1)}]
 set rfFreq 200e6
@@ -36,29 +35,6 @@ set twoToneLevel -50
 proc transistorDeck {title body} {
     global header cells top ports
     return "$title\n$header\n$cells\n$top\n$ports\n$body"
-}
-
-# Turn the conv bench into a deck that writes NAME.dat, with the front end
-# given by $instance
-# The chain and the model chain share the conv bench's sources, ports and
-# window, so that only the front end differs.
-proc convDeck {name title instance} {
-    global conv header cells root
-    set lines [split [string map [list {$ROOT} $root] $conv] \n]
-    set body [join [lrange $lines 1 end] \n]
-    set pattern {(?n)^xtop .* emel_top\s*$}
-    if {[regexp -all $pattern $body] != 1} {
-        error "model: benches/conv.sp must hold exactly one xtop line"
-    }
-    if {[regsub -all {(?n)^wrdata conv\.dat } $body "wrdata $name.dat " body] != 1} {
-        error "model: benches/conv.sp must write conv.dat exactly once"
-    }
-    if {$instance eq ""} {
-        return "$title\n$header\n$cells\n$body"
-    }
-    set body [regsub $pattern $body $instance]
-    set body [regsub {(?n)^\.include .*/emel_top\.sp\s*$} $body ""]
-    return "$title\n$header\n$body"
 }
 
 # Step 1: LNA and IF output in small signal
@@ -164,7 +140,7 @@ set mixerCurrents [lmap level $mixerLevels {
 }]
 
 # Step 2: the transistor chain and the two block runs, side by side
-bench::writeFile chain.sp [convDeck chain "EMEL model agreement, transistor chain" ""]
+bench::writeFile chain.sp [bench::convDeck chain "EMEL model agreement, transistor chain" ""]
 
 set lnaEnd [expr {[lindex $lnaStarts end] + $lnaWindow + 5e-9}]
 set lnaPwl {}
@@ -316,7 +292,7 @@ set gm [expr {1e-3 * $mixerGain / $calGain}]
 # Step 4: the model chain through the conv window, and the two-tone run
 set card [modelCard emel_fe_fit [dict create gm $gm]]
 bench::writeFile emel_fe_fit.mod "$card\n"
-bench::writeFile model_chain.sp [convDeck model_chain "EMEL model agreement, model chain" \
+bench::writeFile model_chain.sp [bench::convDeck model_chain "EMEL model agreement, model chain" \
     "$card\nnfe rfin lop lon ifout emel_fe_fit"]
 
 # Two tones 1 MHz apart put their IF, and the third-order products, on a

@@ -49,7 +49,7 @@ xrf vcc fold gnd rppd w=4u l=16.7u                     ; 1.1 kohm, 350 mV drop l
 * C_F makes the fold a high-pass near 100 MHz with R_F and the pair's emitters,
 * because the LNA's noise at 10.7 MHz would otherwise reach the IF through the
 * LO's mean value. R_B's lighter load on lnaout wins back most of the 200 MHz loss.
-xcf fold pair_emitter cap_cmim w=29.5u l=29.5u         ; 1.3 pF, 16 dB down at 10.7 MHz
+xcf fold pair_emitter cap_cmim w=29u l=29u             ; 1.26 pF, passes 0.09 of Q3's current at 10.7 MHz
 xwfold fold gnd cparasitic c=30f                      ; wire to the fold capacitor
 
 * switching pair

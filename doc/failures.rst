@@ -351,3 +351,25 @@ Tcl's double(), which reads 010 as octal 8, so a garbled field with a
 leading zero was taken as a number by dft_bin, worst and the other procs
 that use it. The check now holds each value to the decimal form that
 ngspice prints before it is used, and a worst case with 010 must fail.
+
+High-pass at Q3's input loaded the LNA
+--------------------------------------
+The first attempt on the IF-band feed-through raised the corner of C_in
+with R_B by lowering R_B. With R_B at 2 kohm the gain from the EMF to ifout
+fell by 4.3 dB in the frozen mixer runs, because lnaout's own impedance is
+over a kilohm at 200 MHz and R_B shunts it through C_in. The rejection was
+moved to the fold, where C_F (1.26 pF) makes a high-pass near 100 MHz with
+R_F and the pair's emitters. R_B went up to 70 kohm instead, which loads
+lnaout less and wins back most of the fold's loss at 200 MHz. The
+conversion gain at tt moved from 23.24 to 23.22 dB.
+
+IF-band noise from the tail and the replica
+-------------------------------------------
+The old estimate weighted the Q3 side at 200 MHz only. Its noise at
+10.7 MHz, counted through the LO's mean value as the feed-through is, came
+to 0.23 of the source's noise at tt: the tail mirror's diode, its source
+resistor and the isw reference about 0.25 with the bias's part, and the
+replica's 100 kohm base resistor 0.08. The tail's gate is now filtered from
+isw at 1 MHz (20 kohm and 8 pF, one lag of 0.16 us), and the larger R_B
+keeps the replica's noise off Q3's base at 10.7 MHz. The Q3 side's
+IF-band part is now 0.02 at tt.

@@ -114,3 +114,29 @@ proc bench::runDecks {runDir args} {
         error "ngspice failed: [join $failed {, }]"
     }
 }
+
+# Turn the conv bench into a deck that writes NAME.dat, with the front end
+# given by instance, or emel_top from the cells when it is empty
+# Every bench built this way shares the conv bench's sources, ports and
+# window, so that only what is changed differs.
+proc bench::convDeck {name title instance} {
+    global root
+    set conv [readFile [file join $root benches conv.sp]]
+    set header [readFile $::env(SIGNOFF_HEADER)]
+    set cells [readFile $::env(SIGNOFF_NETLIST)]
+    set lines [split [string map [list {$ROOT} $root] $conv] \n]
+    set body [join [lrange $lines 1 end] \n]
+    set pattern {(?n)^xtop .* emel_top\s*$}
+    if {[regexp -all $pattern $body] != 1} {
+        error "benches/conv.sp must hold exactly one xtop line"
+    }
+    if {[regsub -all {(?n)^wrdata conv\.dat } $body "wrdata $name.dat " body] != 1} {
+        error "benches/conv.sp must write conv.dat exactly once"
+    }
+    if {$instance eq ""} {
+        return "$title\n$header\n$cells\n$body"
+    }
+    set body [regsub $pattern $body $instance]
+    set body [regsub {(?n)^\.include .*/emel_top\.sp\s*$} $body ""]
+    return "$title\n$header\n$body"
+}
