@@ -12,7 +12,9 @@ set pi [expr {acos(-1)}]
 set listFloor 0.005
 
 # The IF-band gain is read from two tones one DFT bin either side of 10.7 MHz,
-# so that they share the conversion run without landing on its IF.
+# so that they share the conversion run without landing on its IF. Each
+# tone's gain over the frozen on state's is the LO's mean value, which does
+# not depend on frequency, so the two ratios are averaged and applied at 10.7 MHz.
 set lowFreq [expr {12 / $bench::window}]
 set highFreq [expr {14 / $bench::window}]
 
@@ -101,6 +103,14 @@ ac lin 1 10.7meg 10.7meg
 let if_on_re = real(v(load)/v(emf))
 let if_on_im = imag(v(load)/v(emf))
 print if_on_re if_on_im >> frozen_ac.txt
+ac lin 1 [format %.10g $lowFreq] [format %.10g $lowFreq]
+let low_on_re = real(v(load)/v(emf))
+let low_on_im = imag(v(load)/v(emf))
+print low_on_re low_on_im >> frozen_ac.txt
+ac lin 1 [format %.10g $highFreq] [format %.10g $highFreq]
+let high_on_re = real(v(load)/v(emf))
+let high_on_im = imag(v(load)/v(emf))
+print high_on_re high_on_im >> frozen_ac.txt
 noise v(ifout) vemf lin 1 200meg 200meg 1
 print all > frozen_on_rf.txt
 noise v(load) vemf lin 1 10.7meg 10.7meg 1
@@ -219,16 +229,20 @@ set t0 1e-6
 set t1 [expr {$t0 + $bench::window}]
 set convGainDb [emelmeas::gain_db [bench::ifAmplitude $data $t0] $bench::emfSmall]
 set toneGains {}
-foreach freq [list $lowFreq $highFreq] {
+set ratiosDb {}
+foreach freq [list $lowFreq $highFreq] name {low high} {
     set amplitudeOut [lindex [emelmeas::dft_bin $times $load $freq $t0 $t1] 0]
-    lappend toneGains [emelmeas::gain_db $amplitudeOut $bench::emfSmall]
+    set gainDb [emelmeas::gain_db $amplitudeOut $bench::emfSmall]
+    set frozenOn [magnitudeSquared frozen_ac.txt ${name}_on_re ${name}_on_im]
+    lappend toneGains $gainDb
+    lappend ratiosDb [expr {$gainDb - 10 * log10($frozenOn)}]
 }
-set ifGainDb [expr {([lindex $toneGains 0] + [lindex $toneGains 1]) / 2}]
+set meanRatio [expr {10 ** (([lindex $ratiosDb 0] + [lindex $ratiosDb 1]) / 20.0)}]
 set ifOn [magnitudeSquared frozen_ac.txt if_on_re if_on_im]
-set meanRatio [expr {10 ** ($ifGainDb / 10.0) / $ifOn}]
+set ifGainDb [expr {10 * log10($meanRatio * $ifOn)}]
 puts [format "cascade: IF-band tones at %.3f and %.3f MHz reach the load at %.2f and %.2f dB,\
-    %.4f of the frozen on state's power" [expr {$lowFreq / 1e6}] [expr {$highFreq / 1e6}] \
-    {*}$toneGains $meanRatio]
+    %.2f and %.2f dB from the frozen on state" [expr {$lowFreq / 1e6}] [expr {$highFreq / 1e6}] \
+    {*}$toneGains {*}$ratiosDb]
 
 # Read the noise runs
 set lnaGain [magnitudeSquared lna_ac.txt gain_signal_re gain_signal_im]
