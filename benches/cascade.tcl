@@ -142,7 +142,7 @@ bench::writeFile tones.sp $tones
 
 bench::runDecks $runDir lna frozen tones
 
-# Read named figures and check that they are finite
+# Read named figures
 proc figures {file names} {
     set table [emelmeas::read_figures $file]
     set values {}
@@ -162,7 +162,7 @@ proc magnitudeSquared {file re im} {
 
 # Sort each noise source into a group
 # Devices ahead of the mixer are counted by the LNA runs in band and as
-# feed-through at the IF; the IF port, the LO port and the LO buffer count
+# feed-through at the IF. The IF port, the LO port and the LO buffer count
 # with the mixer's ifout side.
 set containers {xrf xlo xif xtop xtop.xbias xtop.xlna xtop.xmixer xtop.xlobuf}
 proc group {device} {

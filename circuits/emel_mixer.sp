@@ -3,14 +3,15 @@
 .subckt emel_mixer vcc gnd rf lo_p lo_n if irep isw pd
 
 * couple the RF into Q3
-* R_B is large because it also loads lnaout, whose output impedance is over a
-* kilohm at 200 MHz. Its lag with C_in is the only one on Q3's bias path.
-xcin rf base cap_cmim w=44.7u l=44.7u                 ; 3 pF, 265 ohm at 200 MHz beside the 70 kohm base feed
-xrb irep base gnd rppd w=0.5u l=133u                   ; R_B 70 kohm, lag with C_in 0.21 us at tt
+* R_B loads lnaout, whose output impedance is over a kilohm at 200 MHz, but its
+* lag with C_in must stay near 45 ns. A slower base follows lnaout's ringing
+* through the start-up, and Q3 then turns off with its collector at vcc.
+xcin rf base cap_cmim w=31.6u l=31.6u                 ; 1.5 pF, 530 ohm at 200 MHz beside the 30 kohm base feed
+xrb irep base gnd rppd w=0.5u l=57u                    ; R_B 30 kohm, lag with C_in 45 ns at tt
 
 * replica bias
 * The replica base sits behind ten times R_B, so that its base current drops the same voltage as Q3's does through R_B.
-xrbr irep replica_base gnd rppd w=0.5u l=1344u         ; 700 kohm, ten times R_B
+xrbr irep replica_base gnd rppd w=0.5u l=570u          ; 300 kohm, ten times R_B
 xqr irep replica_base replica_emitter gnd npn13G2 Nx=1 ; one unit at 32 uA, the density of each Q3 unit
 * The replica's emitter resistor is rsil, whose 3100 ppm/K against rppd's 170
 * raises Q3's current with temperature about as fast as Vt, so Q3's gm and the
@@ -48,8 +49,8 @@ xcebp degen gnd cap_cmim w=141u l=141u                 ; 30 pF, 27 ohm at 200 MH
 xrf vcc fold gnd rppd w=4u l=16.7u                     ; 1.1 kohm, 350 mV drop leaves Q3 near Vcb 0 at 1.3 V
 * C_F makes the fold a high-pass near 100 MHz with R_F and the pair's emitters,
 * because the LNA's noise at 10.7 MHz would otherwise reach the IF through the
-* LO's mean value. R_B's lighter load on lnaout wins back most of the 200 MHz loss.
-xcf fold pair_emitter cap_cmim w=29u l=29u             ; 1.26 pF, passes 0.09 of Q3's current at 10.7 MHz
+* LO's mean value.
+xcf fold pair_emitter cap_cmim w=30.2u l=30.2u         ; 1.37 pF, passes 0.10 of Q3's current at 10.7 MHz
 xwfold fold gnd cparasitic c=30f                      ; wire to the fold capacitor
 
 * switching pair

@@ -373,3 +373,24 @@ replica's 100 kohm base resistor 0.08. The tail's gate is now filtered from
 isw at 1 MHz (20 kohm and 8 pF, one lag of 0.16 us), and the larger R_B
 keeps the replica's noise off Q3's base at 10.7 MHz. The Q3 side's
 IF-band part is now 0.02 at tt.
+
+Q3 side's IF band counted twice
+-------------------------------
+The old estimate raised the Q3 side's frozen noise at 200 MHz by pi^2/2.
+That weight holds white noise through every term of a 0/1 switching
+function: the odd harmonics add up to 1/4 in power and the mean value to
+another 1/4, against the signal's 1/pi^2. Once the high-pass ahead of Q3 made
+the Q3 side's noise at 10.7 MHz differ from its noise at 200 MHz, its IF-band
+part was counted from its own noise run at 10.7 MHz through the LO's mean
+value. Keeping pi^2/2 on the RF part would then count the IF band twice, so
+the cascade bench weights the RF part by pi^2/4.
+
+Q3's base followed lnaout through the start-up
+----------------------------------------------
+With R_B at 70 kohm and C_in at 3 pF, the start-up deck at tt gave Q3 a Vce
+of 1.406 V against the 1.4 V BVCEO. lnaout rings between 0.15 and 0.9 V for
+about 2 us while the LNA's DC loop settles, and at 0.21 us R_B no longer held
+Q3's base against that swing through C_in, so Q3 saturated and then turned
+off with its collector at the supply. The lag was brought back to the old
+30 to 40 ns by a smaller C_in with a smaller R_B, which a ramp with the LO
+quiet puts at 1.08 V, as before.
