@@ -1,5 +1,5 @@
 # Receiver cascade noise figure
-# CPU time of one run at tt: CPUTIME
+# CPU time of one run at tt: about 4.2 min (254 s), in three decks side by side that take 3.9 min
 
 source [file join [file dirname [info script]] post common.tcl]
 

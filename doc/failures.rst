@@ -358,10 +358,11 @@ The first attempt on the IF-band feed-through raised the corner of C_in
 with R_B by lowering R_B. With R_B at 2 kohm the gain from the EMF to ifout
 fell by 4.3 dB in the frozen mixer runs, because lnaout's own impedance is
 over a kilohm at 200 MHz and R_B shunts it through C_in. The rejection was
-moved to the fold, where C_F (1.26 pF) makes a high-pass near 100 MHz with
-R_F and the pair's emitters. R_B went up to 70 kohm instead, which loads
-lnaout less and wins back most of the fold's loss at 200 MHz. The
-conversion gain at tt moved from 23.24 to 23.22 dB.
+moved to the fold, where C_F (1.37 pF) makes a high-pass near 100 MHz with
+R_F and the pair's emitters. R_B went up to 30 kohm with C_in at 1.5 pF,
+which loads lnaout less at a lag that the start-up allows (see the entry on
+Q3's base below). The conversion gain at tt moved from 23.24 to CONVTT dB,
+and the fed-through share from 1.40 to 0.049 of the source's noise.
 
 IF-band noise from the tail and the replica
 -------------------------------------------
@@ -371,8 +372,8 @@ to 0.23 of the source's noise at tt: the tail mirror's diode, its source
 resistor and the isw reference about 0.25 with the bias's part, and the
 replica's 100 kohm base resistor 0.08. The tail's gate is now filtered from
 isw at 1 MHz (20 kohm and 8 pF, one lag of 0.16 us), and the larger R_B
-keeps the replica's noise off Q3's base at 10.7 MHz. The Q3 side's
-IF-band part is now 0.02 at tt.
+passes less of irep's noise to Q3's base at 10.7 MHz. The Q3 side's IF-band
+part is now 0.028 at tt.
 
 Q3 side's IF band counted twice
 -------------------------------
@@ -391,6 +392,15 @@ With R_B at 70 kohm and C_in at 3 pF, the start-up deck at tt gave Q3 a Vce
 of 1.406 V against the 1.4 V BVCEO. lnaout rings between 0.15 and 0.9 V for
 about 2 us while the LNA's DC loop settles, and at 0.21 us R_B no longer held
 Q3's base against that swing through C_in, so Q3 saturated and then turned
-off with its collector at the supply. The lag was brought back to the old
-30 to 40 ns by a smaller C_in with a smaller R_B, which a ramp with the LO
-quiet puts at 1.08 V, as before.
+off with its collector at the supply. The lag was brought back to 45 ns
+(R_B 30 kohm, C_in 1.5 pF). A ramp with the LO quiet then puts Q3's highest
+Vce at 1.11 V, against 1.09 V with the old 30 ns, and the start-up deck at tt
+gives 1.187 V.
+
+Bleed reference copied into the IF
+----------------------------------
+The bleed's 17:1 mirror copied its reference's noise into ifout, 0.50 of the
+source's noise. Its gate is now fed from the reference through 25 kohm with
+6 pF to vcc (corner 1 MHz, one lag of 0.15 us), and the ifout side came down
+from 0.61 to 0.110 at tt. With the fold's high-pass and the tail's gate
+filter, this closes the entry on the IF-band feed-through above.
