@@ -361,7 +361,7 @@ over a kilohm at 200 MHz and R_B shunts it through C_in. The rejection was
 moved to the fold, where C_F (1.37 pF) makes a high-pass near 100 MHz with
 R_F and the pair's emitters. R_B went up to 30 kohm with C_in at 1.5 pF,
 which loads lnaout less at a lag that the start-up allows (see the entry on
-Q3's base below). The conversion gain at tt moved from 23.24 to CONVTT dB,
+Q3's base below). The conversion gain at tt moved from 23.24 to 22.98 dB,
 and the fed-through share from 1.40 to 0.049 of the source's noise.
 
 IF-band noise from the tail and the replica
