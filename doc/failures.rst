@@ -368,9 +368,10 @@ IF-band noise from the tail and the replica
 -------------------------------------------
 The old estimate weighted the Q3 side at 200 MHz only. Its noise at
 10.7 MHz, counted through the LO's mean value as the feed-through is, came
-to 0.23 of the source's noise at tt: the tail mirror's diode, its source
-resistor and the isw reference about 0.25 with the bias's part, and the
-replica's 100 kohm base resistor 0.08. The tail's gate is now filtered from
+to 0.23 of the source's noise at tt, mostly from the tail mirror's diode and
+its source resistor (0.11) and the replica's 100 kohm base resistor (0.08).
+The bias's isw reference added 0.13 more through the tail, which the old
+estimate had counted with the feed-through. The tail's gate is now filtered from
 isw at 1 MHz (20 kohm and 8 pF, one lag of 0.16 us), and the larger R_B
 passes less of irep's noise to Q3's base at 10.7 MHz. The Q3 side's IF-band
 part is now 0.028 at tt.
