@@ -371,3 +371,57 @@ their nodes rose only as their own falling current discharged them, so the
 LNA's 17:1 and 28:1 mirrors still drew 1.5 uA six microseconds into the off
 hold at tt. Two small PMOS pull-ups in the bias, gated by the bias rail, now
 lift ilna1 and ilna2 to vcc while off, and the off current is 0.07 uA.
+
+High-pass at Q3's input loaded the LNA
+--------------------------------------
+The first attempt on the IF-band feed-through raised the corner of C_in
+with R_B by lowering R_B. With R_B at 2 kohm the gain from the EMF to ifout
+fell by 4.3 dB in the frozen mixer runs, because lnaout's own impedance is
+over a kilohm at 200 MHz and R_B shunts it through C_in. The rejection was
+moved to the fold, where C_F (1.37 pF) makes a high-pass near 100 MHz with
+R_F and the pair's emitters. R_B went up to 30 kohm with C_in at 1.5 pF,
+which loads lnaout less at a lag that the start-up allows (see the entry on
+Q3's base below). The conversion gain at tt moved from 23.24 to 22.98 dB,
+and the fed-through share from 1.40 to 0.049 of the source's noise.
+
+IF-band noise from the tail and the replica
+-------------------------------------------
+The old estimate weighted the Q3 side at 200 MHz only. Its noise at
+10.7 MHz, counted through the LO's mean value as the feed-through is, came
+to 0.23 of the source's noise at tt, mostly from the tail mirror's diode and
+its source resistor (0.11) and the replica's 100 kohm base resistor (0.08).
+The bias's isw reference added 0.13 more through the tail, which the old
+estimate had counted with the feed-through. The tail's gate is now filtered from
+isw at 1 MHz (20 kohm and 8 pF, one lag of 0.16 us), and the larger R_B
+passes less of irep's noise to Q3's base at 10.7 MHz. The Q3 side's IF-band
+part is now 0.028 at tt.
+
+Q3 side's IF band counted twice
+-------------------------------
+The old estimate raised the Q3 side's frozen noise at 200 MHz by pi^2/2.
+That weight holds white noise through every term of a 0/1 switching
+function: the odd harmonics add up to 1/4 in power and the mean value to
+another 1/4, against the signal's 1/pi^2. Once the high-pass ahead of Q3 made
+the Q3 side's noise at 10.7 MHz differ from its noise at 200 MHz, its IF-band
+part was counted from its own noise run at 10.7 MHz through the LO's mean
+value. Keeping pi^2/2 on the RF part would then count the IF band twice, so
+the cascade bench weights the RF part by pi^2/4.
+
+Q3's base followed lnaout through the start-up
+----------------------------------------------
+With R_B at 70 kohm and C_in at 3 pF, the start-up deck at tt gave Q3 a Vce
+of 1.406 V against the 1.4 V BVCEO. lnaout rings between 0.15 and 0.9 V for
+about 2 us while the LNA's DC loop settles, and at 0.21 us R_B no longer held
+Q3's base against that swing through C_in, so Q3 saturated and then turned
+off with its collector at the supply. The lag was brought back to 45 ns
+(R_B 30 kohm, C_in 1.5 pF). A ramp with the LO quiet then puts Q3's highest
+Vce at 1.11 V, against 1.09 V with the old 30 ns, and the start-up deck at tt
+gives 1.187 V.
+
+Bleed reference copied into the IF
+----------------------------------
+The bleed's 17:1 mirror copied its reference's noise into ifout, 0.50 of the
+source's noise. Its gate is now fed from the reference through 25 kohm with
+6 pF to vcc (corner 1 MHz, one lag of 0.15 us), and the ifout side came down
+from 0.61 to 0.110 at tt. With the fold's high-pass and the tail's gate
+filter, this closes the entry on the IF-band feed-through above.

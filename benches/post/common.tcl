@@ -8,6 +8,16 @@ namespace eval bench {
     variable ifFreq 10.7e6
     variable window [expr {13 / 10.7e6}]
     variable emfSmall 0.63246e-3
+
+    # Labelled nets of emel_mixer by the way their noise reaches the IF
+    # Noise on the ifout side reaches the IF without being switched, and it
+    # wins where a device touches both. The shared nets decide nothing.
+    variable mixerSides {
+        ifout {if lo_p lo_n bleed_gate bleed_filter sink_source}
+        q3 {rf base replica_base replica_emitter irep degen fold pair_emitter
+            tail_gate tail_source diode_source}
+    }
+    variable mixerShared {vcc gnd isw pd}
 }
 
 # Bias currents as the drop on their own resistor, or a block's supply current
@@ -228,4 +238,30 @@ proc bench::hbtPeaks {names} {
     }
     puts [format "hbt: highest Vce %.4f V (%s), highest reverse Veb %.4f V (%s)" $vceMax $vceGroup $vebMax $vebGroup]
     return [dict create vce $vceMax veb $vebMax]
+}
+
+# Turn the conv bench into a deck that writes NAME.dat, with the front end
+# given by instance, or emel_top from the cells when it is empty
+# Every bench built this way shares the conv bench's sources, ports and
+# window, so that only what is changed differs.
+proc bench::convDeck {name title instance} {
+    global root
+    set conv [readFile [file join $root benches conv.sp]]
+    set header [readFile $::env(SIGNOFF_HEADER)]
+    set cells [readFile $::env(SIGNOFF_NETLIST)]
+    set lines [split [string map [list {$ROOT} $root] $conv] \n]
+    set body [join [lrange $lines 1 end] \n]
+    set pattern {(?n)^xtop .* emel_top\s*$}
+    if {[regexp -all $pattern $body] != 1} {
+        error "benches/conv.sp must hold exactly one xtop line"
+    }
+    if {[regsub -all {(?n)^wrdata conv\.dat } $body "wrdata $name.dat " body] != 1} {
+        error "benches/conv.sp must write conv.dat exactly once"
+    }
+    if {$instance eq ""} {
+        return "$title\n$header\n$cells\n$body"
+    }
+    set body [regsub $pattern $body $instance]
+    set body [regsub {(?n)^\.include .*/emel_top\.sp\s*$} $body ""]
+    return "$title\n$header\n$body"
 }
