@@ -10,10 +10,11 @@ xrb irep base gnd rppd w=0.5u l=19u                    ; R_B 10 kohm, lag with C
 * The replica base sits behind ten times R_B, so that its base current drops the same voltage as Q3's does through R_B.
 xrbr irep replica_base gnd rppd w=0.5u l=192u          ; 100 kohm, ten times R_B
 xqr irep replica_base replica_emitter gnd npn13G2 Nx=1 ; one unit at 32 uA, the density of each Q3 unit
-* The replica's emitter resistor is rsil, whose 3100 ppm/K against rppd's 170
-* raises Q3's current with temperature about as fast as Vt, so Q3's gm and the
-* conversion gain hold at the hot end.
-xrer replica_emitter gnd gnd rsil w=0.5u l=298u        ; 4.17 kohm at 27 C, Q3 at 290, 335 and 375 uA at -20, 27 and 70 C
+* The replica's emitter resistor is rppd like Q3's own, so Q3's current
+* follows the reference and holds from -20 to 70 C. The cold end, where
+* compression is least, keeps the current that a rising current would have
+* given the hot end.
+xrer replica_emitter gnd gnd rppd w=2u l=30.9u         ; 4.03 kohm, cut as the emitter units, Q3 at 323, 329 and 333 uA at -20, 27 and 70 C
 
 * transconductor units
 xq3a fold base emitter_a gnd npn13G2 Nx=1              ; ten separate units of 32 uA average the area mismatch
