@@ -341,8 +341,8 @@ The model's two-tone IIP3 is -34.96 dBm at tt and -36.07 dBm at slow_cold,
 0.07 dB under the -36 dBm stretch goal, because the cubic terms of the LNA
 and of the transconductor, each taken against its own gain, grow by about
 36% at slow_cold. The chain's 1 dB compression point there (-45.37 dBm)
-agrees with it. No change was made, since the row is a stretch goal and
-the limits that gate are met. This entry is open.
+agrees with it. The rppd replica of the entry on compression at slow_cold
+below raises it to -35.79 dBm, which closes this entry.
 
 Measured numbers read as octal
 ------------------------------
@@ -351,3 +351,32 @@ Tcl's double(), which reads 010 as octal 8, so a garbled field with a
 leading zero was taken as a number by dft_bin, worst and the other procs
 that use it. The check now holds each value to the decimal form that
 ngspice prints before it is used, and a worst case with 010 must fail.
+
+Compression at slow_cold short of its margin
+--------------------------------------------
+The margin target puts the input 1 dB compression point at -45.0 dBm or
+better at every corner, and it was -45.37 dBm at slow_cold. Q3's replica on
+rsil gave Q3 258 uA there and the tail 266 uA, against 329 and 319 uA at
+tt. Each attempt below held the supply current at tt unless noted, and was
+run with the compression testbench at slow_cold:
+
+- The replica's emitter resistor all rppd, so that Q3 holds 323 to 333 uA
+  from -20 to 70 C at tt and gets 282 uA at slow_cold, gave -45.05 dBm.
+- The tail 15% larger gave -45.17 dBm alone and -44.78 dBm with the rppd
+  replica, at 48 uA more supply current at tt.
+- Q3's emitters returned through 150 or 200 ohm of rsil under the bypass,
+  which gives Q3 291 or 293 uA at slow_cold, gave -45.04 and -45.06 dBm.
+- 18 uA moved from the tail to Q3 at tt, which leaves the tail 247 uA at
+  slow_cold, gave -45.12 dBm.
+- The tail's source resistor in rsil, which raises the tail to 286 uA at
+  slow_cold, gave -44.88 dBm. The bleed does not follow such a tail, and the
+  gain at slow process, 1.3 V and 70 C fell to 20.76 dB, below its floor.
+- Half of the replica's and the tail diode's source resistors in rhigh
+  (Q3 312 uA and tail 291 uA at slow_cold) gave -44.48 dBm. The
+  specification allows only rppd and rsil, so it was dropped.
+
+Once Q3 has about 280 uA, the tail sets the compression point at slow_cold,
+and the tail can gain current there only through a temperature or process
+coefficient that the bleed shares. The rppd replica is kept, which also
+raises the model's IIP3 at slow_cold from -36.07 to -35.79 dBm. This entry
+is open.
