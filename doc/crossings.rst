@@ -104,11 +104,13 @@ Results
 -------
 
 Every figure comes from ``signoff run crossings/emel_crossings.toml``
-(signoff 1.6c) of 2026-12-20, on the circuits, layouts and testbenches of
-commit b4741be, which ended in SIGNOFF PASS. The conversion
-gain is held to the specification's 20 dB and, as a stretch row, to the
-20.8 dB bottom of the gain budget. HBT breakdown was run only at the two
-1.5 V cold crossings, where the full start-up deck runs.
+(``make crossings``, signoff 1.6c) of 2026-12-21, on the circuits, layouts
+and testbenches of commit 6d75605, which ended in SIGNOFF PASS. The LNA and
+the bias are extracted from their layout, the mixer and the LO buffer are
+schematics. The conversion gain is held to the specification's 20 dB and,
+as a stretch row, to the 20.8 dB bottom of the gain budget. HBT breakdown
+was run only at the two 1.5 V cold crossings, where the full start-up deck
+runs.
 
 .. list-table::
    :header-rows: 1
@@ -120,81 +122,82 @@ gain is held to the specification's 20 dB and, as a stretch row, to the
      - Highest Vce (V)
      - Highest reverse Veb (V)
    * - tt
-     - 23.24
-     - 2.49
+     - 22.97
+     - 2.47
      - 1.91
      -
      -
    * - slow_cold_low
-     - 22.23
-     - 2.30
-     - 2.60
+     - 22.33
+     - 2.29
+     - 2.61
      -
      -
    * - slow_hot_low
-     - 21.61
-     - 2.92
+     - 21.42
+     - 2.91
      - 2.36
      -
      -
    * - fast_hot_low
-     - 23.76
-     - 2.68
-     - 1.43
+     - 23.03
+     - 2.66
+     - 1.45
      -
      -
    * - fast_cold_high
-     - 24.58
-     - 2.08
-     - 1.59
-     - 1.254
-     - 0.193
+     - 24.03
+     - 2.06
+     - 1.60
+     - 1.260
+     - 0.103
    * - slow_cold_high
-     - 22.56
-     - 2.26
-     - 2.48
-     - 1.280
+     - 22.66
+     - 2.24
+     - 2.49
+     - 1.290
      - 0.102
    * - typical_devices_slow_passives
-     - 22.66
-     - 2.51
+     - 22.63
+     - 2.50
      - 2.32
      -
      -
    * - typical_devices_fast_passives
-     - 23.80
-     - 2.47
-     - 1.58
+     - 23.15
+     - 2.45
+     - 1.59
      -
      -
    * - slow_devices_typical_passives
-     - 22.72
-     - 2.58
-     - 1.99
+     - 22.44
+     - 2.56
+     - 2.00
      -
      -
    * - fast_devices_typical_passives
-     - 23.68
-     - 2.41
-     - 1.82
+     - 23.44
+     - 2.40
+     - 1.84
      -
      -
    * - slow_devices_fast_passives
-     - 23.29
-     - 2.57
+     - 22.64
+     - 2.55
      - 1.66
      -
      -
    * - fast_devices_slow_passives
      - 23.10
-     - 2.44
-     - 2.22
+     - 2.42
+     - 2.23
      -
      -
 
 No bias current settled outside its design range at any crossing. The
-least conversion gain is at slow process, 70 C and 1.3 V, which none of the
-sign-off corners covers, so signoff/emel.toml keeps that crossing as the
-project row conv_gain_slow_hot, held to 20.8 dB. The greatest gain, 24.58
-dB at fast process, -20 C and 1.5 V, lies 1.8 dB above the 22.8 dB top of
+least conversion gain, 21.42 dB, is at slow process, 70 C and 1.3 V,
+which none of the sign-off corners covers, so signoff/emel.toml keeps that
+crossing as the project row conv_gain_slow_hot, held to 20.8 dB. Every
+crossing keeps at least 20.8 dB. The greatest gain, 24.03 dB at fast
+process, -20 C and 1.5 V, lies 1.2 dB above the 22.8 dB top of
 the gain budget (see the failure log).

@@ -44,13 +44,12 @@ Chain gain above its budget
 The LNA was sized against an estimated mixer input of 2 pF in series with
 4 kohm. The mixer's real input is lighter, so the LNA gives 18.5 dB instead
 of 17 dB at tt, and the chain reached 23.03 dB at tt and 23.61 dB at
-fast_hot, above the 22.8 dB top of its budget. After the noise rework and
-the mixer's new degeneration it reaches 23.24 dB at tt, 24.17 dB at
-fast_hot and 24.58 dB at the fast, cold, 1.5 V crossing, with the LNA
-extracted. The 20 dB limit and the compression limit are still met, but
+fast_hot, above the 22.8 dB top of its budget. After the noise rework, the mixer's new degeneration, the fold's high-pass
+and the rppd replica it reaches 22.97 dB at tt, 23.44 dB at fast_hot and
+24.03 dB at the fast, cold, 1.5 V crossing, with the LNA extracted. The 20 dB limit and the compression limit are still met, but
 the extra gain costs compression headroom. Taking the top down by 1.8 dB
-would leave the slow, hot, 1.3 V crossing (21.61 dB) under the 20.8 dB
-bottom of the budget, because the spread over the crossings is 3 dB
+would leave the slow, hot, 1.3 V crossing (21.42 dB) under the 20.8 dB
+bottom of the budget, because the spread over the crossings is 2.6 dB
 against a 2 dB budget. This entry is open.
 
 Mixer gain 1.3 dB low in the first cut
@@ -262,7 +261,22 @@ gain by at most 0.01 dB and cuts a run at tt from about 11 minutes to 5.
 The 1 dB points moved from -44.06, -45.32 and -43.06 dBm to -44.08, -45.37
 and -43.08 dBm. The whole .ci/run of commit 87fdbb9 took 35.4 minutes
 (2125 s). The start-up runs and the model runs now overlap near the end, and the two
-fault reruns, about 6 minutes, close the run. This entry is open.
+fault reruns, about 6 minutes, close the run.
+
+A fifth attempt came with the cascade and powerdown testbenches and the
+power-down fault. The start-up deck times its settling on a ramp with the
+LO quiet and 5 ns steps, and holds the LO on only through a second ramp to
+4 us, because the LO's ripple on the fold adds about 70 mV to Q3's Vce while
+Q3 is still starting. At tt on the same circuits this gave 1.9064 us and
+1.1603 V against 1.9061 us and 1.1615 V with the LO on through 9.75 us, in
+406 s of CPU against 787 s. The whole .ci/run of commit 13edd0e still took
+35.4 minutes (2121 s) and 222.7 core-minutes, because the cascade bench, the
+powerdown bench and its fault's reruns added more than the start-up deck
+saved. The tool starts its runs in row order, so the project's rows of the
+longer benches now come first, which has not been timed yet. The
+compression testbench (11 runs of about 7 minutes under load) and the model
+testbench with its fault's rerun remain the largest costs. This entry is
+open.
 
 Noise plot numbered after the runs before it
 --------------------------------------------
@@ -331,9 +345,9 @@ ratio of 0.51 as the mean of the switching function predicts. Counted, this
 term adds 1.40 of the source's noise and takes the single-sideband estimate
 from 6.06 to 7.35 dB at tt (``make cascade``). The bleed's reference is the
 largest source on the IF side (0.50 of the source's noise), because the
-17:1 bleed mirror copies it into the IF node. A high-pass ahead of Q3 and an
-RC filter at the bleed's gate would lower both, and neither has been tried.
-This entry is open.
+17:1 bleed mirror copies it into the IF node. The fold's high-pass and the
+filtered gates of the tail and the bleed, in the entries below, closed this
+entry.
 
 Model IIP3 under its stretch goal at slow_cold
 ----------------------------------------------
@@ -342,7 +356,10 @@ The model's two-tone IIP3 is -34.96 dBm at tt and -36.07 dBm at slow_cold,
 and of the transconductor, each taken against its own gain, grow by about
 36% at slow_cold. The chain's 1 dB compression point there (-45.37 dBm)
 agrees with it. The rppd replica of the entry on compression at slow_cold
-below raises it to -35.79 dBm, which closes this entry.
+below raised it to -35.79 dBm, and with the mixer's noise changes the CI
+run of commit 13edd0e gives -35.86 dBm, so the stretch row is met at every
+corner. The margin of 0.2 dB aimed at above it is not, and no attempt
+aimed at the IIP3 alone was made. This entry is open.
 
 Measured numbers read as octal
 ------------------------------
@@ -452,5 +469,8 @@ run with the compression testbench at slow_cold:
 Once Q3 has about 280 uA, the tail sets the compression point at slow_cold,
 and the tail can gain current there only through a temperature or process
 coefficient that the bleed shares. The rppd replica is kept, which also
-raises the model's IIP3 at slow_cold from -36.07 to -35.79 dBm. This entry
-is open.
+raises the model's IIP3 at slow_cold from -36.07 to -35.79 dBm. With the
+mixer's noise changes the CI run of commit 13edd0e gives -45.02 dBm at
+slow_cold. Making the bleed's source resistor rsil together with the tail's,
+so that the bleed follows such a tail, has not been tried. This entry is
+open.

@@ -1,20 +1,20 @@
 # EMEL
 
-EMEL is a 200 MHz receive front end IP on IHP SG13G2 for the body-worn link between two hearing-aid ear-pieces and a belt unit (174 to 223 MHz). It draws about 1.1 mA from a 1.3 to 1.5 V cell and works from -20 to 70 C. A two-stage shunt-feedback npn13G2 LNA amplifies the antenna signal, and a current-folded single-balanced mixer converts it to a 10.7 MHz IF. The LNA's 500 ohm input resistance is set by a Miller feedback resistor around its first stage rather than by a shunt resistor, so the match adds little noise. A bench L-match with a Q 50 coil steps the 50 ohm port up to it. The LO comes from outside, and image rejection belongs to an off-chip preselector.
+EMEL is a 200 MHz receive front end IP on IHP SG13G2 for the body-worn link between two hearing-aid ear-pieces and a belt unit (174 to 223 MHz). It draws about 1.1 mA from a 1.3 to 1.5 V cell and works from -20 to 70 C. A two-stage shunt-feedback npn13G2 LNA amplifies the antenna signal, and a current-folded single-balanced mixer converts it to a 10.7 MHz IF. The LNA's 500 ohm input resistance is set by a Miller feedback resistor around its first stage rather than by a shunt resistor, so the match adds little noise. A bench L-match with a Q 50 coil steps the 50 ohm port up to it. The LO comes from outside, and image rejection belongs to an off-chip preselector. A power-down input turns every block off for a duty-cycled link, and the bias restarts by itself when it is released.
 
 ```
  bench                          emel_top                                           bench
  50 ohm --C_dc--L(Q 50)--+--rfin--> emel_lna --lnaout--> emel_mixer --ifout--C_if-- 600 ohm
                        C_sh                                  ^  ^
  LO 210.7 MHz, 50 ohm a side ---lop/lon--> emel_lobuf --lo_p/lo_n
-                                            emel_bias --> a reference current to each block
+ pd --------------------------------------> emel_bias --> a reference current to each block
 ```
 
 | Block | Content | Drawn |
 |---|---|---|
-| emel_bias | PTAT core of 4 and 32 npn units on rppd for the LNA and LO buffer, a second core on rsil whose current holds over temperature for the mixer, start-up, five reference outputs | yes, 43,456 um2 (232 by 187 um) |
+| emel_bias | PTAT core of 4 and 32 npn units on rppd for the LNA and LO buffer, a second core on rsil whose current holds over temperature for the mixer, start-up, five reference outputs, a power-down inverter whose output is the bias's own supply rail | yes, 43,456 um2 (232 by 187 um) |
 | emel_lna | Q1 (four units) with the Miller feedback resistor R_F1, DC-coupled Q2 (ten units) with emitter degeneration and a light feedback R_F2, filtered sg13_hv PMOS sources | yes, 16,910 um2 |
-| emel_mixer | Q3 of ten units with 316 ohm of RF degeneration, biased by a 1:10 replica on rsil, folding resistor and cap_cmim into the switching pair Q4 and Q5, NMOS tail, IF load with a PMOS bleed carrying Q4's DC | no |
+| emel_mixer | Q3 of ten units with 316 ohm of RF degeneration, biased by a 1:10 replica on rppd, folding resistor behind a power-down switch, a 1.37 pF cap_cmim into the switching pair Q4 and Q5 that rejects the IF band, NMOS tail and PMOS bleed with filtered gates, IF load | no |
 | emel_lobuf | AC-coupled npn differential pair with rppd loads and an NMOS tail, DC-coupled to the switching pair | no |
 
 A Verilog-A model of the whole front end, `model/emel_fe.va`, is fitted from the block simulations at each corner, agrees with the transistors on conversion gain, and serves the records too long to simulate on transistors. The document Datasheet gives the pins, the figures with their sources, the curves, the cascade noise estimate and the model.
@@ -30,37 +30,44 @@ Each block is one SPICE subcircuit in `circuits/`. `emel_top` connects them, car
 | rfin | input | LNA input, 500 ohm, DC at Vbe, DC-blocked off chip |
 | lop, lon | input | LO, 200 mV peak differential at 210.7 MHz, AC-coupled on chip |
 | ifout | output | IF at 10.7 MHz, AC-coupled off chip into 600 ohm |
+| pd | input | power-down, CMOS level of vcc_bias, high for off |
 
 ## Results
 
-All figures come from the CI run of commit 87fdbb9 (`bash .ci/run` in a fresh clone, signoff 1.6c, 2026-12-21), which ended with SIGNOFF PASS on all three configurations. In `signoff/emel.toml` the LNA and the bias are simulated as extracted from their layout, with wire capacitance, and the mixer and the LO buffer as schematics. The tool's own tables call such a chain figure "on the schematic", because two of its blocks have no layout. The model's figures come from the model testbench, which fits the model at each corner from the same netlists.
+All figures come from the CI run of commit 13edd0e (`bash .ci/run` in a fresh clone, signoff 1.6c, 2026-12-21), which ended with SIGNOFF PASS on all three configurations. In `signoff/emel.toml` the LNA and the bias are simulated as extracted from their layout, with wire capacitance, and the mixer and the LO buffer as schematics. The tool's own tables call such a chain figure "on the schematic", because two of its blocks have no layout. The model's figures come from the model testbench, which fits the model at each corner from the same netlists, and the cascade noise figures from the cascade testbench, which is an estimate built from noise runs on the same netlists.
 
 | Figure | Limit | Netlist | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| Conversion gain, EMF to 600 ohm (dB) | at least 20 | LNA and bias extracted | 23.24 | 22.23 | 24.17 |
-| Conversion gain at slow process, 1.3 V and 70 C (dB) | at least 20.8 (project row) | LNA and bias extracted | | 21.61 | |
-| LNA noise figure at 200 MHz (dB) | at most 5, stretch 3.5 at tt | LNA and bias extracted | 2.49 | 2.30 | 2.64 |
-| LNA noise figure at 200 MHz (dB) | at most 5 | LNA extracted, alone drawn | 2.49 | 2.31 | 2.65 |
-| LNA input resistance at 200 MHz (ohm) | target 450 to 550 at tt | LNA and bias extracted | 501 | 535 | 469 |
-| Input 1 dB compression (dBm) | at least -47 | LNA and bias extracted | -44.08 | -45.37 | -43.08 |
-| Input 1 dB compression, worst of 8 mismatch seeds (dBm) | at least -47 | LNA and bias extracted | -44.01 | | |
-| Conversion gain, worst of 8 mismatch seeds (dB) | at least 20 | LNA and bias extracted | 22.59 | | |
-| Gain spread from -20 to 70 C, typical process, 1.4 V (dB) | at most 2 | LNA and bias extracted | 0.48 | | |
-| Start-up with the LO on, time within 2% after the ramp (us) | at most 5 | LNA and bias extracted | 1.91 | 2.60 | 1.34 |
+| Conversion gain, EMF to 600 ohm (dB) | at least 20 | LNA and bias extracted | 22.97 | 22.33 | 23.44 |
+| Conversion gain at slow process, 1.3 V and 70 C (dB) | at least 20.8 (project row) | LNA and bias extracted | | 21.42 | |
+| LNA noise figure at 200 MHz (dB) | at most 5, stretch 3.5 at tt | LNA and bias extracted | 2.47 | 2.29 | 2.62 |
+| LNA noise figure at 200 MHz (dB) | at most 5 | LNA extracted, alone drawn | 2.47 | 2.28 | 2.62 |
+| LNA input resistance at 200 MHz (ohm) | target 450 to 550 at tt | LNA and bias extracted | 523 | 551 | 495 |
+| Input 1 dB compression (dBm) | at least -47, target -45.0 | LNA and bias extracted | -44.01 | -45.02 | -43.08 |
+| Input 1 dB compression, worst of 8 mismatch seeds (dBm) | at least -47, target -45.0 | LNA and bias extracted | -44.06 | | |
+| Conversion gain, worst of 8 mismatch seeds (dB) | at least 20 | LNA and bias extracted | 22.53 | | |
+| Gain spread from -20 to 70 C, typical process, 1.4 V (dB) | at most 2 | LNA and bias extracted | 0.73 | | |
+| Start-up with the LO on through the start, time within 2% after the ramp (us) | at most 5 | LNA and bias extracted | 1.91 | 2.61 | 1.35 |
 | Start-up with the LO quiet (us) | at most 5 | bias extracted | 2.00 | 2.70 | 1.41 |
-| Start-up with the LO quiet, worst of 8 mismatch seeds (us) | at most 5 | bias extracted | 2.02 | | |
-| Supply current (mA) | at most 1.3 | LNA and bias extracted | 1.146 | | |
-| Highest HBT Vce (V) | at most 1.4 | LNA and bias extracted | 1.162 | 1.239 | 1.171 |
-| Highest reverse HBT Veb (V) | at most 1.0 | LNA and bias extracted | 0.102 | 0.102 | 0.103 |
-| Least phase margin of the LNA loops (deg) | at least 45 | LNA and bias extracted | 100.6 | 98.0 | 104.1 |
-| Conversion gain of the model (dB) | at least 20 (project row) | model | 23.24 | 22.21 | 24.17 |
-| Model against transistors, conversion gain (dB) | at most 0.5 | model and LNA and bias extracted | 0.004 | 0.020 | 0.002 |
-| Two-tone IIP3 of the model (dBm) | stretch, at least -36 | model | -34.96 | -36.07 | -33.82 |
-| LNA noise figure of the model (dB) | | model | 2.50 | 2.31 | 2.65 |
+| Start-up with the LO quiet, worst of 8 mismatch seeds (us) | at most 5 | bias extracted | 2.04 | | |
+| Supply current (mA) | at most 1.3, target 1.15 | LNA and bias extracted | 1.145 | | |
+| Highest HBT Vce (V) | at most 1.4 | LNA and bias extracted | 1.187 | 1.245 | 1.264 |
+| Highest reverse HBT Veb (V) | at most 1.0 | LNA and bias extracted | 0.103 | 0.102 | 0.103 |
+| Least phase margin of the LNA loops (deg) | at least 45 | LNA and bias extracted | 96.5 | 93.9 | 100.3 |
+| Supply current with pd high (uA) | at most 1 (project row) | LNA and bias extracted | 0.011 | 0.010 | 0.015 |
+| Wake-up after pd falls, later of three wakes (us) | at most 5 (project row) | LNA and bias extracted | 2.24 | 2.84 | 1.77 |
+| Highest HBT Vce over power-down (V) | at most 1.4 (project row) | LNA and bias extracted | 1.188 | 1.133 | 1.228 |
+| Single-sideband noise figure, no preselector (dB) | at most 6.0 (project row), target 5.6 at tt | estimate, LNA and bias extracted | 5.41 | 5.25 | 5.57 |
+| Single-sideband noise figure, ideal preselector (dB) | target 4.2 at tt | estimate, LNA and bias extracted | 4.22 | 4.00 | 4.42 |
+| IF rejection, 200 MHz gain less the gain of a 10.7 MHz tone (dB) | | LNA and bias extracted | 19.73 | 18.27 | 21.22 |
+| Conversion gain of the model (dB) | at least 20 (project row) | model | 22.97 | 22.30 | 23.44 |
+| Model against transistors, conversion gain (dB) | at most 0.5 | model and LNA and bias extracted | 0.005 | 0.031 | 0.007 |
+| Two-tone IIP3 of the model (dBm) | stretch, at least -36, target -35.8 | model | -34.96 | -35.86 | -33.94 |
+| LNA noise figure of the model (dB) | | model | 2.48 | 2.30 | 2.64 |
 
-At tt the supply current divides into 0.329 mA in the LNA, 0.658 mA in the mixer, 0.067 mA in the LO buffer and 0.092 mA in the bias. The gain is 23.47 dB at -20 C and 23.00 dB at 70 C. The model's IIP3 misses its stretch goal at slow_cold by 0.07 dB, which gates nothing. The planted faults are caught: the mixer's bypass capacitor typed at a tenth of its size takes the slow, hot, low-supply gain to 20.30 dB, below 20.8 dB, the bias's PTAT source resistor drawn 30 um long fails LVS, and the mixer's IF load resistor typed at a tenth of its length takes the model's gain to 17.83, 16.94 and 18.56 dB at the three corners. The open items are listed in `signoff/pending`.
+At tt the supply current divides into 0.328 mA in the LNA, 0.657 mA in the mixer, 0.067 mA in the LO buffer and 0.092 mA in the bias. The gain is 23.34 dB at -20 C and 22.61 dB at 70 C. Two margin targets are missed and listed in `signoff/pending`: the compression point at slow_cold by 0.02 dB, and the model's IIP3 at slow_cold, which meets its stretch goal with 0.14 dB to spare instead of 0.2 dB. The preselector figure at tt is 0.02 dB above its 4.2 dB target. The planted faults are caught: the mixer's bypass capacitor typed at a tenth of its size takes the slow, hot, low-supply gain to 20.20 dB, below 20.8 dB, the bias's PTAT source resistor drawn 30 um long fails LVS, the mixer's IF load resistor typed at a tenth of its length takes the model's gain to 17.32 to 18.06 dB over the three corners, and the bias's LNA pull-ups gated by pd instead of the bias rail keep the LNA shut, so the powerdown testbench reports no wake within its 6 us window.
 
-Every block's shortest testbench was also run outside CI (`make crossings`) at twelve crossings of process, supply, temperature and passives, with the LNA and the bias extracted. Every row was met there, and the least conversion gain was 21.61 dB at slow process, 70 C and 1.3 V. The document Crossings records the corners and every figure.
+Every block's shortest testbench was also run outside CI (`make crossings`, on commit 6d75605) at twelve crossings of process, supply, temperature and passives, with the LNA and the bias extracted. Every row was met there, and the least conversion gain was 21.42 dB at slow process, 70 C and 1.3 V. The document Crossings records the corners and every figure.
 
 ## Using the project
 
@@ -86,13 +93,13 @@ make check
 | signoff/emel_lna.toml | analog | DRC, LVS and the noise figure of the drawn LNA |
 | signoff/emel_bias.toml | analog | DRC, LVS and the start-up of the drawn bias, also over 8 mismatch seeds |
 
-A whole `bash .ci/run` of commit 87fdbb9 in a fresh clone took 35.4 minutes (2125 s) on 8 cores, over the 30 minutes aimed at (see the failure log). Longer runs are kept out of CI:
+A whole `bash .ci/run` of commit 13edd0e in a fresh clone with an empty HOME took 35.4 minutes (2121 s) on 8 cores, with 221.6 minutes of user time and 1.1 minutes of system time (bash's `time`), over both the 30 minutes and the 200 core-minutes aimed at (see the failure log and `signoff/pending`). Longer runs are kept out of CI:
 
 | Target | Run |
 |---|---|
 | `make crossings` | each block's shortest testbench at the crossings of the corners |
 | `make noise` | each device's share of the source's noise at 200 MHz, LNA on its schematic at tt |
-| `make cascade` | the single-sideband cascade noise estimate at tt on the schematics |
+| `make cascade` | the cascade testbench at tt alone, with each part of the noise estimate |
 | `make curves` | the datasheet's curves, from the model and compression testbenches at tt |
 | `make plots` | the layout pictures under doc/, from the built GDS |
 | `make long` | the compression testbench over 30 mismatch samples |
