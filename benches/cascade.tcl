@@ -225,7 +225,7 @@ if {$loOn < 0.15 || $loOff > -0.15 || $rfOff > 1e-4 * $rfOn} {
 set data [emelmeas::read_wrdata tones.dat]
 set times [dict get $data time]
 set load [dict get $data v(load)]
-set t0 1e-6
+set t0 $bench::windowStart
 set t1 [expr {$t0 + $bench::window}]
 set convGainDb [emelmeas::gain_db [bench::ifAmplitude $data $t0] $bench::emfSmall]
 set toneGains {}

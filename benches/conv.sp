@@ -1,5 +1,6 @@
 EMEL conversion gain and supply current
-* CPU time of one run at tt: about 3.6 min (214 s) on one thread, with the bias and LNA extracted
+* CPU time of one run at tt: about 3.6 min (214 s) on one thread, with the bias and LNA extracted,
+* measured with the window at 1 us, before the run was cut by a fifth
 
 * KLU solves the extracted netlists' larger matrices about a third faster.
 .option klu
@@ -29,8 +30,11 @@ set wr_singlescale
 set wr_vecnames
 save v(load) i(vilna) i(vimix) i(vilo) i(vibias)
 
-* Run from the operating point; the window opens at 1 us, after the couplings
-tran 20p 2.215u 0.99u 100p
+* Run from the operating point; the window opens at 0.53 us, after the couplings
+* The start keeps 200 MHz, 210.7 MHz and the IF within 0.03 cycles of whole
+* periods from 1 us, where the window opened before, so the LO's leakage into
+* every DFT window keeps its phase.
+tran 20p 1.745u 0.52u 100p
 wrdata conv.dat v(load) i(vilna) i(vimix) i(vilo) i(vibias)
 .endc
 .end

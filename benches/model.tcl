@@ -27,7 +27,7 @@ set lnaLevels {-60 -44 -38}
 set lnaStarts {0.2e-6 0.5e-6 0.8e-6}
 set lnaWindow [expr {40 / $rfFreq}]
 set mixerLevels {-60 -44}
-set mixerStarts {1.0e-6 2.515e-6}
+set mixerStarts {0.53e-6 2.045e-6}
 set mixerWindows [list $window [expr {3 / $ifFreq}]]
 set twoToneLevel -50
 
@@ -201,7 +201,7 @@ bdrive 0 xtop.lnaout i = v(drive)*sin(2*pi*200e6*time)
 set wr_singlescale
 set wr_vecnames
 save v(xtop.lnaout) v(load)
-tran 20p $mixerEnd 0.99u 100p
+tran 20p $mixerEnd 0.52u 100p
 wrdata mixer_tran.dat v(xtop.lnaout) v(load)
 .endc
 .end
@@ -212,7 +212,7 @@ bench::runDecks $runDir chain lna_tran mixer_tran
 
 # Read the transistor chain's conversion gain
 set chainData [emelmeas::read_wrdata chain.dat]
-set chainGain [emelmeas::gain_db [bench::ifAmplitude $chainData 1e-6] $bench::emfSmall]
+set chainGain [emelmeas::gain_db [bench::ifAmplitude $chainData $bench::windowStart] $bench::emfSmall]
 
 # Fit the LNA's gain and cubic term
 set lnaData [emelmeas::read_wrdata lna_tran.dat]
@@ -278,7 +278,7 @@ nfe rfin lop lon ifout emel_fe_cal
 set wr_singlescale
 set wr_vecnames
 save v(load)
-tran 20p 2.215u 0.99u 100p
+tran 20p 1.745u 0.52u 100p
 wrdata model_mixer.dat v(load)
 .endc
 .end
@@ -286,7 +286,7 @@ wrdata model_mixer.dat v(load)
 puts "model: mixer calibration"
 bench::runDecks $runDir model_mixer
 set calData [emelmeas::read_wrdata model_mixer.dat]
-set calGain [expr {[bench::ifAmplitude $calData 1e-6] / $mixerSmall}]
+set calGain [expr {[bench::ifAmplitude $calData $bench::windowStart] / $mixerSmall}]
 set gm [expr {1e-3 * $mixerGain / $calGain}]
 
 # Step 4: the model chain through the conv window, and the two-tone run
@@ -341,7 +341,7 @@ puts "model: model chain, two tones and noise"
 bench::runDecks $runDir model_chain model_twotone model_noise
 
 set modelData [emelmeas::read_wrdata model_chain.dat]
-set modelGain [emelmeas::gain_db [bench::ifAmplitude $modelData 1e-6] $bench::emfSmall]
+set modelGain [emelmeas::gain_db [bench::ifAmplitude $modelData $bench::windowStart] $bench::emfSmall]
 
 # Read the intercept from the lower product, and from the upper one
 set toneData [emelmeas::read_wrdata model_twotone.dat]

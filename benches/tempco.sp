@@ -1,5 +1,6 @@
 EMEL conversion gain over temperature
-* CPU time of one run at tt: about 10 min (589 s) on one thread, with the bias and LNA extracted
+* CPU time of one run at tt: about 10 min (589 s) on one thread, with the bias and LNA extracted,
+* measured with the windows at 1 us, before each run was cut by a fifth
 
 * KLU solves the extracted netlists' larger matrices about a third faster.
 .option klu
@@ -26,13 +27,13 @@ save v(load)
 
 * Run the conv window at both ends of the range and at 27 C
 option temp=-20
-tran 20p 2.215u 0.99u 100p
+tran 20p 1.745u 0.52u 100p
 wrdata tempco_cold.dat v(load)
 option temp=27
-tran 20p 2.215u 0.99u 100p
+tran 20p 1.745u 0.52u 100p
 wrdata tempco_room.dat v(load)
 option temp=70
-tran 20p 2.215u 0.99u 100p
+tran 20p 1.745u 0.52u 100p
 wrdata tempco_hot.dat v(load)
 .endc
 .end

@@ -275,8 +275,19 @@ powerdown bench and its fault's reruns added more than the start-up deck
 saved. The tool starts its runs in row order, so the project's rows of the
 longer benches now come first, which has not been timed yet. The
 compression testbench (11 runs of about 7 minutes under load) and the model
-testbench with its fault's rerun remain the largest costs. This entry is
-open.
+testbench with its fault's rerun remain the largest costs.
+
+A sixth attempt opens every conversion window at 0.53 us instead of 1 us,
+in the conversion, temperature, compression, model and cascade testbenches,
+which shortens a conversion run by a fifth and a compression run by an
+eighth. A run from the operating point at tt and slow_cold read the same
+gain to 0.004 dB with the window at 0.5 us and at 1 us, so the couplings
+have settled by then. At 0.5 us, though, the compression point at tt moved
+from -44.009 to -44.088 dBm, because its 3-period windows caught the LO's
+leakage at another phase. The 0.47 us shift is 94 RF periods, 99.03 LO
+periods and 5.03 IF periods, and with it ``signoff sim`` at tt gives
+22.969 dB and -44.007 dBm against 22.971 dB and -44.009 dBm. This entry is
+open until a CI run is within both limits.
 
 Noise plot numbered after the runs before it
 --------------------------------------------

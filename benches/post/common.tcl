@@ -7,6 +7,7 @@ package require emelmeas
 namespace eval bench {
     variable ifFreq 10.7e6
     variable window [expr {13 / 10.7e6}]
+    variable windowStart 0.53e-6
     variable emfSmall 0.63246e-3
 
     # Labelled nets of emel_mixer by the way their noise reaches the IF

@@ -3,7 +3,7 @@
 source [file join [file dirname [info script]] common.tcl]
 
 set data [bench::data conv.dat]
-set t0 1e-6
+set t0 $bench::windowStart
 set t1 [expr {$t0 + $bench::window}]
 
 # Report gain from the EMF to the 600 ohm load

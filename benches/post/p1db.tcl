@@ -6,7 +6,7 @@ set data [bench::data p1db.dat]
 
 # Levels and their windows, as stepped in the deck
 set levels {-60 -47 -44.5 -42}
-set starts {1.0e-6 2.515e-6 3.096e-6 3.677e-6}
+set starts {0.53e-6 2.045e-6 2.626e-6 3.207e-6}
 set short [expr {3 / $bench::ifFreq}]
 set lengths [list $bench::window $short $short $short]
 

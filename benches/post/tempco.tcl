@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] common.tcl]
 
 set gains {}
 foreach {name temp} {tempco_cold.dat cold tempco_room.dat room tempco_hot.dat hot} {
-    set amplitude [bench::ifAmplitude [bench::data $name] 1e-6]
+    set amplitude [bench::ifAmplitude [bench::data $name] $bench::windowStart]
     set gain [emelmeas::gain_db $amplitude $bench::emfSmall]
     bench::figure conv_gain_${temp}_db $gain
     lappend gains $gain
