@@ -273,8 +273,7 @@ Q3 is still starting. At tt on the same circuits this gave 1.9064 us and
 35.4 minutes (2121 s) and 222.7 core-minutes, because the cascade bench, the
 powerdown bench and its fault's reruns added more than the start-up deck
 saved. The tool starts its runs in row order, so the project's rows of the
-longer benches now come first, which has not been timed yet. The
-compression testbench (11 runs of about 7 minutes under load) and the model
+longer benches now come first. The compression testbench (11 runs of about 7 minutes under load) and the model
 testbench with its fault's rerun remain the largest costs.
 
 A sixth attempt opens every conversion window at 0.53 us instead of 1 us,
@@ -286,8 +285,12 @@ have settled by then. At 0.5 us, though, the compression point at tt moved
 from -44.009 to -44.088 dBm, because its 3-period windows caught the LO's
 leakage at another phase. The 0.47 us shift is 94 RF periods, 99.03 LO
 periods and 5.03 IF periods, and with it ``signoff sim`` at tt gives
-22.969 dB and -44.007 dBm against 22.971 dB and -44.009 dBm. This entry is
-open until a CI run is within both limits.
+22.969 dB and -44.007 dBm against 22.971 dB and -44.009 dBm. With this and
+the project's longer rows first, the whole .ci/run of commit 76171bf took
+33.1 minutes (1986 s) and 196.5 core-minutes, within 200 core-minutes but
+over 30 minutes, because the faults' reruns (about 10 minutes, the model
+testbench's the longest) start only after every row has run. This entry is
+open.
 
 Noise plot numbered after the runs before it
 --------------------------------------------
@@ -368,7 +371,7 @@ and of the transconductor, each taken against its own gain, grow by about
 36% at slow_cold. The chain's 1 dB compression point there (-45.37 dBm)
 agrees with it. The rppd replica of the entry on compression at slow_cold
 below raised it to -35.79 dBm, and with the mixer's noise changes the CI
-run of commit 13edd0e gives -35.86 dBm, so the stretch row is met at every
+run of commit 76171bf gives -35.85 dBm, so the stretch row is met at every
 corner. The margin of 0.2 dB aimed at above it is not, and no attempt
 aimed at the IIP3 alone was made. This entry is open.
 
@@ -481,7 +484,7 @@ Once Q3 has about 280 uA, the tail sets the compression point at slow_cold,
 and the tail can gain current there only through a temperature or process
 coefficient that the bleed shares. The rppd replica is kept, which also
 raises the model's IIP3 at slow_cold from -36.07 to -35.79 dBm. With the
-mixer's noise changes the CI run of commit 13edd0e gives -45.02 dBm at
+mixer's noise changes the CI run of commit 76171bf gives -45.02 dBm at
 slow_cold. Making the bleed's source resistor rsil together with the tail's,
 so that the bleed follows such a tail, has not been tried. This entry is
 open.

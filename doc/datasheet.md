@@ -41,7 +41,7 @@ The source column says where each figure comes from:
 - **model**: the Verilog-A model, fitted at the same corner from the extracted block runs;
 - **estimate**: the cascade testbench, built from noise runs on the same netlists as the extracted figures, because ngspice has no periodic noise analysis.
 
-Gain and compression are referred to the EMF of the 50 ohm source and its available power. Every figure comes from the CI run of commit 13edd0e (`bash .ci/run` in a fresh clone, signoff 1.6c).
+Gain and compression are referred to the EMF of the 50 ohm source and its available power. Every figure comes from the CI run of commit 76171bf (`bash .ci/run` in a fresh clone, signoff 1.6c).
 
 | Parameter | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
@@ -49,8 +49,8 @@ Gain and compression are referred to the EMF of the 50 ohm source and its availa
 | Conversion gain at slow process, 1.3 V and 70 C (dB) | at least 20.8 (project row) | | 21.42 | | extracted |
 | LNA noise figure at 200 MHz (dB) | at most 5, 3.5 at tt as a stretch goal | 2.47 | 2.29 | 2.62 | extracted |
 | LNA input resistance at 200 MHz (ohm) | | 523 | 551 | 495 | extracted |
-| Input 1 dB compression (dBm) | at least -47, target -45.0 | -44.01 | -45.02 | -43.08 | extracted |
-| IF rejection, 200 MHz gain less the gain of a 10.7 MHz tone (dB) | | 19.73 | 18.27 | 21.22 | extracted |
+| Input 1 dB compression (dBm) | at least -47, target -45.0 | -44.01 | -45.02 | -43.09 | extracted |
+| IF rejection, 200 MHz gain less the gain of a 10.7 MHz tone (dB) | | 19.87 | 18.36 | 21.42 | extracted |
 | Gain spread from -20 to 70 C at tt and 1.4 V (dB) | at most 2 | 0.73 | | | extracted |
 | Start-up after a 1 us supply ramp, every bias current within 2% (us) | at most 5 | 1.91 | 2.61 | 1.35 | extracted |
 | Supply current (mA) | at most 1.3, target 1.15 | 1.145 | | | extracted |
@@ -59,14 +59,14 @@ Gain and compression are referred to the EMF of the 50 ohm source and its availa
 | Supply current with pd high (uA) | at most 1 (project row) | 0.011 | 0.010 | 0.015 | extracted |
 | Wake-up after pd falls, later of three wakes (us) | at most 5 (project row) | 2.24 | 2.84 | 1.77 | extracted |
 | Highest HBT Vce over power-down (V) | at most 1.4 (project row) | 1.188 | 1.133 | 1.228 | extracted |
-| Conversion gain of the model (dB) | at least 20 (project row) | 22.97 | 22.30 | 23.44 | model |
-| Model against transistors, conversion gain (dB) | at most 0.5 | 0.005 | 0.031 | 0.007 | model |
-| Two-tone IIP3, each tone at -50 dBm (dBm) | at least -36 as a stretch goal, target -35.8 | -34.96 | -35.86 | -33.94 | model |
+| Conversion gain of the model (dB) | at least 20 (project row) | 22.96 | 22.30 | 23.43 | model |
+| Model against transistors, conversion gain (dB) | at most 0.5 | 0.007 | 0.031 | 0.009 | model |
+| Two-tone IIP3, each tone at -50 dBm (dBm) | at least -36 as a stretch goal, target -35.8 | -34.93 | -35.85 | -33.90 | model |
 | LNA noise figure at 200 MHz (dB) | | 2.48 | 2.30 | 2.64 | model |
-| Single-sideband noise figure, no preselector (dB) | at most 6.0 (project row) | 5.41 | 5.25 | 5.57 | estimate |
+| Single-sideband noise figure, no preselector (dB) | at most 6.0 (project row) | 5.41 | 5.24 | 5.56 | estimate |
 | Single-sideband noise figure, ideal preselector (dB) | | 4.22 | 4.00 | 4.42 | estimate |
 
-At tt the supply current divides into 0.328 mA in the LNA, 0.657 mA in the mixer, 0.067 mA in the LO buffer and 0.092 mA in the bias. Over 8 fixed-seed mismatch samples at tt the least conversion gain is 22.53 dB and the least 1 dB compression point is -44.06 dBm. The gain is 23.34 dB at -20 C and 22.61 dB at 70 C. The transconductor's current holds from -20 to 70 C, so the model's IIP3 meets its stretch goal at every corner, but with 0.14 dB to spare at slow_cold, not the 0.2 dB aimed at. The compression point at slow_cold misses its -45.0 dBm target by 0.02 dB. The model's noise figure, read at ifout with the switch held on, agrees with the transistors' within 0.02 dB at every corner.
+At tt the supply current divides into 0.328 mA in the LNA, 0.657 mA in the mixer, 0.067 mA in the LO buffer and 0.092 mA in the bias. Over 8 fixed-seed mismatch samples at tt the least conversion gain is 22.44 dB and the least 1 dB compression point is -44.06 dBm. The gain is 23.34 dB at -20 C and 22.61 dB at 70 C. The transconductor's current holds from -20 to 70 C, so the model's IIP3 meets its stretch goal at every corner, but with 0.15 dB to spare at slow_cold, not the 0.2 dB aimed at. The compression point at slow_cold misses its -45.0 dBm target by 0.02 dB. The model's noise figure, read at ifout with the switch held on, agrees with the transistors' within 0.02 dB at every corner.
 
 ## Curves
 
@@ -90,15 +90,15 @@ The receiver's own noise figure is a single-sideband estimate, because ngspice h
 | LNA, signal band | 0.765 | 0.692 | 0.828 |
 | Source and LNA, image band | 1.495 | 1.429 | 1.558 |
 | Mixer, Q3 side at the LO's harmonics | 0.031 | 0.029 | 0.033 |
-| Mixer, Q3 side in the IF band | 0.028 | 0.027 | 0.031 |
+| Mixer, Q3 side in the IF band | 0.027 | 0.026 | 0.029 |
 | Mixer, IF side | 0.111 | 0.106 | 0.117 |
-| Source, match and LNA in the IF band, fed through | 0.049 | 0.065 | 0.036 |
-| Noise figure, no preselector (dB) | 5.41 | 5.25 | 5.57 |
+| Source, match and LNA in the IF band, fed through | 0.047 | 0.064 | 0.034 |
+| Noise figure, no preselector (dB) | 5.41 | 5.24 | 5.56 |
 | Noise figure, ideal preselector (dB) | 4.22 | 4.00 | 4.42 |
 
 The image band counts fully with no preselector. The aim at tt was 5.6 dB with no preselector and 4.2 dB with one. The chip of A 200-MHz Sub-mA RF Front End for Wireless Hearing Aid Applications (section VI, Measurement Results) measured 5.2 dB with 9 dB of image rejection ahead of it, which lies between the two figures.
 
-The IF rejection is the conversion gain at 200 MHz less the gain of a 10.7 MHz tone at the antenna port with the LO running: 19.73 dB at tt, 18.27 dB at slow_cold and 21.22 dB at fast_hot. The fold's high-pass (C_F of 1.37 pF into the pair's emitters) passes a tenth of Q3's IF-band current, and the filtered gates of the tail and the bleed keep their references' noise out of the IF.
+The IF rejection is the conversion gain at 200 MHz less the gain of a 10.7 MHz tone at the antenna port with the LO running: 19.87 dB at tt, 18.36 dB at slow_cold and 21.42 dB at fast_hot. The fold's high-pass (C_F of 1.37 pF into the pair's emitters) passes a tenth of Q3's IF-band current, and the filtered gates of the tail and the bleed keep their references' noise out of the IF.
 
 ## Power-down
 
@@ -116,7 +116,7 @@ The switches draw no current while the part runs. The PMOS switch above the fold
 
 The Verilog-A model `model/emel_fe.va` has the pins rfin, lop, lon and ifout and is built with `make model` into `build/model/emel_fe.osdi`, which ngspice loads with `osdi`. It is an input resistance with capacitance at rfin, an input noise voltage, the LNA's voltage gain with a cubic term, a transconductor with its own cubic term whose current is steered to ifout by 0.5(1 + tanh(V(lop, lon)/vsw)), and the IF output resistance with capacitance around a DC level.
 
-The model testbench fits every parameter at the corner it runs at, and the table gives the fit of the CI run of commit 13edd0e. It runs the LNA with its real load (the whole front end with the LO quiet), and the mixer and LO buffer from the LNA's own output impedance (the whole front end with the RF source at zero and a current driven into lnaout). The transconductance is then scaled so that the model's mixer alone gives the mixer run's conversion. The model and the transistor chain finally run through the same conversion testbench and window. The fitted card is written as `emel_fe_fit.mod` in the testbench's run folder.
+The model testbench fits every parameter at the corner it runs at, and the table gives the fit of the CI run of commit 76171bf. It runs the LNA with its real load (the whole front end with the LO quiet), and the mixer and LO buffer from the LNA's own output impedance (the whole front end with the RF source at zero and a current driven into lnaout). The transconductance is then scaled so that the model's mixer alone gives the mixer run's conversion. The model and the transistor chain finally run through the same conversion testbench and window. The fitted card is written as `emel_fe_fit.mod` in the testbench's run folder.
 
 | Parameter | Meaning | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -125,8 +125,8 @@ The model testbench fits every parameter at the corner it runs at, and the table
 | vn (nV/rtHz) | input noise voltage of the IP | 1.170 | 1.143 | 1.183 |
 | a1 | LNA voltage gain, rfin to lnaout | 28.45 | 26.48 | 29.98 |
 | a3 (1/V^2) | LNA cubic term | -37561 | -49166 | -27878 |
-| gm (mS) | transconductance into the switch | 1.857 | 1.797 | 1.921 |
-| m3 (1/V^2) | transconductor cubic term | -3.84 | -4.89 | -3.01 |
+| gm (mS) | transconductance into the switch | 1.857 | 1.796 | 1.920 |
+| m3 (1/V^2) | transconductor cubic term | -3.81 | -4.86 | -2.98 |
 | rout (ohm) | IF output resistance | 7008 | 7780 | 6216 |
 | cout (pF) | IF output capacitance | 3.23 | 3.52 | 2.94 |
 
@@ -135,6 +135,6 @@ The switching voltage vsw is 10 mV at every corner. The LO buffer's gain of abou
 ## Limitations
 
 - The conversion gain lies above the 22.8 dB top of its budget at tt and fast_hot (24.03 dB at the fast, cold, 1.5 V crossing).
-- The input 1 dB compression point at slow_cold, -45.02 dBm, misses the -45.0 dBm margin target by 0.02 dB, and the model's IIP3 there keeps 0.14 dB above its stretch goal against the 0.2 dB aimed at.
+- The input 1 dB compression point at slow_cold, -45.02 dBm, misses the -45.0 dBm margin target by 0.02 dB, and the model's IIP3 there keeps 0.15 dB above its stretch goal against the 0.2 dB aimed at.
 - The mixer and the LO buffer are not drawn yet, so every chain figure simulates their schematics with estimated wire loads.
 - A whole CI run takes longer than the 30 minutes and 200 core-minutes aimed at (see the README).
