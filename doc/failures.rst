@@ -488,3 +488,13 @@ mixer's noise changes the CI run of commit 76171bf gives -45.02 dBm at
 slow_cold. Making the bleed's source resistor rsil together with the tail's,
 so that the bleed follows such a tail, has not been tried. This entry is
 open.
+
+Supply level lost after a circuit reset
+---------------------------------------
+The start-up deck's second ramp, with the LO on, first altered the supply's
+PWL with ``$&supply``, a vector of the first transient's plot. After
+``alterparam`` and ``reset`` that plot is no longer the current one, so
+ngspice stopped with "&supply: no such variable" once the LO run had
+already cost 9 minutes. The level is now copied into a shell variable
+(``set supply = "$&supply"``) right after the settled run, which every
+later plot can read.
