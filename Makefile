@@ -21,7 +21,7 @@ layout: $(DRAWN:%=build/layout/%.gds)
 build/layout/npn13G2_nx%.gds: layout/npn_unit.py
 	$(PYTHON_EXE) layout/npn_unit.py $* $@
 
-build/layout/%.gds: layout/%.tcl layout/finish_gds.py build/layout/npn13G2_nx1.gds build/layout/npn13G2_nx2.gds
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/finish_gds.py build/layout/npn13G2_nx1.gds build/layout/npn13G2_nx2.gds
 	$(MAGIC) layout/$*.tcl </dev/null
 	$(PYTHON_EXE) layout/finish_gds.py $@ $@
 

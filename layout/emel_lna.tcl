@@ -20,188 +20,16 @@ set cg1_w 44.72; set cg1_l 44.72
 set cg2_w 44.72; set cg2_l 44.72
 
 # Set the drawing pitches
-set source_strip 1.0
-set strip_max 30.0
 set npn_pitch 9.0
 set row_pitch 8.8
 set channel 4.0
 set npn_gds build/layout/npn13G2_nx2.gds
 set gds_out build/layout/emel_lna.gds
-
-# Strips of one resistor stand 0.38 um apart, so that the EXTBlock added
-# 0.2 um around each poly merges into one shape (EXTB.b, EXTB.c).
-set strip_space 0.38
-
-# Define the drawing helpers
-proc um {value} {
-    return [format %.3fum [expr {round($value * 200) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc wire {layer width args} {
-    set half [expr {$width / 2.0}]
-    foreach {x1 y1} [lrange $args 0 end-2] {x2 y2} [lrange $args 2 end] {
-        if {$x2 eq ""} break
-        rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
-            [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
-    }
-}
-
-proc stack {x y low high} {
-    for {set m $low} {$m < $high} {incr m} {
-        set cut [expr {$m == 5 ? 0.31 : 0.15}]
-        set pad [expr {$m == 5 ? 0.9 : 0.25}]
-        rect m$m [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
-        rect m[expr {$m + 1}] [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
-        rect via$m [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
-    }
-}
-
-proc ptap {x1 y1 x2 y2} {
-    rect psd $x1 $y1 $x2 $y2
-    set inset [expr {min(abs($x2 - $x1), abs($y2 - $y1)) / 4.0}]
-    rect psc [expr {min($x1, $x2) + $inset}] [expr {min($y1, $y2) + $inset}] \
-        [expr {max($x1, $x2) - $inset}] [expr {max($y1, $y2) - $inset}]
-}
-
-proc ptap_ring {x1 y1 x2 y2 {width 0.8}} {
-    ptap $x1 $y1 $x2 [expr {$y1 + $width}]
-    ptap $x1 [expr {$y2 - $width}] $x2 $y2
-    ptap $x1 $y1 [expr {$x1 + $width}] $y2
-    ptap [expr {$x2 - $width}] $y1 $x2 $y2
-}
-
-proc pin {name} {
-    box values -999um -999um -999um -999um
-    findlabel $name
-    set point [lrange [box values] 0 1]
-    if {[lindex $point 0] == -999} {error "no label $name"}
-    return $point
-}
-
-proc bbox {name} {
-    select cell $name
-    set values [box values]
-    select clear
-    return $values
-}
-
-proc shift {name dx dy} {
-    select cell $name
-    if {$dx > 0} {move e [um $dx]} elseif {$dx < 0} {move w [um [expr {-$dx}]]}
-    if {$dy > 0} {move n [um $dy]} elseif {$dy < 0} {move s [um [expr {-$dy}]]}
-    select clear
-    return [bbox $name]
-}
-
-# Place a kit device by its left and near edges
-# The near edge faces the Q2 row: the top edge for dir -1, the bottom for 1.
-proc place {name device x y dir args} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    magic::gencell sg13g2::$device $name {*}$args
-    lassign [bbox $name] x1 y1 x2 y2
-    set dy [expr {$dir < 0 ? $y - $y2 : $y - $y1}]
-    return [shift $name [expr {$x - $x1}] $dy]
-}
-
-proc label_on {name layer x y {port 0}} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    label $name c $layer
-    if {$port} {port make}
-}
-
-# Draw an rppd as strips
-# Styles are parallel strips of one width, a chain with its ends on the same
-# (even) or opposite (odd) sides, or one strip. Returns both ends, near first.
-proc resistor {name x y dir w l {style single}} {
-    global source_strip strip_max strip_space
-    set count 1
-    set strip_w $w
-    set strip_l $l
-    if {$style eq "parallel"} {
-        set count [expr {int(round($w / $source_strip))}]
-        if {abs($count * $source_strip - $w) > 1e-6} {error "$name: w=$w is no multiple of $source_strip"}
-        set strip_w $source_strip
-    } elseif {$style ne "single"} {
-        set count [expr {int(ceil($l / $strip_max))}]
-        set parity [expr {$style eq "even" ? 0 : 1}]
-        if {$count % 2 != $parity} {incr count}
-        set strip_l [expr {$l / $count}]
-    }
-    place $name rppd $x $y $dir w $strip_w l $strip_l bar 0 nx $count res_spacing $strip_space
-    set near [expr {$dir < 0 ? "R1" : "R2"}]
-    set far [expr {$dir < 0 ? "R2" : "R1"}]
-    if {$count == 1} {
-        return [list [pin $name/$near] [pin $name/$far]]
-    }
-
-    # join the strips
-    for {set i 0} {$i < $count} {incr i} {
-        lappend nears [pin $name/${near}_$i]
-        lappend fars [pin $name/${far}_$i]
-    }
-    if {$style eq "parallel"} {
-        wire m2 0.37 {*}[lindex $nears 0] {*}[lindex $nears end]
-        wire m2 0.37 {*}[lindex $fars 0] {*}[lindex $fars end]
-        return [list [lindex $nears 0] [lindex $fars 0]]
-    }
-    for {set i 0} {$i < $count - 1} {incr i} {
-        set ends [expr {$i % 2 ? $nears : $fars}]
-        wire m2 0.3 {*}[lindex $ends $i] {*}[lindex $ends [expr {$i + 1}]]
-    }
-    set last [expr {$count % 2 ? $fars : $nears}]
-    return [list [lindex $nears 0] [lindex $last end]]
-}
-
-# Draw a guarded PMOS
-# Drains and sources go to Metal3 buses and the gates to Metal2 at both ends,
-# which also gives each gate pad the Metal2 area it lacks (M2.d).
-proc pmos {name x y dir w l ng} {
-    set finger [expr {$w / double($ng)}]
-    set box [place $name sg13_hv_pmos $x $y $dir w $finger l $l nf $ng guard 1]
-    lassign [expr {$ng > 1 ? {D0 S1 G0} : {D S G}}] drain source gate
-    lassign [pin $name/$drain] x0 yc
-    set pitch [expr {[lindex [pin $name/$source] 0] - $x0}]
-    set reach [expr {$finger / 2.0 - 0.03}]
-    set drain_y [expr {$yc - $dir * ($reach - 0.4)}]
-    set source_y [expr {$yc + $dir * ($reach - 0.4)}]
-
-    # join drains and sources
-    for {set i 0} {$i <= $ng} {incr i} {
-        set xs [expr {$x0 + $i * $pitch}]
-        set bus_y [expr {$i % 2 ? $source_y : $drain_y}]
-        rect via2 [expr {$xs - 0.1}] [expr {$bus_y - 0.15}] [expr {$xs + 0.1}] [expr {$bus_y + 0.15}]
-    }
-    set drain_last [expr {$x0 + 2 * ($ng / 2) * $pitch}]
-    set source_last [expr {$x0 + (2 * (($ng - 1) / 2) + 1) * $pitch}]
-    wire m3 0.5 $x0 $drain_y $drain_last $drain_y
-    wire m3 0.5 [expr {$x0 + $pitch}] $source_y $source_last $source_y
-
-    # join the gates
-    lassign [pin $name/$gate] gx gy
-    set offset [expr {$gy - $yc}]
-    set gx_last [expr {$gx + ($ng - 1) * $pitch}]
-    foreach side {1 -1} {
-        set inner [expr {$yc + $side * ($offset + 0.095)}]
-        set outer [expr {$yc + $side * ($offset + 0.445)}]
-        rect m2 [expr {$gx - 0.14}] $inner [expr {$gx_last + 0.14}] $outer
-    }
-    set gate_y [expr {$yc - $dir * ($offset + 0.27)}]
-    return [dict create box $box drain_y $drain_y source_y $source_y x0 $x0 \
-        source_first [expr {$x0 + $pitch}] source_last $source_last \
-        gate_y $gate_y gx $gx gx_last $gx_last]
-}
+source layout/draw.tcl
 
 # Read the npn unit
 file delete -force $gds_out
-gds readonly true
-gds rescale false
-gds read $npn_gds
+read_npn $npn_gds
 load emel_lna
 select top cell
 
@@ -243,8 +71,8 @@ set ring_q2 [expr {$q2_right + 6.4}]
 set ring_low -4.53
 set ring_mid 4.18
 set ring_top [expr {$row_pitch + 4.98}]
-ptap_ring $ring_left $ring_low $ring_q1 [expr {$ring_mid + 0.8}]
-ptap_ring $ring_left $ring_mid $ring_q2 $ring_top
+ring psd $ring_left $ring_low $ring_q1 [expr {$ring_mid + 0.8}] 0.8 0.2 0
+ring psd $ring_left $ring_mid $ring_q2 $ring_top 0.8 0.2 0
 
 # Ground the Q1 emitters
 wire m2 1.0 [expr {$ring_left + 0.4}] 0 -0.925 0
@@ -295,9 +123,9 @@ proc stage {n x y dir target} {
     set far_y [expr {$dir < 0 ? $cy1 : $cy2}]
 
     # place source and mirror
-    set mp [pmos xmp$n [expr {$cx2 + 3.3}] $y $dir $mp_w $mp_l $mp_ng]
+    set mp [fet xmp$n sg13_hv_pmos [expr {$cx2 + 3.3}] $y $dir $mp_w $mp_l $mp_ng]
     lassign [dict get $mp box] px1 py1 px2 py2
-    set mr [pmos xmr$n [expr {$px2 + 1.0}] $y $dir $mr_w $mr_l $mr_ng]
+    set mr [fet xmr$n sg13_hv_pmos [expr {$px2 + 1.0}] $y $dir $mr_w $mr_l $mr_ng]
     lassign [dict get $mr box] rx1 ry1 rx2 ry2
     set pmos_far [expr {$dir < 0 ? $py1 : $py2}]
     set ring_mid [expr {($py1 + $py2) / 2.0}]
@@ -393,7 +221,7 @@ set e2_pin $a
 # Ring the block with ptap
 select top cell
 lassign [box values] x1 y1 x2 y2
-ptap_ring [expr {$x1 - 2.0}] [expr {$y1 - 2.0}] [expr {$x2 + 2.0}] [expr {$y2 + 2.0}]
+ring psd [expr {$x1 - 2.0}] [expr {$y1 - 2.0}] [expr {$x2 + 2.0}] [expr {$y2 + 2.0}] 0.8 0.2 0
 
 # Ground R_E2 and its guard ring on the ring below it
 # The guard ring stands alone out here, so Metal1 ties it to the ground end.
