@@ -2,54 +2,7 @@
 
 set npn_gds [expr {[info exists env(NPN_GDS)] ? $env(NPN_GDS) : "build/layout/npn13G2_nx1.gds"}]
 set pitch 2.04
-set metals {via1 {m1 m2} via2 {m2 m3} via3 {m3 m4} via4 {m4 m5}}
-
-# define paint helpers
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc at {x y} {
-    box values ${x}um ${y}um ${x}um ${y}um
-}
-
-proc via {cut x y} {
-    foreach metal [dict get $::metals $cut] {
-        rect $metal [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    }
-    rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc stack {x y args} {
-    foreach cut $args { via $cut $x $y }
-}
-
-proc jump {x y1 y2} {
-    rect m4 [expr {$x - 0.2}] [expr {min($y1, $y2) - 0.15}] [expr {$x + 0.2}] [expr {max($y1, $y2) + 0.15}]
-}
-
-proc hwire {layer y x1 x2 {width 0.3}} {
-    rect $layer $x1 [expr {$y - $width / 2}] $x2 [expr {$y + $width / 2}]
-}
-
-proc tap {type x1 y1 x2 y2} {
-    rect $type $x1 $y1 $x2 $y2
-    rect ${type}c [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
-    rect m1 $x1 $y1 $x2 $y2
-}
-
-proc ring {x1 y1 x2 y2} {
-    tap ptap $x1 $y1 $x2 [expr {$y1 + 0.6}]
-    tap ptap $x1 [expr {$y2 - 0.6}] $x2 $y2
-    tap ptap $x1 $y1 [expr {$x1 + 0.6}] $y2
-    tap ptap [expr {$x2 - 0.6}] $y1 $x2 $y2
-}
-
-proc tag {name layer x y} {
-    at $x $y
-    label $name c $layer
-}
+source layout/draw.tcl
 
 # draw a row of one-finger MOS cells
 # Magic's generator draws one device a cell, so the fingers are interleaved as
@@ -98,17 +51,17 @@ proc fet_row {row type x0 y0 fingers nets bus up down} {
         foreach {net dx} [list $d -0.69 $s 0.69] {
             set y $::track($row,$net)
             rect m2 [expr {$cx + $dx - 0.1}] [expr {$top - 0.1}] [expr {$cx + $dx + 0.1}] $y
-            via via2 [expr {$cx + $dx}] $y
+            via 2 [expr {$cx + $dx}] $y
         }
         if {$tag eq "x"} {
             rect m1 $cx [expr {$y0 + 0.045}] [expr {$cx + 0.84}] [expr {$y0 + 0.5}]
         } elseif {$g eq $bus} {
-            via via2 $cx [expr {$y0 + 0.15}]
+            via 2 $cx [expr {$y0 + 0.15}]
             lappend busx $cx
         } else {
             set y $::low($row,$g)
             rect m2 [expr {$cx - 0.1}] $y [expr {$cx + 0.1}] [expr {$y0 + 0.15}]
-            via via2 $cx $y
+            via 2 $cx $y
         }
         incr i
     }
@@ -164,17 +117,17 @@ proc npn_core {ax ay base coll emit} {
                 set tx [expr {$ox + [dict get $offsets $net]}]
                 set rail [expr {$tx < $ox ? $ox - $edge : $ox + $edge}]
                 rect m1 [expr {min($tx - 0.15, $rail)}] [expr {$oy + $y - 0.12}] [expr {max($tx + 0.15, $rail)}] [expr {$oy + $y + 0.12}]
-                stack $tx [expr {$oy + $y}] via1 via2
+                stack $tx [expr {$oy + $y}] 1 3 0.2 0.1
             }
             set tx [expr {$ox + [dict get $offsets $e]}]
             rect m2 [expr {$ox + 0.9}] [expr {$oy - 0.15}] [expr {$tx + 0.15}] [expr {$oy + 0.15}]
-            via via2 $tx $oy
+            via 2 $tx $oy
         }
     }
 
     # ring the core with ptap
     set top [expr {$ay + $height}]
-    ring [expr {$ax - 1.4}] [expr {$ay - 1.4}] [expr {$ax + $width + 1.4}] [expr {$top + 1.4}]
+    ring ptap [expr {$ax - 1.4}] [expr {$ay - 1.4}] [expr {$ax + $width + 1.4}] [expr {$top + 1.4}]
 
     # draw the tracks and buses
     set ::bus($emit) [expr {$ay - 2.2}]
@@ -184,43 +137,26 @@ proc npn_core {ax ay base coll emit} {
         set ox [expr {$ax + 3.35 + 6.7 * $i}]
         set x [expr {$ox + 2.4}]
         rect m3 [expr {$x - 0.15}] [expr {$ay - 1.25}] [expr {$x + 0.15}] [expr {$top + 1.25}]
-        stack $x [expr {$ay - 1.1}] via1 via2
-        stack $x [expr {$top + 1.1}] via1 via2
+        stack $x [expr {$ay - 1.1}] 1 3 0.2 0.1
+        stack $x [expr {$top + 1.1}] 1 3 0.2 0.1
         if {$i in {0 7}} continue
         foreach net [list $base $coll] {
             set x [expr {$ox + [dict get $offsets $net]}]
             rect m3 [expr {$x - 0.15}] [expr {$ay + 7.11 + 2}] [expr {$x + 0.15}] [expr {$::bus($net) + 0.15}]
-            via via2 $x $::bus($net)
+            via 2 $x $::bus($net)
         }
         set x [expr {$ox + 1.6}]
         rect m3 [expr {$x - 0.15}] [expr {$::bus($emit) - 0.15}] [expr {$x + 0.15}] [expr {$top - 7.11 - 2}]
-        via via2 $x $::bus($emit)
+        via 2 $x $::bus($emit)
     }
     set left [expr {$ax + 3.35 + 6.7 - 2.6}]
     set right [expr {$ax + 3.35 + 6.7 * 6 + 2.6}]
     foreach net [list $emit $coll $base] { hwire m2 $::bus($net) $left $right 0.4 }
 }
 
-# place a resistor strip
-# Each strip stands upright with its top at the given height. The result is
-# the strip's centre x and the heights of its top and bottom pads.
-proc strip {name type w l x top} {
-    set head [expr {$type eq "rsil" ? 0.35 : 0.43}]
-    set y [expr {$top - $l - 2 * $head}]
-    at $x $y
-    magic::gencell sg13g2::$type $name w $w l $l bar 0 guard 0
-    set cx [expr {$x + $w / 2.0}]
-    set pad [expr {$type eq "rsil" ? 0.15 : 0.19}]
-    set ends [list [expr {$top - $pad}] [expr {$y + $pad}]]
-    foreach end $ends { rect m2 [expr {$cx - 0.2}] [expr {$end - 0.2}] [expr {$cx + 0.2}] [expr {$end + 0.2}] }
-    return [list $cx {*}$ends]
-}
-
 # read the npn unit
 puts "emel_bias: reading $npn_gds"
-gds readonly true
-gds rescale false
-gds read $npn_gds
+read_npn $npn_gds
 load emel_bias
 drc off
 
@@ -274,11 +210,11 @@ foreach {name x net} {xmpup1 150 su1 xmpup2 175 su2} {
         rect m2 [expr {$x + $side * 10.09}] [expr {$y - 0.145}] [expr {$x + $side * 10.75}] [expr {$y + 0.145}]
         set sx [expr {$x + $side * 10.6}]
         rect m2 [expr {$sx - 0.1}] [expr {$y - 0.145}] [expr {$sx + 0.1}] $low(nmos,$to)
-        via via2 $sx $low(nmos,$to)
+        via 2 $sx $low(nmos,$to)
     }
-    via via1 [expr {$x + 10.6}] [expr {$y + 1.5}]
+    via 1 [expr {$x + 10.6}] [expr {$y + 1.5}]
     rect m2 [expr {$x - 5.1}] [expr {$y + 0.225}] [expr {$x - 4.9}] $low(nmos,gnd)
-    via via2 [expr {$x - 5}] $low(nmos,gnd)
+    via 2 [expr {$x - 5}] $low(nmos,gnd)
 }
 
 # place the kick capacitors
@@ -288,14 +224,14 @@ foreach {name x} {xckick1 150 xckick2 172} {
     magic::gencell sg13g2::cap_cmim $name w 18 l 18
     set cx [expr {$x + 9.6}]
     rect m5 [expr {$cx - 0.5}] 56.5 [expr {$cx + 0.5}] 58.5
-    via via4 $cx 58.0
+    via 4 $cx 58.0
 }
 rect m6 159.6 46.6 195.0 48.6
 rect m5 193.4 45.0 194.6 48.2
 rect via5 193.69 47.29 194.31 47.91
-via via4 194.0 45.5
-jump 194.0 45.5 $low(nmos,rail)
-via via3 194.0 $low(nmos,rail)
+via 4 194.0 45.5
+vwire m4 194.0 45.5 $low(nmos,rail) 0.4 0.15
+via 3 194.0 $low(nmos,rail)
 
 # place the core resistors
 # xrstable is drawn as ten 38.4 um rsil strips in series, and its far end is
@@ -336,96 +272,96 @@ set bank {
 }
 foreach {row name net l x} $bank {
     lassign [strip $name rppd 0.5 $l $x 184.2] cx top bottom
-    via via2 $cx $top
-    stack $cx $bottom via2 via3
-    jump $cx $bottom $track($row,$net)
-    via via3 $cx $track($row,$net)
+    via 2 $cx $top
+    stack $cx $bottom 2 4 0.2 0.1
+    vwire m4 $cx $bottom $track($row,$net) 0.4 0.15
+    via 3 $cx $track($row,$net)
 }
 # xrssense stands right of the stable row, because its strips reach down
 # into the row's tracks.
 for {set k 0} {$k < 5} {incr k} {
     set pads($k) [strip xrssense$k rppd 0.5 38 [expr {152 + 2 * $k}] 184.2]
 }
-via via2 {*}[lrange $pads(0) 0 1]
+via 2 {*}[lrange $pads(0) 0 1]
 for {set k 0} {$k < 4} {incr k} {
     set index [expr {$k % 2 ? 1 : 2}]
     hwire m2 [lindex $pads($k) $index] [expr {[lindex $pads($k) 0] - 0.18}] [expr {[lindex $pads([expr {$k + 1}]) 0] + 0.18}]
 }
 lassign $pads(4) cx top bottom
 hwire m3 $track(stable,ssense) [lindex $span(stable) 1] [expr {$cx + 0.2}] 0.4
-stack $cx $bottom via2 via3
-jump $cx $bottom $track(stable,ssense)
-via via3 $cx $track(stable,ssense)
+stack $cx $bottom 2 4 0.2 0.1
+vwire m4 $cx $bottom $track(stable,ssense) 0.4 0.15
+via 3 $cx $track(stable,ssense)
 
 # place the sink resistors
 foreach {name net l x} {xrnd snd 38 130 xrnl1 snl1 19 132 xrnl2 snl2 38 134} {
     lassign [strip $name rppd 0.5 $l $x 66.0] cx top bottom
-    stack $cx $top via2 via3
-    jump $cx $top $track(nmos,$net)
-    via via3 $cx $track(nmos,$net)
+    stack $cx $top 2 4 0.2 0.1
+    vwire m4 $cx $top $track(nmos,$net) 0.4 0.15
+    via 3 $cx $track(nmos,$net)
     rect m1 [expr {$cx - 0.25}] 0.3 [expr {$cx + 0.25}] [expr {$bottom + 0.1}]
 }
 
 # ring the block with ptap
 puts "emel_bias: wiring the blocks"
-ring 0 0 232 187.2
+ring ptap 0 0 232 187.2
 rect m1 0.3 80 3.9 80.6
 rect m1 64.6 0.3 65.2 50
 
 # join the supplies
 foreach {row x} {ptat 3.5 stable 68.5} {
-    stack $x $tapy($row) via1 via2 via3
-    jump $x $tapy($row) $vccy
-    via via3 $x $track($row,vcc)
-    via via3 $x $vccy
+    stack $x $tapy($row) 1 4 0.2 0.1
+    vwire m4 $x $tapy($row) $vccy 0.4 0.15
+    via 3 $x $track($row,vcc)
+    via 3 $x $vccy
 }
-stack 68.5 $foot(stable) via1 via2 via3
-jump 68.5 $foot(stable) $tapy(stable)
-jump 127.0 $low(nmos,rail) $raily
-foreach y [list $low(nmos,rail) $track(nmos,rail) $raily] { via via3 127.0 $y }
-stack 125.5 $tapy(nmos) via1 via2 via3
-stack 125.5 0.3 via1 via2 via3
-jump 125.5 0.3 $track(nmos,gnd)
-foreach y [list $low(nmos,gnd) $track(nmos,gnd)] { via via3 125.5 $y }
+stack 68.5 $foot(stable) 1 4 0.2 0.1
+vwire m4 68.5 $foot(stable) $tapy(stable) 0.4 0.15
+vwire m4 127.0 $low(nmos,rail) $raily 0.4 0.15
+foreach y [list $low(nmos,rail) $track(nmos,rail) $raily] { via 3 127.0 $y }
+stack 125.5 $tapy(nmos) 1 4 0.2 0.1
+stack 125.5 0.3 1 4 0.2 0.1
+vwire m4 125.5 0.3 $track(nmos,gnd) 0.4 0.15
+foreach y [list $low(nmos,gnd) $track(nmos,gnd)] { via 3 125.5 $y }
 
 # join the mirrors to the cores
 foreach {x row net} {22 ptat pa 24 ptat pg 104 stable ca 106 stable sg} {
-    jump $x $bus($net) $track($row,$net)
-    stack $x $bus($net) via2 via3
-    via via3 $x $track($row,$net)
+    vwire m4 $x $bus($net) $track($row,$net) 0.4 0.15
+    stack $x $bus($net) 2 4 0.2 0.1
+    via 3 $x $track($row,$net)
 }
-foreach x {24 106} { via via3 $x 120.15 }
+foreach x {24 106} { via 3 $x 120.15 }
 
 # run the PTAT nets to the sink row
 foreach {x y net xn} {26 114.0 nd 138.5 24 115.5 pg 140.5} {
-    jump $x $y $track(ptat,$net)
-    via via3 $x $track(ptat,$net)
-    via via4 $x $y
+    vwire m4 $x $y $track(ptat,$net) 0.4 0.15
+    via 3 $x $track(ptat,$net)
+    via 4 $x $y
     hwire m5 $y $x $xn 0.4
-    via via4 $xn $y
-    jump $xn $y $track(nmos,$net)
-    via via3 $xn $track(nmos,$net)
+    via 4 $xn $y
+    vwire m4 $xn $y $track(nmos,$net) 0.4 0.15
+    via 3 $xn $track(nmos,$net)
 }
-jump 138.5 $low(nmos,nd) $track(nmos,nd)
-via via3 138.5 72.15
-via via3 138.5 $low(nmos,nd)
+vwire m4 138.5 $low(nmos,nd) $track(nmos,nd) 0.4 0.15
+via 3 138.5 72.15
+via 3 138.5 $low(nmos,nd)
 
 # run the stable nets to the sink row
 foreach {x net} {136.5 sg 148.5 ns} {
-    jump $x $track(stable,$net) $track(nmos,$net)
-    via via3 $x $track(stable,$net)
-    via via3 $x $track(nmos,$net)
+    vwire m4 $x $track(stable,$net) $track(nmos,$net) 0.4 0.15
+    via 3 $x $track(stable,$net)
+    via 3 $x $track(nmos,$net)
 }
-jump 164.0 $low(nmos,ns) $track(nmos,ns)
-foreach y [list $low(nmos,ns) $track(nmos,ns)] { via via3 164.0 $y }
+vwire m4 164.0 $low(nmos,ns) $track(nmos,ns) 0.4 0.15
+foreach y [list $low(nmos,ns) $track(nmos,ns)] { via 3 164.0 $y }
 
 # join the start-up nodes
-jump 159.6 58.0 $track(nmos,su1)
-foreach y [list $low(nmos,su1) $track(nmos,su1)] { via via3 159.6 $y }
-jump 181.6 58.0 $low(nmos,su2)
-via via3 181.6 $low(nmos,su2)
-jump 162.0 $low(nmos,su2) $track(nmos,su2)
-foreach y [list $low(nmos,su2) $track(nmos,su2)] { via via3 162.0 $y }
+vwire m4 159.6 58.0 $track(nmos,su1) 0.4 0.15
+foreach y [list $low(nmos,su1) $track(nmos,su1)] { via 3 159.6 $y }
+vwire m4 181.6 58.0 $low(nmos,su2) 0.4 0.15
+via 3 181.6 $low(nmos,su2)
+vwire m4 162.0 $low(nmos,su2) $track(nmos,su2) 0.4 0.15
+foreach y [list $low(nmos,su2) $track(nmos,su2)] { via 3 162.0 $y }
 
 # draw the power-down rows
 # The inverter's PMOS feeds the rail, and its NMOS sits in one row with the
@@ -440,62 +376,58 @@ fet_row pdn nmos 186 80 $fingers $nets pd {gnd rail pg sg nd isw ilo} {}
 fet_row pullup pmos 168 108 {{u 1} {t 1}} {u {ilna1 rail vcc} t {ilna2 rail vcc}} rail {vcc ilna1 ilna2} {}
 
 # join the switch to vcc and the rail
-stack 188.5 $tapy(switch) via1 via2 via3
-stack 188.5 $foot(switch) via1 via2 via3
-jump 188.5 $foot(switch) $vccy
-foreach y [list $track(switch,vcc) $vccy] { via via3 188.5 $y }
-jump 200.0 $track(pdn,rail) $raily
-foreach y [list $track(pdn,rail) $track(switch,rail) $raily] { via via3 200.0 $y }
+stack 188.5 $tapy(switch) 1 4 0.2 0.1
+stack 188.5 $foot(switch) 1 4 0.2 0.1
+vwire m4 188.5 $foot(switch) $vccy 0.4 0.15
+foreach y [list $track(switch,vcc) $vccy] { via 3 188.5 $y }
+vwire m4 200.0 $track(pdn,rail) $raily 0.4 0.15
+foreach y [list $track(pdn,rail) $track(switch,rail) $raily] { via 3 200.0 $y }
 
 # join the pull-ups to vcc and the rail
-stack 166.5 $tapy(pullup) via1 via2 via3
-jump 166.5 $tapy(pullup) $vccy
-foreach y [list $track(pullup,vcc) $vccy] { via via3 166.5 $y }
+stack 166.5 $tapy(pullup) 1 4 0.2 0.1
+vwire m4 166.5 $tapy(pullup) $vccy 0.4 0.15
+foreach y [list $track(pullup,vcc) $vccy] { via 3 166.5 $y }
 hwire m3 [expr {108 + 0.15}] 170.7 200.2 0.4
-via via3 200.0 [expr {108 + 0.15}]
+via 3 200.0 [expr {108 + 0.15}]
 
 # join the clamp row to gnd and the pd bus
 rect m1 [lindex $span(pdn) 1] [expr {$tapy(pdn) - 0.3}] 204.0 [expr {$tapy(pdn) + 0.3}]
-stack 203.5 $tapy(pdn) via1 via2 via3
-stack 203.5 0.3 via1 via2 via3
-jump 203.5 0.3 $track(pdn,gnd)
-via via3 203.5 $track(pdn,gnd)
-jump 196.0 [expr {80 + 0.15}] [expr {125 + 0.15}]
-foreach y {80.15 125.15} { via via3 196.0 $y }
+stack 203.5 $tapy(pdn) 1 4 0.2 0.1
+stack 203.5 0.3 1 4 0.2 0.1
+vwire m4 203.5 0.3 $track(pdn,gnd) 0.4 0.15
+via 3 203.5 $track(pdn,gnd)
+vwire m4 196.0 [expr {80 + 0.15}] [expr {125 + 0.15}] 0.4 0.15
+foreach y {80.15 125.15} { via 3 196.0 $y }
 
 # run the clamped nets to the clamp row
 foreach {net x} {nd 183.4 pg 184.2 sg 185.0} {
     hwire m3 $track(nmos,$net) 166.0 [expr {$x + 0.2}] 0.4
-    jump $x $track(pdn,$net) $track(nmos,$net)
-    foreach y [list $track(pdn,$net) $track(nmos,$net)] { via via3 $x $y }
+    vwire m4 $x $track(pdn,$net) $track(nmos,$net) 0.4 0.15
+    foreach y [list $track(pdn,$net) $track(nmos,$net)] { via 3 $x $y }
 }
 foreach {net x} {ilna1 170.0 ilna2 170.8} {
     hwire m3 $track(nmos,$net) 166.0 [expr {$x + 0.2}] 0.4
-    jump $x $track(nmos,$net) $track(pullup,$net)
-    foreach y [list $track(nmos,$net) $track(pullup,$net)] { via via3 $x $y }
+    vwire m4 $x $track(nmos,$net) $track(pullup,$net) 0.4 0.15
+    foreach y [list $track(nmos,$net) $track(pullup,$net)] { via 3 $x $y }
 }
 hwire m3 $track(stable,isw) 151.0 186.0 0.4
-jump 185.8 $track(pdn,isw) $track(stable,isw)
-foreach y [list $track(pdn,isw) $track(stable,isw)] { via via3 185.8 $y }
-jump 50.0 117.0 $track(ptat,ilo)
-via via3 50.0 $track(ptat,ilo)
-via via4 50.0 117.0
+vwire m4 185.8 $track(pdn,isw) $track(stable,isw) 0.4 0.15
+foreach y [list $track(pdn,isw) $track(stable,isw)] { via 3 185.8 $y }
+vwire m4 50.0 117.0 $track(ptat,ilo) 0.4 0.15
+via 3 50.0 $track(ptat,ilo)
+via 4 50.0 117.0
 hwire m5 117.0 50.0 186.6 0.4
-via via4 186.6 117.0
-jump 186.6 $track(pdn,ilo) 117.0
-via via3 186.6 $track(pdn,ilo)
+via 4 186.6 117.0
+vwire m4 186.6 $track(pdn,ilo) 117.0 0.4 0.15
+via 3 186.6 $track(pdn,ilo)
 
 # label the ports in subcircuit order
-tag vcc m3 100 $vccy
-port make
-tag gnd m1 100 0.3
-port make
+label_on vcc m3 100 $vccy 1
+label_on gnd m1 100 0.3 1
 foreach {net row} {ilna1 nmos ilna2 nmos irep stable isw stable ilo ptat} {
-    tag $net m3 [expr {[lindex $span($row) 0] - 2.5}] $track($row,$net)
-    port make
+    label_on $net m3 [expr {[lindex $span($row) 0] - 2.5}] $track($row,$net) 1
 }
-tag pd m3 190.0 80.15
-port make
+label_on pd m3 190.0 80.15 1
 
 # label the inner nets
 foreach {row nets} {
@@ -504,12 +436,12 @@ foreach {row nets} {
     nmos {snd snl1 snl2 su1 su2}
 } {
     foreach net $nets {
-        tag $net m3 [expr {[lindex $span($row) 0] - 2.5}] $track($row,$net)
+        label_on $net m3 [expr {[lindex $span($row) 0] - 2.5}] $track($row,$net)
     }
 }
-tag rail m3 140 $raily
-tag eb m2 30 $bus(eb)
-tag ed m2 90 $bus(ed)
+label_on rail m3 140 $raily
+label_on eb m2 30 $bus(eb)
+label_on ed m2 90 $bus(ed)
 
 # write the GDS, then the .mag
 puts "emel_bias: writing build/layout/emel_bias.gds"
