@@ -117,9 +117,8 @@ foreach {name side} {xrbp -1 xrbn 1} {
 }
 
 # Place the input capacitors outside them
-# The bottom plate (Metal5) is the base side and the top plate (TopMetal1)
-# the input, so that the plate with the larger substrate capacitance is
-# driven from the input.
+# The top plate (TopMetal1) takes the input, as the schematic's terminal order
+# asks, so the bottom plate's 9 fF to the substrate loads the base.
 set cap_inner 11.8
 set cap_y -2.6
 set cap_size [expr {$c_w + 1.2}]
@@ -167,7 +166,6 @@ foreach net $tracks {
 
 # place the fingers
 set i 0
-set tail 0
 foreach tag $order {
     set x [expr {$row_x + $i * $fet_pitch}]
     set cx [expr {$x + 0.84}]
@@ -260,10 +258,14 @@ foreach side {-1 1} {
 set out_y [expr {($load_y + 1.6) / 2.0}]
 label_on vcc m3 0 $vcc_y 1
 label_on gnd m1 0 $ground_y 1
+
+# The plates lie in the capacitor cells, so each input label gets its own
+# TopMetal1 under it in the top cell.
 foreach {name side} {inp -1 inn 1} {
     rect m6 [expr {$plate_x($side) - 1.0}] [expr {$plate_y($side) - 1.0}] [expr {$plate_x($side) + 1.0}] [expr {$plate_y($side) + 1.0}]
     label_on $name m6 $plate_x($side) $plate_y($side) 1
 }
+
 label_on outp m2 $npn_x $out_y 1
 label_on outn m2 [expr {-$npn_x}] $out_y 1
 label_on ib m3 $link_x $track(ib) 1
