@@ -1,6 +1,6 @@
 # EMEL build, characterisation and sign-off
 
-CONFIGS := signoff/emel.toml signoff/emel_lna.toml signoff/emel_bias.toml
+CONFIGS := signoff/emel.toml signoff/emel_lna.toml signoff/emel_bias.toml signoff/emel_mixer.toml signoff/emel_lobuf.toml
 BENCHES := conv nf p1db tempco startup powerdown stab model cascade
 DRAWN := emel_lna emel_bias emel_lobuf
 TCLSH ?= tclsh
@@ -41,7 +41,7 @@ check: build signoff pending test
 # Run the configurations side by side, each printed whole when it ends
 signoff:
 	TIMEFORMAT="signoff: every configuration done in %0R s, user %0U s, system %0S s"; \
-	time $(MAKE) -j3 --output-sync=target $(CONFIGS:signoff/%.toml=signoff-%)
+	time $(MAKE) -j5 --output-sync=target $(CONFIGS:signoff/%.toml=signoff-%)
 
 pending:
 	@echo "==== open items in signoff/pending"
@@ -67,7 +67,7 @@ curves: build
 	$(TCLSH) benches/post/curves.tcl
 
 plots: layout
-	$(PYTHON_EXE) layout/plot_layout.py build/layout/emel_lna.gds doc/emel_lna.png build/layout/emel_bias.gds doc/emel_bias.png
+	$(PYTHON_EXE) layout/plot_layout.py $(foreach cell,$(DRAWN),build/layout/$(cell).gds doc/$(cell).png)
 
 crossings: build
 	signoff run crossings/emel_crossings.toml

@@ -164,35 +164,45 @@ proc fet {name type x y dir w l ng} {
 # both ends, the one nearer y first. The default spacing of 0.38 um lets the
 # EXTBlock added 0.2 um around each poly merge into one shape (EXTB.b, EXTB.c).
 proc resistor {name x y dir w l {style single} {strip 1.0} {longest 30.0} {space 0.38}} {
-    set count 1
-    set strip_w $w
-    set strip_l $l
-    if {$style eq "parallel"} {
-        set count [expr {int(round($w / $strip))}]
-        if {abs($count * $strip - $w) > 1e-6} { error "$name: w=$w is no multiple of $strip" }
-        set strip_w $strip
-    } elseif {$style ne "single"} {
+    if {$style eq "single"} {
+        return [strips $name $x $y $dir $w $l 1 1 $space]
+    } elseif {$style ne "parallel"} {
         set count [expr {int(ceil($l / $longest))}]
         set parity [expr {$style eq "even" ? 0 : 1}]
         if {$count % 2 != $parity} { incr count }
-        set strip_l [expr {$l / $count}]
+        return [strips $name $x $y $dir $w $l $count 1 $space]
     }
-    place $name rppd $x $y $dir w $strip_w l $strip_l bar 0 nx $count res_spacing $space
+
+    # join parallel strips at both ends
+    set count [expr {int(round($w / $strip))}]
+    if {abs($count * $strip - $w) > 1e-6} { error "$name: w=$w is no multiple of $strip" }
+    place $name rppd $x $y $dir w $strip l $l bar 0 nx $count res_spacing $space
+    set near [expr {$dir < 0 ? "R1" : "R2"}]
+    set far [expr {$dir < 0 ? "R2" : "R1"}]
+    for {set i 0} {$i < $count} {incr i} {
+        lappend nears [pin $name/${near}_$i]
+        lappend fars [pin $name/${far}_$i]
+    }
+    wire m2 0.37 {*}[lindex $nears 0] {*}[lindex $nears end]
+    wire m2 0.37 {*}[lindex $fars 0] {*}[lindex $fars end]
+    return [list [lindex $nears 0] [lindex $fars 0]]
+}
+
+# Draw an rppd of count strips in series, l long in all
+# The strips are joined in turn at their far and near ends, so an odd count
+# puts the ends on opposite sides. guard 0 leaves out the generator's ring.
+# The result is both ends, the one nearer y first.
+proc strips {name x y dir w l count {guard 1} {space 0.38}} {
+    set extra [expr {$guard ? {} : {guard 0}}]
+    place $name rppd $x $y $dir w $w l [expr {double($l) / $count}] bar 0 nx $count res_spacing $space {*}$extra
     set near [expr {$dir < 0 ? "R1" : "R2"}]
     set far [expr {$dir < 0 ? "R2" : "R1"}]
     if {$count == 1} {
         return [list [pin $name/$near] [pin $name/$far]]
     }
-
-    # join the strips
     for {set i 0} {$i < $count} {incr i} {
         lappend nears [pin $name/${near}_$i]
         lappend fars [pin $name/${far}_$i]
-    }
-    if {$style eq "parallel"} {
-        wire m2 0.37 {*}[lindex $nears 0] {*}[lindex $nears end]
-        wire m2 0.37 {*}[lindex $fars 0] {*}[lindex $fars end]
-        return [list [lindex $nears 0] [lindex $fars 0]]
     }
     for {set i 0} {$i < $count - 1} {incr i} {
         set ends [expr {$i % 2 ? $nears : $fars}]

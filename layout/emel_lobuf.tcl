@@ -20,32 +20,6 @@ set npn_gds build/layout/npn13G2_nx1.gds
 set gds_out build/layout/emel_lobuf.gds
 source layout/draw.tcl
 
-# Draw an rppd chain with no guard ring
-# Strips are joined alternately at their far and near ends, so an odd count
-# puts the ends on opposite sides. The result is both ends, strip 0 first.
-proc chain {name x y dir w l count} {
-    place $name rppd $x $y $dir w $w l [expr {double($l) / $count}] bar 0 nx $count res_spacing 0.38 guard 0
-    set near [expr {$dir < 0 ? "R1" : "R2"}]
-    set far [expr {$dir < 0 ? "R2" : "R1"}]
-    for {set i 0} {$i < $count} {incr i} {
-        lappend nears [pin $name/${near}_$i]
-        lappend fars [pin $name/${far}_$i]
-    }
-    for {set i 0} {$i < $count - 1} {incr i} {
-        set ends [expr {$i % 2 ? $nears : $fars}]
-        wire m2 0.3 {*}[lindex $ends $i] {*}[lindex $ends [expr {$i + 1}]]
-    }
-    set last [expr {$count % 2 ? $fars : $nears}]
-    return [list [lindex $nears 0] [lindex $last end]]
-}
-
-# Draw one upright rppd strip with no guard ring
-# The result is its bottom end, then its top end.
-proc upright {name x y w l} {
-    place $name rppd $x $y 1 w $w l $l bar 0 guard 0
-    return [list [pin $name/R2] [pin $name/R1]]
-}
-
 # Read the npn unit
 puts "emel_lobuf: reading $npn_gds"
 file delete -force $gds_out
@@ -88,7 +62,7 @@ ring psd $pair_left $pair_low [expr {-$pair_left}] $pair_top 0.8 0.2 0
 set load_y 5.8
 foreach {name side} {xrln -1 xrlp 1} {
     set x [expr {$side * $npn_x}]
-    lassign [upright $name [expr {$x - $rl_w / 2.0}] $load_y $rl_w $rl_l] bottom top
+    lassign [strips $name [expr {$x - $rl_w / 2.0}] $load_y 1 $rl_w $rl_l 1 0] bottom top
     wire m2 0.4 $x 1.6 {*}$bottom
     set load_top($side) $top
 }
@@ -96,7 +70,7 @@ foreach {name side} {xrln -1 xrlp 1} {
 # Hang the bias resistor above the loads
 set rbias_y [expr {$load_y + $rl_l + 1.8}]
 set rbias_width [expr {$rbias_strips * $rbias_w + ($rbias_strips - 1) * 0.38}]
-lassign [chain xrbias [expr {-$rbias_width / 2.0}] $rbias_y 1 $rbias_w $rbias_l $rbias_strips] rbias_vcc rbias_bias
+lassign [strips xrbias [expr {-$rbias_width / 2.0}] $rbias_y 1 $rbias_w $rbias_l $rbias_strips 0] rbias_vcc rbias_bias
 
 # Draw the vcc rail
 set vcc_y [lindex $load_top(-1) 1]
@@ -112,7 +86,7 @@ set rb_x 10.0
 set base_y -1.6
 foreach {name side} {xrbp -1 xrbn 1} {
     set x [expr {$side * $rb_x}]
-    lassign [upright $name [expr {$x - $rb_w / 2.0}] [expr {$base_y - 0.15}] $rb_w $rb_l] bottom top
+    lassign [strips $name [expr {$x - $rb_w / 2.0}] [expr {$base_y - 0.15}] 1 $rb_w $rb_l 1 0] bottom top
     set rb_top($side) $top
 }
 
@@ -221,10 +195,10 @@ puts "emel_lobuf: drawing the source resistors"
 set rs_top [expr {$tie_y - 0.3}]
 set rs_width [expr {$rs_strips * $rs_w + ($rs_strips - 1) * 0.38}]
 set rsd_x [expr {$row_x - 3.84 - $rs_width}]
-lassign [chain xrsd $rsd_x $rs_top -1 $rs_w $rs_l $rs_strips] rsd_top rsd_gnd
+lassign [strips xrsd $rsd_x $rs_top -1 $rs_w $rs_l $rs_strips 0] rsd_top rsd_gnd
 set rst_x [expr {$row_end + 1.44}]
-lassign [upright xrst $rst_x [expr {$rs_top - $rst_l - 0.86}] $rst_w $rst_l] rst_gnd rst_top
-lassign [chain xrss [expr {$rst_x + $rst_w + 1.0}] $rs_top -1 $rs_w $rs_l $rs_strips] rss_top rss_gnd
+lassign [strips xrst $rst_x [expr {$rs_top - $rst_l - 0.86}] 1 $rst_w $rst_l 1 0] rst_gnd rst_top
+lassign [strips xrss [expr {$rst_x + $rst_w + 1.0}] $rs_top -1 $rs_w $rs_l $rs_strips 0] rss_top rss_gnd
 foreach {net end} [list diode_source $rsd_top tail_source $rst_top sink_source $rss_top] {
     vwire m2 [lindex $end 0] [lindex $end 1] $track($net) 0.3
     via 2 [lindex $end 0] $track($net)

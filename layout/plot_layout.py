@@ -1,5 +1,5 @@
-# Generates the layout pictures doc/emel_lna.png and doc/emel_bias.png from the
-# GDS files that `make layout` builds; run it as `make plots`.
+# Generates the layout pictures doc/emel_*.png from the GDS files that
+# `make layout` builds; run it as `make plots`.
 import os
 import struct
 import sys
