@@ -2,7 +2,7 @@
 
 CONFIGS := signoff/emel.toml signoff/emel_lna.toml signoff/emel_bias.toml
 BENCHES := conv nf p1db tempco startup powerdown stab model cascade
-DRAWN := emel_lna emel_bias
+DRAWN := emel_lna emel_bias emel_mixer
 TCLSH ?= tclsh
 PYTHON_EXE ?= python3
 SHELL := bash

@@ -52,14 +52,10 @@ xrf fold_supply fold gnd rppd w=4u l=16.2u              ; 1.07 kohm plus the swi
 * because the LNA's noise at 10.7 MHz would otherwise reach the IF through the
 * LO's mean value.
 xcf fold pair_emitter cap_cmim w=30.2u l=30.2u         ; 1.37 pF, passes 0.10 of Q3's current at 10.7 MHz
-xwfold fold gnd cparasitic c=30f                      ; wire to the fold capacitor
 
 * switching pair
 xq4 if lo_p pair_emitter gnd npn13G2 Nx=1              ; 570 uA peak is well below the unit's fT peak
 xq5 vcc lo_n pair_emitter gnd npn13G2 Nx=1              ; same as Q4
-xwlop lo_p gnd cparasitic c=30f                        ; LO wire from the buffer
-xwlon lo_n gnd cparasitic c=30f
-xwpair pair_emitter gnd cparasitic c=20f               ; wire to the tail
 
 * tail mirror
 xmd isw isw diode_source gnd sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u          ; 16 uA, low overdrive for headroom at isw
@@ -85,7 +81,6 @@ xcbf vcc bleed_filter cap_cmim w=63u l=63u             ; 6 pF to the bleed's sou
 * The bleed tracks the tail through isw and takes 136 of Q4's 160 uA, so the load resistor drops only about 0.2 V.
 xmb if bleed_filter vcc vcc sg13_hv_pmos w=340u l=1u ng=34 as=66.1p ad=66.1p ps=363.2u pd=363.2u        ; 17 times the diode, saturated at 0.11 V Vds
 xrl vcc if gnd rppd w=1u l=38.3u                                                                     ; 10 kohm
-xwif if gnd cparasitic c=20f                           ; wire to the pad
 
 * filter the LO at the IF node
 * The LO feedthrough at if is shunted here because its peaks would push Q4 toward saturation.
