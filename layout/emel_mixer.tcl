@@ -110,6 +110,8 @@ for {set i 0} {$i < [llength $order]} {incr i} {
     set ox [expr {$i * $npn_pitch}]
     set column($tag) $ox
     unit $ox 0
+
+    # tie a dummy to the ring
     if {$tag eq "x"} {
         rect m1 [expr {$ox - 0.25}] 1.01 [expr {$ox + 0.25}] 5.18
         rect m1 [expr {$ox - 0.25}] -4.73 [expr {$ox + 0.25}] -1.02
@@ -143,9 +145,7 @@ for {set i 0} {$i < [llength $order]} {incr i} {
 set row_right [expr {([llength $order] - 1) * $npn_pitch}]
 ring ptap -4.75 -4.73 [expr {$row_right + 4.75}] 5.18
 hwire m3 $fold_y -21.5 [expr {$column(j) + 0.4}] 0.6
-hwire m3 $base_y -66.0 [expr {$column(j) + 0.4}] 0.6
-hwire m3 $replica_y -13.95 [expr {$column(r) + 0.3}] 0.4
-hwire m3 $irep_y -60.0 [expr {$column(r) + 0.3}] 0.4
+hwire m3 $irep_y -90.0 [expr {$column(r) + 0.3}] 0.4
 
 # Join the emitter resistors at degen
 # Their far ends meet on a Metal3 bus, which passes over the longer replica
@@ -206,32 +206,36 @@ vwire m2 $corner_x -4.43 $gnd_y
 via 2 $corner_x $gnd_y
 
 # Place the base feed and the replica base feed
-# Both are chains whose free ends stand at the top, irep on the left.
+# Both are chains whose free ends stand at the top, irep on the right for R_B
+# and on the left for the replica's feed.
 puts "emel_mixer: drawing the base feeds"
-lassign [chain xrbr 0.5 $rbr_l 20 -52 2.0 -5.5 top] irep_end replica_end
+lassign [chain xrbr 0.5 $rbr_l 20 -90 2.0 -5.5 top] irep_end replica_end
 lassign $irep_end x y
 vwire m2 $x $y $irep_y
 via 2 $x $irep_y
 lassign $replica_end x y
 stack $x $y 2 3
 vwire m3 $x $y $replica_y
-lassign [chain xrb 0.5 $rb_l 2 -60 2.0 -5.5 top] base_end irep_end
+hwire m3 $replica_y [expr {$x - 0.2}] [expr {$column(r) + 0.3}] 0.4
+lassign [chain xrb 0.5 $rb_l 2 -8 2.0 -5.5 top] base_end irep_end
 lassign $irep_end x y
 vwire m2 $x $y $irep_y
 via 2 $x $irep_y
 lassign $base_end x y
-stack $x $y 2 3
-vwire m3 $x $y $base_y
+vwire m2 $x $y $base_y
+via 2 $x $base_y
 
 # Place the RF coupling capacitor
-lassign [place xcin cap_cmim -100 0 -1 w $cin_w l $cin_w wmax 150 lmax 150] x1 y1 x2 y2
-rect m5 [expr {$x2 - 0.2}] [expr {$base_y - 0.5}] [expr {$x2 + 1.6}] [expr {$base_y + 0.5}]
-stack [expr {$x2 + 1.3}] $base_y 3 5
-hwire m3 $base_y [expr {$x2 + 1.05}] -66.0 0.6
-set rf_x [expr {($x1 + $x2) / 2.0}]
-rect m6 [expr {$rf_x - 0.9}] [expr {$y2 - 1.5}] [expr {$rf_x + 0.9}] 3.3
-stack $rf_x 2.4 3 6
-set rf_pin [list $rf_x 2.4]
+# It stands at the head of the Q3 row under the base bus, because every
+# femtofarad on base costs conversion gain against lnaout's high impedance.
+lassign [place xcin cap_cmim -42.2 -9.2 -1 w $cin_w l $cin_w wmax 150 lmax 150] x1 y1 x2 y2
+rect m5 [expr {$x2 - 1.5}] [expr {$y2 - 0.2}] [expr {$x2 - 0.5}] [expr {$base_y + 0.5}]
+stack [expr {$x2 - 1.0}] $base_y 3 5
+hwire m3 $base_y [expr {$x2 - 1.25}] [expr {$column(j) + 0.4}] 0.6
+set rf_y [expr {($y1 + $y2) / 2.0}]
+rect m6 [expr {$x1 - 2.9}] [expr {$rf_y - 0.9}] [expr {$x1 + 1.6}] [expr {$rf_y + 0.9}]
+stack [expr {$x1 - 2.0}] $rf_y 3 6
+set rf_pin [list [expr {$x1 - 2.0}] $rf_y]
 
 # Place C_F over the fold bus
 puts "emel_mixer: drawing the fold and the switching pair"
@@ -240,8 +244,9 @@ rect m6 19.1 6.1 20.9 12.5
 stack 20 $fold_y 3 6
 
 # Place Q4 and Q5 side by side
-# Both emitters meet on one Metal2 strip at the pair's centre line, and the
-# node rises there to the tail's drain track and the C_F bottom plate.
+# Q5 is mirrored about the pair's centre line. Both emitters meet on one
+# Metal2 strip there, and the node rises to the tail's drain track and the
+# C_F bottom plate.
 set pair_y 20.0
 set q4_x 46.0
 set q5_x [expr {$q4_x + $npn_pitch}]
@@ -250,6 +255,7 @@ set pair_node 26.4
 set lo_y 14.2
 unit $q4_x $pair_y
 unit $q5_x $pair_y
+sideways
 rect m2 [expr {$q4_x + 0.9}] [expr {$pair_y - 0.15}] [expr {$q5_x - 0.9}] [expr {$pair_y + 0.15}]
 vwire m2 $pair_x $pair_y $pair_node
 stack $pair_x $pair_node 2 5
@@ -274,8 +280,9 @@ vwire m2 [expr {$px1 + 0.3}] [expr {$py1 + 0.3}] 4.88
 stack [expr {$px1 + 0.3}] 4.88 1 2
 
 # Draw the tail row
-# xmt's 22 one-finger cells stand either side of the diode's finger. Drains
-# and sources take Metal3 tracks over the cells, the gates a bus below them.
+# xmt's 22 one-finger cells stand either side of the diode's finger, and
+# xms takes the last slot. Drains and sources take Metal3 tracks over the
+# cells, the gates a bus below them.
 puts "emel_mixer: drawing the tail and bleed row"
 set row_x 62.0
 set row_y 17.625
@@ -451,8 +458,8 @@ vwire m4 -24.0 $source_y $rail_y 0.5
 via 3 -24.0 $rail_y
 
 # Place the power-down logic left of the fold bus
-# Sources sit on their own guard rings, and the rings are tied along one
-# Metal1 strip for gnd and one Metal2 strip for vcc.
+# Sources sit on their own guard rings. The NMOS rings are strapped on Metal1
+# to the Q3 ring and the PMOS rings to a vcc riser.
 set pd_low -4.6
 set pd_bar_y 4.5
 lassign [small_fet xmpr sg13_hv_pmos -40 -3.5 4] mpr_drain mpr_gate
@@ -547,7 +554,7 @@ label_on isw m3 [lindex $reach(isw) end] $isw_y 1
 label_on pd m3 -50.0 $pd_y 1
 
 # Label the inner nets
-label_on base m3 -30.0 $base_y
+label_on base m3 0.0 $base_y
 label_on replica_base m3 0.0 $replica_y
 label_on replica_emitter m2 [expr {$column(r) + 2.4}] -5.0
 foreach tag {a b c d e f g h i j} {
