@@ -2,7 +2,7 @@
 
 CONFIGS := signoff/emel.toml signoff/emel_lna.toml signoff/emel_bias.toml signoff/emel_mixer.toml signoff/emel_lobuf.toml
 BENCHES := conv nf p1db tempco startup powerdown stab model cascade
-DRAWN := emel_lna emel_bias emel_lobuf
+DRAWN := emel_lna emel_bias emel_mixer emel_lobuf
 TCLSH ?= tclsh
 PYTHON_EXE ?= python3
 SHELL := bash
