@@ -9,8 +9,12 @@ xlobuf vcc_lo gnd lop lon lo_p lo_n ilo emel_lobuf
 xmixer vcc_mix gnd lnaout lo_p lo_n ifout irep isw pd emel_mixer
 
 * Wire loads
-* lnaout and every reference run from one block to another
+* lnaout, the LO lines, ifout to its pad and every reference run from one
+* block to another
 xcwlna lnaout gnd cparasitic c=30f
+xcwlop lo_p gnd cparasitic c=30f
+xcwlon lo_n gnd cparasitic c=30f
+xcwif ifout gnd cparasitic c=20f
 xcwilna1 ilna1 gnd cparasitic c=40f
 xcwilna2 ilna2 gnd cparasitic c=40f
 xcwirep irep gnd cparasitic c=40f
