@@ -198,7 +198,7 @@ proc readNoise {file frequency} {
     if {abs([dict get $noise frequency] / $frequency - 1) > 1e-6} {
         error "$file is at [dict get $noise frequency] Hz, not $frequency"
     }
-    set groups [dict create source 0.0 ahead 0.0 q3 0.0 ifout 0.0 hold 0.0]
+    set groups [dict create source 0.0 ahead 0.0 q3 0.0 ifout 0.0 hold 0.0 idle 0.0]
     set devices [dict create]
     dict for {name power} [dict get $noise totals] {
         set device [emelmeas::noise_device $name $containers]
@@ -289,6 +289,15 @@ dict set shares q3_rf [share [expr {[part $onRf q3] / $rfOn * $pi ** 2 / 4}]]
 dict set shares q3_if [share [expr {[part $onIf q3] * $meanRatio / $conversion}]]
 dict set shares ifout [share [expr {([part $onIf ifout] + [part $offIf ifout]) / 2 / $conversion}]]
 dict set shares feedthrough [expr {$feedSource + [share [expr {[part $onIf ahead] * $meanRatio / $conversion}]]}]
+
+# Check the idle devices
+# Shorted dummies and the extractor's ground ties on floating wires reach no
+# labelled net. They are left out of the estimate, so they must be quiet.
+set idle [share [expr {[part $onRf idle] / $rfOn * $pi ** 2 / 4 \
+    + ([part $onIf idle] + [part $offIf idle]) / 2 / $conversion}]]
+if {$idle > 1e-4} {
+    error [format "the idle devices make %.3g of the source's noise" $idle]
+}
 
 # List the mixer's noisiest devices
 set listed [dict create]

@@ -815,10 +815,14 @@ proc emelmeas::IsResistor {words} {
 # nets (supplies, references) decide nothing. A device that touches only
 # shared and unlabelled nets takes the side of the devices it shares an
 # unlabelled net with, so resistors split by extraction still sort. Plain
-# capacitors make no noise and are left out. Returns a dict of device name
-# (lower case) to side. A labelled net that the subcircuit lacks, a line
-# that cannot be read, and a device that joins both sides through an
-# unlabelled net or reaches no labelled net at all are errors.
+# capacitors make no noise and are left out. Node 0 is always shared. A
+# device that reaches no labelled net but has every terminal on shared nets
+# (a shorted dummy) or all but one, on a net that no other device touches (a
+# wire that only capacitance holds, tied to ground by the extractor), is put
+# on the side idle. Returns a dict of device name (lower case) to side. A
+# labelled net that the subcircuit lacks, a line that cannot be read, and a
+# device that joins both sides through an unlabelled net or reaches no
+# labelled net at all otherwise are errors.
 proc emelmeas::sort_by_nets {netlist subckt sides shared} {
     set subckt [string tolower $subckt]
     set netSide [dict create]
@@ -832,7 +836,7 @@ proc emelmeas::sort_by_nets {netlist subckt sides shared} {
             dict set netSide $net $side
         }
     }
-    set shared [string tolower $shared]
+    set shared [concat [string tolower $shared] 0]
 
     # Join continuation lines and drop comments
     set lines {}
@@ -961,8 +965,30 @@ proc emelmeas::sort_by_nets {netlist subckt sides shared} {
         }
         set open $still
     }
-    if {[llength $open]} {
-        error "sort_by_nets: [join [lsort -dictionary $open] {, }] reach no labelled net in $subckt"
+
+    # Set shorted dummies and ground ties aside
+    set users [dict create]
+    dict for {device terminals} $devices {
+        foreach net [lsort -unique $terminals] {
+            dict lappend users $net $device
+        }
+    }
+    set still {}
+    foreach device $open {
+        set own {}
+        foreach net [lsort -unique [dict get $devices $device]] {
+            if {$net ni $shared} {
+                lappend own $net
+            }
+        }
+        if {[llength $own] == 0 || [llength $own] == 1 && [llength [dict get $users [lindex $own 0]]] == 1} {
+            dict set result $device idle
+        } else {
+            lappend still $device
+        }
+    }
+    if {[llength $still]} {
+        error "sort_by_nets: [join [lsort -dictionary $still] {, }] reach no labelled net in $subckt"
     }
     return $result
 }

@@ -68,6 +68,17 @@ test sides-2.4 {the ifout side wins over the Q3 side on the switching pair} -bod
     list [dict get $sorted x4] [dict get $sorted x6]
 } -result {ifout q3}
 
+test sides-2.5 {a shorted dummy and the extractor's ground tie of a floating wire are idle} -body {
+    set extra "X27 gnd gnd gnd gnd npn13G2 nx=1\nRfloat0 net_5_5_5_5 0 1e15\nCw3 net_5_5_5_5 fold 4.4e-16\n.ends"
+    set sorted [sortMixer [string map [list .ends $extra] [readCase mixer_extracted.spice]]]
+    list [dict get $sorted x27] [dict get $sorted rfloat0] [llength [sideOf $sorted idle]]
+} -result {idle idle 2}
+
+test sides-2.6 {a ground tie on a wire that a real device also touches sorts with that device} -body {
+    set extra "Rfloat0 net_31_2_40_8 0 1e15\n.ends"
+    dict get [sortMixer [string map [list .ends $extra] [readCase mixer_extracted.spice]]] rfloat0
+} -result q3
+
 # Refusals
 test sides-3.1 {a labelled net lost in extraction fails} -body {
     sortMixer [string map {fold net_9_9_9_9} [readCase mixer_extracted.spice]]
@@ -84,6 +95,11 @@ test sides-3.3 {a line that is no device fails} -body {
 test sides-3.4 {a device that reaches no labelled net fails} -body {
     sortMixer [string map {"X7 net_70_1_2_2 net_31_2_40_8" "X7 net_70_1_2_2 net_1_1_1_1"} [readCase mixer_extracted.spice]]
 } -returnCodes error -result {sort_by_nets: x7, x26 reach no labelled net in emel_mixer}
+
+test sides-3.8 {a device alone on two unlabelled nets is not idle} -body {
+    set extra "X27 net_6_6_6_6 net_7_7_7_7 gnd rppd l=10u w=1u\n.ends"
+    sortMixer [string map [list .ends $extra] [readCase mixer_extracted.spice]]
+} -returnCodes error -result {sort_by_nets: x27 reach no labelled net in emel_mixer}
 
 test sides-3.5 {an unlabelled net that joins both sides fails} -body {
     sortMixer [string map {"X11 net_50_1_2_3" "X11 net_31_2_40_8"} [readCase mixer_extracted.spice]]
