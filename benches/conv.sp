@@ -36,5 +36,8 @@ save v(load) i(vilna) i(vimix) i(vilo) i(vibias)
 * every DFT window keeps its phase.
 tran 20p 1.745u 0.52u 100p
 wrdata conv.dat v(load) i(vilna) i(vimix) i(vilo) i(vibias)
+
+* Log the run's CPU time, the unit of the CI budget
+rusage time
 .endc
 .end

@@ -498,3 +498,60 @@ ngspice stopped with "&supply: no such variable" once the LO run had
 already cost 9 minutes. The level is now copied into a shell variable
 (``set supply = "$&supply"``) right after the settled run, which every
 later plot can read.
+
+Mixer and LO buffer DRC and LVS on their first builds
+------------------------------------------------------
+The first builds of both drawn blocks failed in ways that the rules explain:
+
+- The LO buffer's outer ring was drawn 0.8 um too high, onto the ends of its
+  source resistors (EXTB.c), because ``64 / 5`` is an integer division in
+  Tcl. Strip lengths are now divided as doubles.
+- The buffer's input labels fell off metal, because the capacitors' top
+  plates lie inside the generator's cells. Each input now has its own
+  TopMetal1 pad in the top cell under its label.
+- The mixer's C_in and C_F came out 30 um square, because the cap_cmim
+  generator stops at 30 um unless wmax and lmax are raised, as the LNA's
+  filter capacitors already do.
+- The 141 um bypass capacitor broke MIM.g, which allows 5625 um2 in one
+  device. It is drawn as four 70.5 um quarters in parallel, which LVS merges
+  into the schematic's one device.
+- Small guarded MOS with one gate contact left too little pSD past the
+  channel (pSD.i, pSD.j). Both contacts are kept, and the gate drops, which
+  first missed their pads, are placed from the cell's bounding box.
+- A Metal3 drop crossed the replica's base track and shorted replica_base
+  to base in LVS. It runs on Metal2.
+
+Operating point of the mixer's own configuration at slow_cold
+-------------------------------------------------------------
+signoff/emel_mixer.toml simulates the extracted mixer with the other blocks
+as schematics. At slow_cold the conversion deck stopped at its operating
+point ("timestep too small" at the bias's xqa1) under the deck's
+``.option klu``. The extracted resistor bodies are nets that only
+capacitance holds. The same deck converged without KLU and with
+``rshunt=1e12``, which the configuration now sets, so that every node has a
+DC path. signoff/emel.toml, with every block extracted, converged at
+slow_cold without it.
+
+Conversion gain lower on the extracted mixer
+--------------------------------------------
+With the mixer drawn, conversion gain at tt fell by 0.43 dB against the
+same configuration with the mixer on its schematic, and the whole extracted
+chain gives 22.61 dB at tt against 22.97 dB. Removing each net's extracted
+capacitance in turn put the loss on Q3's base, which carries about 33 fF
+(C_in's bottom plate to the substrate and the row's base wiring) behind the
+LNA's high output impedance. The fold, the pair node and ifout cost nothing
+measurable. Moving C_in to the head of the Q3 row gained only 0.05 dB.
+Turning C_in round, so that its bottom plate sits on lnaout, would move the
+load to a node of the same impedance, so it was not tried. Every gain row
+keeps its margin, the least being 21.04 dB against 20.8 dB at slow process,
+1.3 V and 70 C.
+
+Noise sort of the extracted mixer
+---------------------------------
+The cascade testbench stopped at tt once the mixer was extracted, because
+59 devices reached no labelled net: the two dummy npn units of the Q3 row,
+whose terminals are all on gnd, and the resistors of 1e15 ohm that the
+sign-off tool adds from each floating wire to ground. emelmeas::sort_by_nets
+now puts a device whose terminals are all shared nets, or all but one net
+that no other device touches, on an idle side, and the cascade testbench
+stops if that side makes more than 1e-4 of the source's noise.

@@ -234,3 +234,17 @@ proc read_npn {args} {
     gds rescale false
     foreach gds $args { gds read $gds }
 }
+
+# Write a block's GDS, then its cells
+# Saving renames the top cell after its path, so the GDS goes first. The
+# generated child cells are saved into their own folder.
+proc write_block {cell gds folder} {
+    select top cell
+    gds write $gds
+    file mkdir $folder
+    foreach child [cellname list children $cell] {
+        cellname filepath $child $folder
+    }
+    writeall force {*}[cellname list children $cell]
+    save build/layout/$cell
+}

@@ -443,9 +443,7 @@ label_on rail m3 140 $raily
 label_on eb m2 30 $bus(eb)
 label_on ed m2 90 $bus(ed)
 
-# write the GDS, then the .mag
+# write the GDS, then the cells
 puts "emel_bias: writing build/layout/emel_bias.gds"
-select top cell
-gds write build/layout/emel_bias.gds
-save build/layout/emel_bias
+write_block emel_bias build/layout/emel_bias.gds build/layout/bias
 quit -noprompt

@@ -250,11 +250,5 @@ label_on c1 m1 -0.5 $c1_y
 label_on e2 m2 {*}$e2_pin
 
 # Write the GDS, then the cells
-# Saving renames the top cell after its path, so the GDS goes first.
-gds write $gds_out
-foreach child [cellname list children emel_lna] {
-    cellname filepath $child build/layout/lna
-}
-writeall force {*}[cellname list children emel_lna]
-save build/layout/emel_lna
+write_block emel_lna $gds_out build/layout/lna
 quit -noprompt

@@ -254,14 +254,6 @@ foreach net {sink_source diode_source tail_source} {
 }
 
 # Write the GDS, then the cells
-# Saving renames the top cell after its path, so the GDS goes first.
 puts "emel_lobuf: writing $gds_out"
-select top cell
-gds write $gds_out
-file mkdir build/layout/lobuf
-foreach child [cellname list children emel_lobuf] {
-    cellname filepath $child build/layout/lobuf
-}
-writeall force {*}[cellname list children emel_lobuf]
-save build/layout/emel_lobuf
+write_block emel_lobuf $gds_out build/layout/lobuf
 quit -noprompt

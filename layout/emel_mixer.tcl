@@ -574,14 +574,6 @@ label_on switch_gate m3 -30.0 $switch_y
 label_on pd_bar m3 -30.0 $pd_bar_y
 
 # Write the GDS, then the cells
-# Saving renames the top cell after its path, so the GDS goes first.
 puts "emel_mixer: writing $gds_out"
-select top cell
-gds write $gds_out
-file mkdir build/layout/mixer
-foreach child [cellname list children emel_mixer] {
-    cellname filepath $child build/layout/mixer
-}
-writeall force {*}[cellname list children emel_mixer]
-save build/layout/emel_mixer
+write_block emel_mixer $gds_out build/layout/mixer
 quit -noprompt

@@ -14,12 +14,12 @@ EMEL is a 200 MHz receive front end IP on IHP SG13G2 for the body-worn link betw
 |---|---|---|
 | emel_bias | PTAT core of 4 and 32 npn units on rppd for the LNA and LO buffer, a second core on rsil whose current holds over temperature for the mixer, start-up, five reference outputs, a power-down inverter whose output is the bias's own supply rail | yes, 43,456 um2 (232 by 187 um) |
 | emel_lna | Q1 (four units) with the Miller feedback resistor R_F1, DC-coupled Q2 (ten units) with emitter degeneration and a light feedback R_F2, filtered sg13_hv PMOS sources | yes, 16,910 um2 |
-| emel_mixer | Q3 of ten units with 316 ohm of RF degeneration, biased by a 1:10 replica on rppd, folding resistor behind a power-down switch, a 1.37 pF cap_cmim into the switching pair Q4 and Q5 that rejects the IF band, NMOS tail and PMOS bleed with filtered gates, IF load | no |
-| emel_lobuf | AC-coupled npn differential pair with rppd loads and an NMOS tail, DC-coupled to the switching pair | no |
+| emel_mixer | Q3 of ten units with 316 ohm of RF degeneration, biased by a 1:10 replica on rppd, folding resistor behind a power-down switch, a 1.37 pF cap_cmim into the switching pair Q4 and Q5 that rejects the IF band, NMOS tail and PMOS bleed with filtered gates, IF load | yes, 90,445 um2 (307 by 294 um) |
+| emel_lobuf | AC-coupled npn differential pair with rppd loads and an NMOS tail, DC-coupled to the switching pair | yes, 5,547 um2 (82 by 68 um) |
 
 A Verilog-A model of the whole front end, `model/emel_fe.va`, is fitted from the block simulations at each corner, agrees with the transistors on conversion gain, and serves the records too long to simulate on transistors. The document Datasheet gives the pins, the figures with their sources, the curves, the cascade noise estimate and the model.
 
-Each block is one SPICE subcircuit in `circuits/`. `emel_top` connects them, carries the wire loads between blocks, and brings out a supply pin for each block, so that the testbenches can measure each block's current. The drawn blocks are Magic Tcl scripts in `layout/`, built into GDS by `make layout`. Both pass the kit's KLayout DRC and match their schematics in LVS. Their pictures are `doc/emel_lna.png` and `doc/emel_bias.png`.
+Each block is one SPICE subcircuit in `circuits/`. `emel_top` connects them, carries the wire loads between blocks, and brings out a supply pin for each block, so that the testbenches can measure each block's current. Every block is drawn as a Magic Tcl script in `layout/`, on the shared drawing procedures of `layout/draw.tcl`, and built into GDS by `make layout`. Each passes the kit's KLayout DRC and matches its schematic in LVS. Their pictures are `doc/emel_lna.png`, `doc/emel_bias.png`, `doc/emel_mixer.png` and `doc/emel_lobuf.png`.
 
 ## Ports
 
@@ -81,7 +81,7 @@ Build the layouts and the model, and run every testbench at the typical corner:
 make all
 ```
 
-Run the whole sign-off of the three configurations side by side, then the measurement tests:
+Run the whole sign-off of the five configurations side by side, then the measurement tests:
 
 ```
 make check
@@ -89,9 +89,11 @@ make check
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| signoff/emel.toml | models | every locked row of the specification on the whole chain, with the LNA and the bias extracted |
+| signoff/emel.toml | models | every locked row of the specification on the whole chain, with every block extracted |
 | signoff/emel_lna.toml | analog | DRC, LVS and the noise figure of the drawn LNA |
 | signoff/emel_bias.toml | analog | DRC, LVS and the start-up of the drawn bias, also over 8 mismatch seeds |
+| signoff/emel_mixer.toml | analog | DRC, LVS and the conversion gain of the drawn mixer, the other blocks as schematics |
+| signoff/emel_lobuf.toml | analog | DRC, LVS and the conversion gain of the drawn LO buffer, the other blocks as schematics |
 
 A whole `bash .ci/run` of commit 76171bf in a fresh clone with an empty HOME took 33.1 minutes (1986 s) on 8 cores, with 195.5 minutes of user time and 1.0 minute of system time (bash's `time`), so 196.5 core-minutes. That is within the 200 core-minutes that a 2-core machine can finish in CI's 120 minutes, but over the 30 minutes and the 150 core-minutes aimed at (see the failure log and `signoff/pending`). Longer runs are kept out of CI:
 
@@ -110,7 +112,7 @@ A whole `bash .ci/run` of commit 76171bf in a fresh clone with an empty HOME too
 |---|---|
 | circuits | one subcircuit a block, and emel_top |
 | model | the Verilog-A model of the front end |
-| layout | the Magic scripts of the drawn blocks, the npn unit generator and the GDS finishing step |
+| layout | the Magic scripts of the drawn blocks, their shared drawing procedures, the npn unit generator and the GDS finishing step |
 | benches | ngspice testbenches, the shared bench ports, and their post-processing in Tcl |
 | meas | the Tcl measurement package `emelmeas` |
 | tests | tcltest suite of the measurement package, its inputs, and planted faults |
