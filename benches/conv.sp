@@ -1,6 +1,6 @@
 EMEL conversion gain and supply current
-* CPU time of one run at tt: about 3.6 min (214 s) on one thread, with the bias and LNA extracted,
-* measured with the window at 1 us, before the run was cut by a fifth
+* CPU time of one run at tt: 112 s on one thread of an idle machine, with every block extracted
+* (98.5 s with the mixer and LO buffer on their schematics); each run logs its own
 
 * KLU solves the extracted netlists' larger matrices about a third faster.
 .option klu
@@ -38,6 +38,6 @@ tran 20p 1.745u 0.52u 100p
 wrdata conv.dat v(load) i(vilna) i(vimix) i(vilo) i(vibias)
 
 * Log the run's CPU time, the unit of the CI budget
-rusage time
+shell tclsh $ROOT/benches/post/cpu_time.tcl
 .endc
 .end

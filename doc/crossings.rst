@@ -8,8 +8,7 @@ works where its worst cases happen to cancel is found. Each block's
 shortest testbench runs once at every crossing: conv for the mixer and the
 LO buffer (and the whole chain), nf for the LNA, the bias's own start-up
 deck with the LO quiet, and the full start-up deck for HBT breakdown from
-t = 0 at the high supply. The LNA and the bias are extracted from their
-layout, the mixer and the LO buffer are schematics.
+t = 0 at the high supply. Every block is extracted from its layout.
 
 You run them with ``make crossings``, which runs
 ``signoff run crossings/emel_crossings.toml``. The configuration lives
@@ -104,10 +103,10 @@ Results
 -------
 
 Every figure comes from ``signoff run crossings/emel_crossings.toml``
-(``make crossings``, signoff 1.6c) of 2026-12-21, on the circuits, layouts
-and testbenches of commit 6d75605, which ended in SIGNOFF PASS. The LNA and
-the bias are extracted from their layout, the mixer and the LO buffer are
-schematics. The conversion gain is held to the specification's 20 dB and,
+(``make crossings``, signoff 1.6c) of 2026-12-21, started on commit
+8e54e57, which ended in SIGNOFF PASS. Every block is extracted from its
+layout with wire capacitance. Commit e1eb2ca, which CI ran, draws the same
+GDS and changes no circuit. The conversion gain is held to the specification's 20 dB and,
 as a stretch row, to the 20.8 dB bottom of the gain budget. HBT breakdown
 was run only at the two 1.5 V cold crossings, where the full start-up deck
 runs.
@@ -122,82 +121,85 @@ runs.
      - Highest Vce (V)
      - Highest reverse Veb (V)
    * - tt
-     - 22.97
+     - 22.61
      - 2.47
-     - 1.91
+     - 1.92
      -
      -
    * - slow_cold_low
-     - 22.33
+     - 21.96
      - 2.29
      - 2.61
      -
      -
    * - slow_hot_low
-     - 21.42
+     - 21.04
      - 2.91
      - 2.36
      -
      -
    * - fast_hot_low
-     - 23.03
+     - 22.69
      - 2.66
      - 1.45
      -
      -
    * - fast_cold_high
-     - 24.03
+     - 23.70
      - 2.06
      - 1.60
-     - 1.260
-     - 0.103
+     - 1.258
+     - 0.102
    * - slow_cold_high
-     - 22.66
+     - 22.28
      - 2.24
      - 2.49
      - 1.290
-     - 0.102
+     - 0.101
    * - typical_devices_slow_passives
-     - 22.63
+     - 22.25
      - 2.50
      - 2.32
      -
      -
    * - typical_devices_fast_passives
-     - 23.15
+     - 22.81
      - 2.45
-     - 1.59
+     - 1.60
      -
      -
    * - slow_devices_typical_passives
-     - 22.44
+     - 22.08
      - 2.56
      - 2.00
      -
      -
    * - fast_devices_typical_passives
-     - 23.44
+     - 23.07
      - 2.40
      - 1.84
      -
      -
    * - slow_devices_fast_passives
-     - 22.64
+     - 22.30
      - 2.55
      - 1.66
      -
      -
    * - fast_devices_slow_passives
-     - 23.10
+     - 22.72
      - 2.42
      - 2.23
      -
      -
 
 No bias current settled outside its design range at any crossing. The
-least conversion gain, 21.42 dB, is at slow process, 70 C and 1.3 V,
+least conversion gain, 21.04 dB, is at slow process, 70 C and 1.3 V,
 which none of the sign-off corners covers, so signoff/emel.toml keeps that
 crossing as the project row conv_gain_slow_hot, held to 20.8 dB. Every
-crossing keeps at least 20.8 dB. The greatest gain, 24.03 dB at fast
-process, -20 C and 1.5 V, lies 1.2 dB above the 22.8 dB top of
-the gain budget (see the failure log).
+crossing keeps at least 20.8 dB. The greatest gain, 23.70 dB at fast
+process, -20 C and 1.5 V, lies 0.9 dB above the 22.8 dB top of
+the gain budget (see the failure log). Against the run of commit 6d75605,
+with the mixer and the LO buffer on their schematics, the drawn mixer lowers
+the gain by 0.33 to 0.38 dB at every crossing, and the noise figure and
+start-up move by at most 0.01 dB and 0.01 us.

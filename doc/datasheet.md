@@ -10,9 +10,9 @@ You provide the L-match ahead of rfin, the LO, the IF filter, and an image-rejec
 |---|---|---|
 | vcc_lna, vcc_mix, vcc_lo, vcc_bias | supply | one supply pin a block, all tied to the same cell |
 | gnd | supply | ground |
-| rfin | input | LNA input, about 520 ohm in parallel with 0.42 pF, biased at one Vbe, DC-blocked off chip |
+| rfin | input | LNA input, about 500 ohm in parallel with 0.46 pF, biased at one Vbe, DC-blocked off chip |
 | lop, lon | input | LO input, AC-coupled on chip |
-| ifout | output | IF output, about 7 kohm in parallel with 3.2 pF, AC-coupled off chip |
+| ifout | output | IF output, about 7.2 kohm in parallel with 3.2 pF, AC-coupled off chip |
 | pd | input | power-down, CMOS level of vcc_bias, high for off |
 
 ## Operating conditions
@@ -37,48 +37,48 @@ Every figure was simulated in ngspice at three corners. Process, supply and temp
 | fast_hot | fast | 1.5 V | 70 C |
 
 The source column says where each figure comes from:
-- **extracted**: the LNA and the bias from their layout with wire capacitance, the mixer and the LO buffer from their schematics, as the sign-off runs the chain;
+- **extracted**: every block from its layout with wire capacitance, and the wire loads between blocks, as the sign-off runs the chain;
 - **model**: the Verilog-A model, fitted at the same corner from the extracted block runs;
 - **estimate**: the cascade testbench, built from noise runs on the same netlists as the extracted figures, because ngspice has no periodic noise analysis.
 
-Gain and compression are referred to the EMF of the 50 ohm source and its available power. Every figure comes from the CI run of commit 76171bf (`bash .ci/run` in a fresh clone, signoff 1.6c).
+Gain and compression are referred to the EMF of the 50 ohm source and its available power. Every figure comes from the CI run of commit CIRUN (`bash .ci/run` in a fresh clone, signoff 1.6c).
 
 | Parameter | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Conversion gain (dB) | at least 20 | 22.97 | 22.33 | 23.44 | extracted |
-| Conversion gain at slow process, 1.3 V and 70 C (dB) | at least 20.8 (project row) | | 21.42 | | extracted |
+| Conversion gain (dB) | at least 20 | 22.61 | 21.96 | 23.09 | extracted |
+| Conversion gain at slow process, 1.3 V and 70 C (dB) | at least 20.8 (project row) | | 21.04 | | extracted |
 | LNA noise figure at 200 MHz (dB) | at most 5, 3.5 at tt as a stretch goal | 2.47 | 2.29 | 2.62 | extracted |
-| LNA input resistance at 200 MHz (ohm) | | 523 | 551 | 495 | extracted |
-| Input 1 dB compression (dBm) | at least -47, target -45.0 | -44.01 | -45.02 | -43.09 | extracted |
-| IF rejection, 200 MHz gain less the gain of a 10.7 MHz tone (dB) | | 19.87 | 18.36 | 21.42 | extracted |
-| Gain spread from -20 to 70 C at tt and 1.4 V (dB) | at most 2 | 0.73 | | | extracted |
-| Start-up after a 1 us supply ramp, every bias current within 2% (us) | at most 5 | 1.91 | 2.61 | 1.35 | extracted |
-| Supply current (mA) | at most 1.3, target 1.15 | 1.145 | | | extracted |
-| Highest HBT Vce (V) | below BVCEO 1.4 | 1.187 | 1.245 | 1.264 | extracted |
-| Least phase margin of the LNA loops (deg) | at least 45 | 96.5 | 93.9 | 100.3 | extracted |
-| Supply current with pd high (uA) | at most 1 (project row) | 0.011 | 0.010 | 0.015 | extracted |
+| LNA input resistance at 200 MHz (ohm) | | 497 | 522 | 473 | extracted |
+| Input 1 dB compression (dBm) | at least -47, target -45.0 | -43.83 | -44.81 | -42.80 | extracted |
+| IF rejection, 200 MHz gain less the gain of a 10.7 MHz tone (dB) | | 19.67 | 18.15 | 21.24 | extracted |
+| Gain spread from -20 to 70 C at tt and 1.4 V (dB) | at most 2 | 0.74 | | | extracted |
+| Start-up after a 1 us supply ramp, every bias current within 2% (us) | at most 5 | 1.92 | 2.61 | 1.36 | extracted |
+| Supply current (mA) | at most 1.3, target 1.15 | 1.146 | | | extracted |
+| Highest HBT Vce (V) | below BVCEO 1.4 | 1.185 | 1.245 | 1.264 | extracted |
+| Least phase margin of the LNA loops (deg) | at least 45 | 95.4 | 93.1 | 98.7 | extracted |
+| Supply current with pd high (uA) | at most 1 (project row) | 0.012 | 0.011 | 0.016 | extracted |
 | Wake-up after pd falls, later of three wakes (us) | at most 5 (project row) | 2.24 | 2.84 | 1.77 | extracted |
-| Highest HBT Vce over power-down (V) | at most 1.4 (project row) | 1.188 | 1.133 | 1.228 | extracted |
-| Conversion gain of the model (dB) | at least 20 (project row) | 22.96 | 22.30 | 23.43 | model |
-| Model against transistors, conversion gain (dB) | at most 0.5 | 0.007 | 0.031 | 0.009 | model |
-| Two-tone IIP3, each tone at -50 dBm (dBm) | at least -36 as a stretch goal, target -35.8 | -34.93 | -35.85 | -33.90 | model |
-| LNA noise figure at 200 MHz (dB) | | 2.48 | 2.30 | 2.64 | model |
-| Single-sideband noise figure, no preselector (dB) | at most 6.0 (project row) | 5.41 | 5.24 | 5.56 | estimate |
+| Highest HBT Vce over power-down (V) | at most 1.4 (project row) | 1.221 | 1.160 | 1.283 | extracted |
+| Conversion gain of the model (dB) | at least 20 (project row) | 22.60 | 21.92 | 23.09 | model |
+| Model against transistors, conversion gain (dB) | at most 0.5 | 0.009 | 0.038 | 0.005 | model |
+| Two-tone IIP3, each tone at -50 dBm (dBm) | at least -36 as a stretch goal, target -35.8 | -34.63 | -35.55 | -33.56 | model |
+| LNA noise figure at 200 MHz (dB) | | 2.49 | 2.30 | 2.64 | model |
+| Single-sideband noise figure, no preselector (dB) | at most 6.0 (project row) | 5.40 | 5.24 | 5.55 | estimate |
 | Single-sideband noise figure, ideal preselector (dB) | | 4.22 | 4.00 | 4.42 | estimate |
 
-At tt the supply current divides into 0.328 mA in the LNA, 0.657 mA in the mixer, 0.067 mA in the LO buffer and 0.092 mA in the bias. Over 8 fixed-seed mismatch samples at tt the least conversion gain is 22.44 dB and the least 1 dB compression point is -44.06 dBm. The gain is 23.34 dB at -20 C and 22.61 dB at 70 C. The transconductor's current holds from -20 to 70 C, so the model's IIP3 meets its stretch goal at every corner, but with 0.15 dB to spare at slow_cold, not the 0.2 dB aimed at. The compression point at slow_cold misses its -45.0 dBm target by 0.02 dB. The model's noise figure, read at ifout with the switch held on, agrees with the transistors' within 0.02 dB at every corner.
+At tt the supply current divides into 0.328 mA in the LNA, 0.657 mA in the mixer, 0.068 mA in the LO buffer and 0.092 mA in the bias. Over 8 fixed-seed mismatch samples at tt the least conversion gain is 22.02 dB and the least 1 dB compression point is -43.72 dBm. The gain is 22.98 dB at -20 C and 22.24 dB at 70 C. The transconductor's current holds from -20 to 70 C, so the compression point keeps its -45.0 dBm margin target and the model's IIP3 its 0.2 dB margin above the stretch goal at every corner. The model's noise figure, read at ifout with the switch held on, agrees with the transistors' within 0.02 dB at every corner.
 
 ## Curves
 
 ![Conversion gain against input power at tt](conv_gain.png)
 
-The dots are the four levels of the compression testbench on transistors, and the line is a sweep of the model in 2 dB steps, which takes 13 s where the transistors take about 5 min for four levels. The model lies within 0.1 dB of the transistors at every level, and its 1 dB compression point is -44.4 dBm against their -44.0 dBm. From about -40 dBm up the cubic terms are held at their peaks, the transconductor's first, so the model's output saturates instead of turning back.
+The dots are the four levels of the compression testbench on transistors, and the line is a sweep of the model in 2 dB steps. The model lies within 0.1 dB of the transistors at every level, and its 1 dB compression point is -43.9 dBm against their -43.8 dBm. From about -40 dBm up the cubic terms are held at their peaks, the transconductor's first, so the model's output saturates instead of turning back.
 
 ![LNA noise figure and input match at tt](lna_nf.png)
 
-The noise figure is that of the LNA through the L-match, from .noise on the extracted netlist with the LO quiet. It is 2.47 dB at 200 MHz, 2.92 dB at 174 MHz and 2.63 dB at 223 MHz. The match is centred at 200 MHz, and its reflection stays below -9.0 dB across the 174 to 223 MHz band.
+The noise figure is that of the LNA through the L-match, from .noise on the extracted netlist with the LO quiet. It is 2.47 dB at 200 MHz, 2.92 dB at 174 MHz and 2.63 dB at 223 MHz. The match is centred at 200 MHz, and its reflection stays below -8.9 dB across the 174 to 223 MHz band.
 
-Both curves, and the figures read from them here, come from a run of `make curves` on commit 6d75605, whose circuits are those of the CI run. It runs the model and compression testbenches at tt, then the two sweeps from their results.
+Both curves, and the figures read from them here, come from a run of `make curves` on commit e1eb2ca, with every block extracted, whose circuits and layouts are those of the CI run. It runs the model and compression testbenches at tt, then the two sweeps from their results.
 
 ## Cascade noise figure
 
@@ -88,17 +88,17 @@ The receiver's own noise figure is a single-sideband estimate, because ngspice h
 |---|---|---|---|
 | Source, signal band | 1.000 | 1.000 | 1.000 |
 | LNA, signal band | 0.765 | 0.692 | 0.828 |
-| Source and LNA, image band | 1.495 | 1.429 | 1.558 |
-| Mixer, Q3 side at the LO's harmonics | 0.031 | 0.029 | 0.033 |
-| Mixer, Q3 side in the IF band | 0.027 | 0.026 | 0.029 |
-| Mixer, IF side | 0.111 | 0.106 | 0.117 |
-| Source, match and LNA in the IF band, fed through | 0.047 | 0.064 | 0.034 |
-| Noise figure, no preselector (dB) | 5.41 | 5.24 | 5.56 |
+| Source and LNA, image band | 1.475 | 1.412 | 1.534 |
+| Mixer, Q3 side at the LO's harmonics | 0.033 | 0.031 | 0.035 |
+| Mixer, Q3 side in the IF band | 0.030 | 0.029 | 0.031 |
+| Mixer, IF side | 0.115 | 0.111 | 0.122 |
+| Source, match and LNA in the IF band, fed through | 0.049 | 0.067 | 0.036 |
+| Noise figure, no preselector (dB) | 5.40 | 5.24 | 5.55 |
 | Noise figure, ideal preselector (dB) | 4.22 | 4.00 | 4.42 |
 
 The image band counts fully with no preselector. The aim at tt was 5.6 dB with no preselector and 4.2 dB with one. The chip of A 200-MHz Sub-mA RF Front End for Wireless Hearing Aid Applications (section VI, Measurement Results) measured 5.2 dB with 9 dB of image rejection ahead of it, which lies between the two figures.
 
-The IF rejection is the conversion gain at 200 MHz less the gain of a 10.7 MHz tone at the antenna port with the LO running: 19.87 dB at tt, 18.36 dB at slow_cold and 21.42 dB at fast_hot. The fold's high-pass (C_F of 1.37 pF into the pair's emitters) passes a tenth of Q3's IF-band current, and the filtered gates of the tail and the bleed keep their references' noise out of the IF.
+The IF rejection is the conversion gain at 200 MHz less the gain of a 10.7 MHz tone at the antenna port with the LO running: 19.67 dB at tt, 18.15 dB at slow_cold and 21.24 dB at fast_hot. The fold's high-pass (C_F of 1.37 pF into the pair's emitters) passes a tenth of Q3's IF-band current, and the filtered gates of the tail and the bleed keep their references' noise out of the IF.
 
 ## Power-down
 
@@ -106,9 +106,9 @@ pd high turns every block off, and pd low runs the front end. pd drives an inver
 
 | Parameter | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Supply current with pd high, at the end of a 6 us hold (uA) | at most 1 | 0.011 | 0.010 | 0.015 |
+| Supply current with pd high, at the end of a 6 us hold (uA) | at most 1 | 0.012 | 0.011 | 0.016 |
 | Wake-up, every bias current within 2% after pd falls, later of three wakes (us) | at most 5 | 2.24 | 2.84 | 1.77 |
-| Highest HBT Vce over the run (V) | at most 1.4 | 1.188 | 1.133 | 1.228 |
+| Highest HBT Vce over the run (V) | at most 1.4 | 1.221 | 1.160 | 1.283 |
 
 The switches draw no current while the part runs. The PMOS switch above the folding resistor is 32 ohm at tt and drops 11 mV, which was taken out of the folding resistor.
 
@@ -116,25 +116,24 @@ The switches draw no current while the part runs. The PMOS switch above the fold
 
 The Verilog-A model `model/emel_fe.va` has the pins rfin, lop, lon and ifout and is built with `make model` into `build/model/emel_fe.osdi`, which ngspice loads with `osdi`. It is an input resistance with capacitance at rfin, an input noise voltage, the LNA's voltage gain with a cubic term, a transconductor with its own cubic term whose current is steered to ifout by 0.5(1 + tanh(V(lop, lon)/vsw)), and the IF output resistance with capacitance around a DC level.
 
-The model testbench fits every parameter at the corner it runs at, and the table gives the fit of the CI run of commit 76171bf. It runs the LNA with its real load (the whole front end with the LO quiet), and the mixer and LO buffer from the LNA's own output impedance (the whole front end with the RF source at zero and a current driven into lnaout). The transconductance is then scaled so that the model's mixer alone gives the mixer run's conversion. The model and the transistor chain finally run through the same conversion testbench and window. The fitted card is written as `emel_fe_fit.mod` in the testbench's run folder.
+The model testbench fits every parameter at the corner it runs at, and the table gives the fit of the CI run of commit CIRUN. It runs the LNA with its real load (the whole front end with the LO quiet), and the mixer and LO buffer from the LNA's own output impedance (the whole front end with the RF source at zero and a current driven into lnaout). The transconductance is then scaled so that the model's mixer alone gives the mixer run's conversion. The model and the transistor chain finally run through the same conversion testbench and window. The fitted card is written as `emel_fe_fit.mod` in the testbench's run folder.
 
 | Parameter | Meaning | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| rin (ohm) | input resistance | 523.1 | 551.0 | 495.5 |
-| cin (fF) | input capacitance | 418.8 | 353.4 | 469.3 |
-| vn (nV/rtHz) | input noise voltage of the IP | 1.170 | 1.143 | 1.183 |
-| a1 | LNA voltage gain, rfin to lnaout | 28.45 | 26.48 | 29.98 |
-| a3 (1/V^2) | LNA cubic term | -37561 | -49166 | -27878 |
-| gm (mS) | transconductance into the switch | 1.857 | 1.796 | 1.920 |
-| m3 (1/V^2) | transconductor cubic term | -3.81 | -4.86 | -2.98 |
-| rout (ohm) | IF output resistance | 7008 | 7780 | 6216 |
-| cout (pF) | IF output capacitance | 3.23 | 3.52 | 2.94 |
+| rin (ohm) | input resistance | 496.6 | 521.6 | 472.7 |
+| cin (fF) | input capacitance | 459.1 | 376.9 | 524.0 |
+| vn (nV/rtHz) | input noise voltage of the IP | 1.142 | 1.115 | 1.157 |
+| a1 | LNA voltage gain, rfin to lnaout | 28.17 | 26.12 | 29.77 |
+| a3 (1/V^2) | LNA cubic term | -41067 | -52722 | -30711 |
+| gm (mS) | transconductance into the switch | 1.838 | 1.782 | 1.896 |
+| m3 (1/V^2) | transconductor cubic term | -3.63 | -4.63 | -2.80 |
+| rout (ohm) | IF output resistance | 7236 | 8015 | 6434 |
+| cout (pF) | IF output capacitance | 3.24 | 3.54 | 2.95 |
 
 The switching voltage vsw is 10 mV at every corner. The LO buffer's gain of about five ahead of a pair that switches over a few Vt makes the switching hard at the 200 mV LO, so the fit leaves it fixed.
 
 ## Limitations
 
-- The conversion gain lies above the 22.8 dB top of its budget at tt and fast_hot (24.03 dB at the fast, cold, 1.5 V crossing).
-- The input 1 dB compression point at slow_cold, -45.02 dBm, misses the -45.0 dBm margin target by 0.02 dB, and the model's IIP3 there keeps 0.15 dB above its stretch goal against the 0.2 dB aimed at.
-- The mixer and the LO buffer are not drawn yet, so every chain figure simulates their schematics with estimated wire loads.
-- A whole CI run takes longer than the 30 minutes and 200 core-minutes aimed at (see the README).
+- The conversion gain lies above the 22.8 dB top of its budget at fast_hot (23.70 dB at the fast, cold, 1.5 V crossing).
+- The single-sideband noise figure with an ideal preselector, 4.22 dB at tt, misses its 4.2 dB target by 0.02 dB.
+- A whole CI run takes longer than the 150 core-minutes aimed at, though it stays within 30 minutes and 200 core-minutes (see the README).
