@@ -295,11 +295,15 @@ That run shared the machine with other work. The same commit took 14.0
 minutes and 82 core-minutes from a clean clone on an idle machine, so CI is
 now timed with nothing else running, and a conversion run at tt logs its
 own CPU time as the unit of the budget. With the mixer and the LO buffer
-drawn, every block is extracted and a conversion run at tt costs CONVCPU s
-of CPU. Together with the two new configurations, the whole .ci/run of
-commit CIRUN took CIMIN minutes and CICORE core-minutes on an idle machine,
-within the 30 minutes and 200 core-minutes but over the 150 core-minutes
-aimed at. This entry is open for the 150 core-minutes.
+drawn, every block is extracted, and a conversion run at tt alone on an idle
+machine costs 112 s of CPU against 98.5 s with those two blocks on their
+schematics. Inside a CI run, with every core busy, the same run costs
+167.7 s. Together with the two new configurations, the whole .ci/run of
+commit 7e94075 took 29.1 minutes and 185.9 core-minutes on an idle machine,
+or 66.5 conversion runs, within the 30 minutes and 200 core-minutes but over
+the 150 core-minutes aimed at. A run of the same tree before its last commit,
+which added only this logging and documents, took 28.0 minutes and 178.3
+core-minutes. This entry is open for the 150 core-minutes.
 
 Noise plot numbered after the runs before it
 --------------------------------------------
