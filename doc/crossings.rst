@@ -202,4 +202,8 @@ process, -20 C and 1.5 V, lies 0.9 dB above the 22.8 dB top of
 the gain budget (see the failure log). Against the run of commit 6d75605,
 with the mixer and the LO buffer on their schematics, the drawn mixer lowers
 the gain by 0.33 to 0.38 dB at every crossing, and the noise figure and
-start-up move by at most 0.01 dB and 0.01 us.
+start-up move by at most 0.01 dB and 0.01 us. Two mismatch samples (seed
+7) of the conversion testbench at slow_hot_low, run on their own with
+``signoff sim crossings/emel_crossings.toml conv --corner slow_hot_low
+--samples 2 --seed 7``, reached their operating points and gave 20.79 and
+20.81 dB.

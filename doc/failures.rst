@@ -539,25 +539,30 @@ Operating point of the mixer's own configuration at slow_cold
 signoff/emel_mixer.toml simulates the extracted mixer with the other blocks
 as schematics. At slow_cold the conversion deck stopped at its operating
 point ("timestep too small" at the bias's xqa1) under the deck's
-``.option klu``. The extracted resistor bodies are nets that only
-capacitance holds. The same deck converged without KLU and with
+``.option klu``. The same deck converged without KLU and with
 ``rshunt=1e12``, which the configuration now sets, so that every node has a
-DC path. signoff/emel.toml, with every block extracted, converged at
-slow_cold without it.
+DC path. Which node KLU could not solve was not traced. signoff/emel.toml,
+with every block extracted, converged at slow_cold without it, and so did
+two mismatch samples (seed 7) at slow process, 70 C and 1.3 V in the
+crossings configuration. The failure of the design review's DR25, seen in 2
+of 16 samples there before the mixer was drawn, has not been shown gone.
 
 Conversion gain lower on the extracted mixer
 --------------------------------------------
-With the mixer drawn, conversion gain at tt fell by 0.43 dB against the
-same configuration with the mixer on its schematic, and the whole extracted
-chain gives 22.61 dB at tt against 22.97 dB. Removing each net's extracted
-capacitance in turn put the loss on Q3's base, which carries about 33 fF
-(C_in's bottom plate to the substrate and the row's base wiring) behind the
-LNA's high output impedance. The fold, the pair node and ifout cost nothing
-measurable. Moving C_in to the head of the Q3 row gained only 0.05 dB.
-Turning C_in round, so that its bottom plate sits on lnaout, would move the
-load to a node of the same impedance, so it was not tried. Every gain row
-keeps its margin, the least being 21.04 dB against 20.8 dB at slow process,
-1.3 V and 70 C.
+With the mixer drawn, ``signoff sim signoff/emel_mixer.toml conv --corner
+tt`` on the first cut gave 0.43 dB less than the same run with
+``--schematic``, and the whole extracted chain in the CI run of commit
+7e94075 gives 22.61 dB at tt against 22.97 dB in the CI run of commit
+76171bf. Removing each net's extracted capacitance in turn from that netlist
+put the loss on Q3's base, which carries about 33 fF (C_in's bottom plate to
+the substrate and the row's base wiring) behind the LNA's high output
+impedance. The fold, the pair node and ifout cost nothing measurable. Moving
+C_in to the head of the Q3 row gained only 0.05 dB. Turning C_in round, so
+that its bottom plate sits on lnaout, was not tried. Every gain row keeps
+its margin, the least being 21.04 dB against 20.8 dB at slow process, 1.3 V
+and 70 C. Two mismatch samples (seed 7) at that crossing, run outside CI,
+gave 20.79 and 20.81 dB, so mismatch can take the gain there just under the
+bottom of its budget, though well above the specification's 20 dB.
 
 Noise sort of the extracted mixer
 ---------------------------------
@@ -568,3 +573,22 @@ sign-off tool adds from each floating wire to ground. emelmeas::sort_by_nets
 now puts a device whose terminals are all shared nets, or all but one net
 that no other device touches, on an idle side, and the cascade testbench
 stops if that side makes more than 1e-4 of the source's noise.
+
+Other blocks missing in the drawn blocks' own configurations
+-------------------------------------------------------------
+signoff/emel_mixer.toml and signoff/emel_lobuf.toml first stopped at every
+corner with "unknown subckt", because the conversion deck includes only
+emel_top and each configuration lists its one drawn block as its only cell.
+Listing the other blocks as schematic cells made the row read "met on the
+schematic". Each configuration now brings the other blocks' schematics in
+through its [spice] include list.
+
+CPU time of a run read as wall time
+-----------------------------------
+The conversion deck first logged its cost with ngspice's ``rusage time``.
+Two copies of a test deck pinned to one core each reported 82 s while each
+had 37 s of user time, so that figure is elapsed time. ``rusage`` has no CPU
+figure in batch mode, and ngspice substitutes every ``$`` in a ``shell``
+line, even after a backslash. The deck now calls benches/post/cpu_time.tcl,
+which finds the ngspice process above it and reads its user and system
+ticks from /proc.

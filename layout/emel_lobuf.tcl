@@ -20,6 +20,18 @@ set npn_gds build/layout/npn13G2_nx1.gds
 set gds_out build/layout/emel_lobuf.gds
 source layout/draw.tcl
 
+# Join a mirrored pair of pads and a third one on a Metal3 line
+# The line runs at the pair's height from -half to half, and the third pad
+# drops onto it. The result is the line's height.
+proc line {pair half third} {
+    set y [lindex $pair 0 1]
+    foreach end $pair { stack {*}$end 2 3 }
+    wire m3 0.5 [expr {-$half}] $y $half $y
+    stack {*}$third 2 3
+    wire m3 0.5 {*}$third [lindex $third 0] $y
+    return $y
+}
+
 # Read the npn unit
 puts "emel_lobuf: reading $npn_gds"
 file delete -force $gds_out
@@ -73,11 +85,7 @@ set rbias_width [expr {$rbias_strips * $rbias_w + ($rbias_strips - 1) * 0.38}]
 lassign [strips xrbias [expr {-$rbias_width / 2.0}] $rbias_y 1 $rbias_w $rbias_l $rbias_strips 0] rbias_vcc rbias_bias
 
 # Draw the vcc rail
-set vcc_y [lindex $load_top(-1) 1]
-foreach side {-1 1} { stack {*}$load_top($side) 2 3 }
-wire m3 0.5 [expr {-$npn_x}] $vcc_y $npn_x $vcc_y
-stack {*}$rbias_vcc 2 3
-wire m3 0.5 {*}$rbias_vcc [lindex $rbias_vcc 0] $vcc_y
+set vcc_y [line [list $load_top(-1) $load_top(1)] $npn_x $rbias_vcc]
 
 # Place the base resistors beside the pair
 # Each stands on the base line, so its base end sits in the line.
@@ -110,11 +118,7 @@ foreach {name side} {xcp -1 xcn 1} {
 }
 
 # Draw the bias line over the base resistors
-set bias_y [lindex $rb_top(-1) 1]
-foreach side {-1 1} { stack {*}$rb_top($side) 2 3 }
-wire m3 0.5 [expr {-$rb_x}] $bias_y $rb_x $bias_y
-stack {*}$rbias_bias 2 3
-wire m3 0.5 {*}$rbias_bias [lindex $rbias_bias 0] $bias_y
+set bias_y [line [list $rb_top(-1) $rb_top(1)] $rb_x $rbias_bias]
 
 # Draw the tail row
 # Every device is a one-finger cell of the same width, because Magic's

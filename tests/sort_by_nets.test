@@ -96,11 +96,6 @@ test sides-3.4 {a device that reaches no labelled net fails} -body {
     sortMixer [string map {"X7 net_70_1_2_2 net_31_2_40_8" "X7 net_70_1_2_2 net_1_1_1_1"} [readCase mixer_extracted.spice]]
 } -returnCodes error -result {sort_by_nets: x7, x26 reach no labelled net in emel_mixer}
 
-test sides-3.8 {a device alone on two unlabelled nets is not idle} -body {
-    set extra "X27 net_6_6_6_6 net_7_7_7_7 gnd rppd l=10u w=1u\n.ends"
-    sortMixer [string map [list .ends $extra] [readCase mixer_extracted.spice]]
-} -returnCodes error -result {sort_by_nets: x27 reach no labelled net in emel_mixer}
-
 test sides-3.5 {an unlabelled net that joins both sides fails} -body {
     sortMixer [string map {"X11 net_50_1_2_3" "X11 net_31_2_40_8"} [readCase mixer_extracted.spice]]
 } -returnCodes error -match glob -result {sort_by_nets: *joins both sides in emel_mixer}
@@ -112,5 +107,10 @@ test sides-3.6 {a missing subcircuit fails} -body {
 test sides-3.7 {an empty netlist fails} -body {
     sortMixer {}
 } -returnCodes error -result {sort_by_nets: no subcircuit emel_mixer}
+
+test sides-3.8 {a device alone on two unlabelled nets is not idle} -body {
+    set extra "X27 net_6_6_6_6 net_7_7_7_7 gnd rppd l=10u w=1u\n.ends"
+    sortMixer [string map [list .ends $extra] [readCase mixer_extracted.spice]]
+} -returnCodes error -result {sort_by_nets: x27 reach no labelled net in emel_mixer}
 
 cleanupTests

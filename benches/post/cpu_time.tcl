@@ -24,6 +24,7 @@ while {1} {
 }
 
 # Report user and system time
-# Fields 14 and 15 of /proc/PID/stat are in clock ticks of 1/100 s.
+# Fields 14 and 15 of /proc/PID/stat are in the kernel's clock ticks.
+set hertz [exec getconf CLK_TCK]
 set ticks [expr {[lindex $fields 12] + [lindex $fields 13]}]
-puts [format "CPU time of the run: %.1f s" [expr {$ticks / 100.0}]]
+puts [format "CPU time of the run: %.1f s" [expr {double($ticks) / $hertz}]]

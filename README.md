@@ -67,7 +67,7 @@ All figures come from the CI run of commit 7e94075 (`bash .ci/run` in a fresh cl
 | Two-tone IIP3 of the model (dBm) | stretch, at least -36, target -35.8 | model | -34.63 | -35.55 | -33.56 |
 | LNA noise figure of the model (dB) | | model | 2.49 | 2.30 | 2.64 |
 
-At tt the supply current divides into 0.328 mA in the LNA, 0.657 mA in the mixer, 0.068 mA in the LO buffer and 0.092 mA in the bias. The gain is 22.98 dB at -20 C and 22.24 dB at 70 C. The drawn mixer costs about 0.36 dB of conversion gain against its schematic, mostly through the capacitance on Q3's base (see the failure log), which also moves the compression point up by 0.2 to 0.3 dB, so the -45.0 dBm and 0.2 dB margin targets are now met at every corner and sample. The preselector figure at tt is 0.02 dB above its 4.2 dB target. The planted faults are caught: the mixer's bypass capacitor typed at a tenth of its size takes the slow, hot, low-supply gain to 19.81 dB, below 20.8 dB, the bias's PTAT source resistor drawn 30 um long fails LVS, the mixer's IF load resistor typed at a tenth of its length takes the model's gain to 16.96 to 17.74 dB over the three corners, and the bias's LNA pull-ups gated by pd instead of the bias rail keep the LNA shut, so the powerdown testbench reports no wake within its 6 us window. Both mixer faults are made in the schematic and in the layout script alike, so that LVS still matches and the extracted mixer carries them.
+At tt the supply current divides into 0.328 mA in the LNA, 0.657 mA in the mixer, 0.068 mA in the LO buffer and 0.092 mA in the bias. The gain is 22.98 dB at -20 C and 22.24 dB at 70 C. The drawn mixer costs about 0.36 dB of conversion gain against its schematic (22.97 dB at tt in the CI run of commit 76171bf), mostly through the capacitance on Q3's base (see the failure log), which also moves the compression point up by 0.2 to 0.3 dB, so the -45.0 dBm and 0.2 dB margin targets are now met at every corner and sample. The preselector figure at tt is 0.02 dB above its 4.2 dB target. The planted faults are caught: the mixer's bypass capacitor typed at a tenth of its size takes the slow, hot, low-supply gain to 19.81 dB, below 20.8 dB, the bias's PTAT source resistor drawn 30 um long fails LVS, the mixer's IF load resistor typed at a tenth of its length takes the model's gain to 16.96 to 17.74 dB over the three corners, and the bias's LNA pull-ups gated by pd instead of the bias rail keep the LNA shut, so the powerdown testbench reports no wake within its 6 us window. Both mixer faults are made in the schematic and in the layout script alike, so that LVS still matches and the extracted mixer carries them.
 
 Every block's shortest testbench was also run outside CI (`make crossings`, started on commit 8e54e57) at twelve crossings of process, supply, temperature and passives, with every block extracted. Every row was met there, and the least conversion gain was 21.04 dB at slow process, 70 C and 1.3 V. The document Crossings records the corners and every figure.
 

@@ -136,4 +136,5 @@ The switching voltage vsw is 10 mV at every corner. The LO buffer's gain of abou
 
 - The conversion gain lies above the 22.8 dB top of its budget at fast_hot (23.70 dB at the fast, cold, 1.5 V crossing).
 - The single-sideband noise figure with an ideal preselector, 4.22 dB at tt, misses its 4.2 dB target by 0.02 dB.
+- At slow process, 70 C and 1.3 V, mismatch can take the conversion gain just under the 20.8 dB bottom of its budget (20.79 dB in one of two samples outside CI), though well above the 20 dB limit. Under the testbenches' KLU solver, some mismatch samples there have failed to reach an operating point, and no fallback is built yet.
 - A whole CI run takes longer than the 150 core-minutes aimed at, though it stays within 30 minutes and 200 core-minutes (see the README).
