@@ -297,13 +297,14 @@ now timed with nothing else running, and a conversion run at tt logs its
 own CPU time as the unit of the budget. With the mixer and the LO buffer
 drawn, every block is extracted, and a conversion run at tt alone on an idle
 machine costs 112 s of CPU against 98.5 s with those two blocks on their
-schematics. Inside a CI run, with every core busy, the same run costs
-167.7 s. Together with the two new configurations, the whole .ci/run of
-commit 7e94075 took 29.1 minutes and 185.9 core-minutes on an idle machine,
-or 66.5 conversion runs, within the 30 minutes and 200 core-minutes but over
-the 150 core-minutes aimed at. A run of the same tree before its last commit,
-which added only this logging and documents, took 28.0 minutes and 178.3
-core-minutes. This entry is open for the 150 core-minutes.
+schematics. Inside a CI run, with every core busy, the same run costs 167.7
+to 169.9 s. Together with the two new configurations, three whole .ci/runs
+on an idle machine, of commits e1eb2ca, 7e94075 and f59a693, which give the
+same figures, took 28.0, 29.1 and 25.0 minutes and 178.3, 185.9 and 158.1
+core-minutes. The last is 55.8 of its own conversion runs. All are within
+the 30 minutes and 200 core-minutes but over the 150 core-minutes aimed at,
+and they show how far the machine alone moves the figure. This entry is
+open for the 150 core-minutes.
 
 Noise plot numbered after the runs before it
 --------------------------------------------
@@ -552,7 +553,7 @@ Conversion gain lower on the extracted mixer
 With the mixer drawn, ``signoff sim signoff/emel_mixer.toml conv --corner
 tt`` on the first cut gave 0.43 dB less than the same run with
 ``--schematic``, and the whole extracted chain in the CI run of commit
-7e94075 gives 22.61 dB at tt against 22.97 dB in the CI run of commit
+f59a693 gives 22.61 dB at tt against 22.97 dB in the CI run of commit
 76171bf. Removing each net's extracted capacitance in turn from that netlist
 put the loss on Q3's base, which carries about 33 fF (C_in's bottom plate to
 the substrate and the row's base wiring) behind the LNA's high output

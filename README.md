@@ -34,7 +34,7 @@ Each block is one SPICE subcircuit in `circuits/`. `emel_top` connects them, car
 
 ## Results
 
-All figures come from the CI run of commit 7e94075 (`bash .ci/run` in a fresh clone, signoff 1.6c, 2026-12-21), which ended with SIGNOFF PASS on all five configurations. In `signoff/emel.toml` every block is simulated as extracted from its layout, with wire capacitance, and `emel_top` adds the wire loads between blocks. The tool's own tables call such a chain figure "configured", because the chain runs through `emel_top`, which has no layout of its own. The model's figures come from the model testbench, which fits the model at each corner from the same netlists, and the cascade noise figures from the cascade testbench, which is an estimate built from noise runs on the same netlists. Each drawn block's own configuration simulates that block extracted and the others as schematics.
+All figures come from the CI run of commit f59a693 (`bash .ci/run` in a fresh clone, signoff 1.6c, 2026-12-21), which ended with SIGNOFF PASS on all five configurations. In `signoff/emel.toml` every block is simulated as extracted from its layout, with wire capacitance, and `emel_top` adds the wire loads between blocks. The tool's own tables call such a chain figure "configured", because the chain runs through `emel_top`, which has no layout of its own. The model's figures come from the model testbench, which fits the model at each corner from the same netlists, and the cascade noise figures from the cascade testbench, which is an estimate built from noise runs on the same netlists. Each drawn block's own configuration simulates that block extracted and the others as schematics.
 
 | Figure | Limit | Netlist | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -97,7 +97,7 @@ make check
 | signoff/emel_mixer.toml | analog | DRC, LVS and the conversion gain of the drawn mixer, the other blocks as schematics |
 | signoff/emel_lobuf.toml | analog | DRC, LVS and the conversion gain of the drawn LO buffer, the other blocks as schematics |
 
-A whole `bash .ci/run` of commit 7e94075 in a fresh clone with an empty HOME, on an idle 8-core machine, took 29.1 minutes (1747 s), with 185.2 minutes of user time and 0.7 minutes of system time (bash's `time`), so 185.9 core-minutes. One conversion run at tt in the same run took 167.7 s of CPU, as the conversion testbench logs it, so the whole run costs 66.5 such runs. That is within the 30 minutes and the 200 core-minutes that a 2-core machine can finish in CI's 120 minutes, but over the 150 core-minutes aimed at (see the failure log and `signoff/pending`). Longer runs are kept out of CI:
+A whole `bash .ci/run` of commit f59a693 in a fresh clone with an empty HOME, on an idle 8-core machine, took 25.0 minutes (1499 s), with 157.6 minutes of user time and 0.6 minutes of system time (bash's `time`), so 158.1 core-minutes. One conversion run at tt in the same run took 169.9 s of CPU, as the conversion testbench logs it, so the whole run costs 55.8 such runs. That is within the 30 minutes and the 200 core-minutes that a 2-core machine can finish in CI's 120 minutes, but over the 150 core-minutes aimed at (see the failure log and `signoff/pending`). Longer runs are kept out of CI:
 
 | Target | Run |
 |---|---|

@@ -41,7 +41,7 @@ The source column says where each figure comes from:
 - **model**: the Verilog-A model, fitted at the same corner from the extracted block runs;
 - **estimate**: the cascade testbench, built from noise runs on the same netlists as the extracted figures, because ngspice has no periodic noise analysis.
 
-Gain and compression are referred to the EMF of the 50 ohm source and its available power. Every figure comes from the CI run of commit 7e94075 (`bash .ci/run` in a fresh clone, signoff 1.6c).
+Gain and compression are referred to the EMF of the 50 ohm source and its available power. Every figure comes from the CI run of commit f59a693 (`bash .ci/run` in a fresh clone, signoff 1.6c).
 
 | Parameter | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
@@ -116,7 +116,7 @@ The switches draw no current while the part runs. The PMOS switch above the fold
 
 The Verilog-A model `model/emel_fe.va` has the pins rfin, lop, lon and ifout and is built with `make model` into `build/model/emel_fe.osdi`, which ngspice loads with `osdi`. It is an input resistance with capacitance at rfin, an input noise voltage, the LNA's voltage gain with a cubic term, a transconductor with its own cubic term whose current is steered to ifout by 0.5(1 + tanh(V(lop, lon)/vsw)), and the IF output resistance with capacitance around a DC level.
 
-The model testbench fits every parameter at the corner it runs at, and the table gives the fit of the CI run of commit 7e94075. It runs the LNA with its real load (the whole front end with the LO quiet), and the mixer and LO buffer from the LNA's own output impedance (the whole front end with the RF source at zero and a current driven into lnaout). The transconductance is then scaled so that the model's mixer alone gives the mixer run's conversion. The model and the transistor chain finally run through the same conversion testbench and window. The fitted card is written as `emel_fe_fit.mod` in the testbench's run folder.
+The model testbench fits every parameter at the corner it runs at, and the table gives the fit of the CI run of commit f59a693. It runs the LNA with its real load (the whole front end with the LO quiet), and the mixer and LO buffer from the LNA's own output impedance (the whole front end with the RF source at zero and a current driven into lnaout). The transconductance is then scaled so that the model's mixer alone gives the mixer run's conversion. The model and the transistor chain finally run through the same conversion testbench and window. The fitted card is written as `emel_fe_fit.mod` in the testbench's run folder.
 
 | Parameter | Meaning | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
