@@ -3,6 +3,13 @@
 
 source [file join [file dirname [info script]] post common.tcl]
 
+# With --small-signal the bench stops after the small-signal fit, so that a
+# fault in the IF output is caught without the transient runs.
+set smallSignalOnly [expr {$argv eq "--small-signal"}]
+if {!$smallSignalOnly && [llength $argv]} {
+    error "usage: model.tcl ?--small-signal?"
+}
+
 set osdiModel [file join $root build model emel_fe.osdi]
 set runDir [bench::commandSetup $osdiModel]
 cd $runDir
@@ -130,6 +137,17 @@ dict for {device power} [dict get $noise totals] {
 }
 set gainAc [expr {hypot([dict get $small real(gain)], [dict get $small imag(gain)])}]
 set vn [expr {sqrt($ipNoise) / $gainAc}]
+
+# Report the small-signal card alone, if asked
+if {$smallSignalOnly} {
+    bench::figure lna_rin_ohm $rin
+    bench::figure lna_cin_ff [expr {1e15 * $cin}]
+    bench::figure lna_gain_ac $gainAc
+    bench::figure lna_vn_nv [expr {1e9 * $vn}]
+    bench::figure if_rout_ohm $rout
+    bench::figure if_cout_ff [expr {1e15 * $cout}]
+    exit 0
+}
 
 # Set the drive levels from the small-signal gains
 set matchAc [expr {hypot([dict get $small real(match)], [dict get $small imag(match)])}]

@@ -11,3 +11,4 @@ These inputs were written for the measurement tests. Most are generated, and the
 | lna_extracted.spice | written by hand in the form of the netlist that the sign-off tool extracts from a drawn block (devices renamed X0, X1 and on, wire capacitors Cw) |
 | mixer_extracted.spice | written by hand in the same form for the mixer, with resistors split in two by unlabelled nets and a power-down switch behind the folding resistor |
 | cpu_load.sp | written by hand, an RC deck that keeps one core busy and then logs its own CPU time |
+| lc_tank.sp | written by hand, an ideal LC tank held at 0.3 V by a cubic negative conductance, whose kick current the phase noise test fills in |
