@@ -1,5 +1,5 @@
 EMEL power-down, wake-up and HBT voltages, LO quiet
-* CPU time of one run at tt: 71 s on one thread, with the bias and LNA extracted
+* CPU time of one run at tt: 50 s on one thread, with every block extracted; each run logs its own
 
 * KLU solves the extracted netlists' larger matrices about a third faster.
 .option klu
@@ -34,12 +34,19 @@ xif ifout load vdd 0 if_port
 
 xtop vcc_lna vcc_mix vcc_lo vcc_bias 0 rfin lop lon ifout pd emel_top
 
+* Stand-ins for the LO blocks' reference diodes
+* emel_top leaves the bias's LO references open, so each is loaded here
+* through its own net inside xtop, with the diode of the block it feeds.
+xdvco xtop.ivco xtop.ivco vdd vdd sg13_hv_pmos w=48u l=1u ng=4 as=13e-12 ad=13e-12 ps=54.8u pd=54.8u
+xdbuf xtop.ibuf xtop.ibuf 0 0 sg13_hv_nmos w=16u l=1u ng=2 as=4.3e-12 ad=4.3e-12 ps=19.4u pd=19.4u
+xdpre xtop.ipre xtop.ipre 0 0 sg13_hv_nmos w=40u l=1u ng=4 as=10.8e-12 ad=10.8e-12 ps=46.8u pd=46.8u
+
 .control
 set wr_singlescale
 set wr_vecnames
 
 * Bias currents as drops on their own source resistors
-set currents = ( v(xtop.xbias.rail) v(xtop.xbias.sa) v(xtop.xbias.sc) v(xtop.xbias.snl1) v(xtop.xbias.snl2) v(xtop.xbias.srep) v(xtop.xbias.ssw) v(xtop.xbias.slo) v(vdd) v(xtop.xlna.sp1) v(xtop.xlna.sp2) v(xtop.xlna.e2) i(vilna) v(xtop.xmixer.replica_emitter) v(xtop.xmixer.emitter_a) v(xtop.xmixer.degen) v(xtop.xmixer.tail_source) v(xtop.xmixer.sink_source) v(xtop.xlobuf.tail_source) )
+set currents = ( v(xtop.xbias.rail) v(xtop.xbias.sa) v(xtop.xbias.sc) v(xtop.xbias.snl1) v(xtop.xbias.snl2) v(xtop.xbias.srep) v(xtop.xbias.ssw) v(xtop.xbias.slo) v(xtop.xbias.spre) v(xtop.xbias.sbuf) v(xtop.xbias.snvco) v(vdd) v(xtop.xlna.sp1) v(xtop.xlna.sp2) v(xtop.xlna.e2) i(vilna) v(xtop.xmixer.replica_emitter) v(xtop.xmixer.emitter_a) v(xtop.xmixer.degen) v(xtop.xmixer.tail_source) v(xtop.xmixer.sink_source) v(xtop.xlobuf.tail_source) )
 save $currents v(ref) v(pd) i(vimix) i(vilo) i(vibias) v(load) v(src)
 
 * HBT terminals, as listed in the post script's groups
@@ -71,5 +78,8 @@ let rf_outflow = (v(src) + abs(v(src))) / 100
 let off_current = i(vilna) + i(vimix) + i(vilo) + i(vibias) - if_outflow - rf_outflow
 wrdata ramp.dat $currents v(pd) off_current
 wrdata ramp_hbt.dat $terminals
+
+* Log the run's CPU time
+shell tclsh $ROOT/benches/post/cpu_time.tcl
 .endc
 .end

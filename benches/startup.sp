@@ -1,6 +1,6 @@
 EMEL start-up and HBT voltages
 * CPU time of one run at tt: about 6.8 min (406 s) on one thread, with the bias and LNA extracted,
-* measured while other runs loaded the machine
+* measured while other runs loaded the machine; each run logs its own
 
 * KLU solves the extracted netlists' larger matrices about a third faster.
 .option klu
@@ -31,13 +31,20 @@ xif ifout load vdd 0 if_port
 
 xtop vcc_lna vdd vdd vdd 0 rfin lop lon ifout 0 emel_top
 
+* Stand-ins for the LO blocks' reference diodes
+* emel_top leaves the bias's LO references open, so each is loaded here
+* through its own net inside xtop, with the diode of the block it feeds.
+xdvco xtop.ivco xtop.ivco vdd vdd sg13_hv_pmos w=48u l=1u ng=4 as=13e-12 ad=13e-12 ps=54.8u pd=54.8u
+xdbuf xtop.ibuf xtop.ibuf 0 0 sg13_hv_nmos w=16u l=1u ng=2 as=4.3e-12 ad=4.3e-12 ps=19.4u pd=19.4u
+xdpre xtop.ipre xtop.ipre 0 0 sg13_hv_nmos w=40u l=1u ng=4 as=10.8e-12 ad=10.8e-12 ps=46.8u pd=46.8u
+
 .control
 set wr_singlescale
 set wr_vecnames
 
 * Bias currents as drops on their own source resistors
 * Only labelled nets survive extraction, so no current is read from a device.
-set currents = ( v(xtop.xbias.rail) v(vdd) v(xtop.xbias.sa) v(xtop.xbias.sc) v(xtop.xbias.snl1) v(xtop.xbias.snl2) v(xtop.xbias.srep) v(xtop.xbias.ssw) v(xtop.xbias.slo) v(xtop.xlna.sp1) v(xtop.xlna.sp2) v(xtop.xlna.e2) i(vilna) v(xtop.xmixer.replica_emitter) v(xtop.xmixer.emitter_a) v(xtop.xmixer.degen) v(xtop.xmixer.tail_source) v(xtop.xmixer.sink_source) v(xtop.xlobuf.tail_source) )
+set currents = ( v(xtop.xbias.rail) v(vdd) v(xtop.xbias.sa) v(xtop.xbias.sc) v(xtop.xbias.snl1) v(xtop.xbias.snl2) v(xtop.xbias.srep) v(xtop.xbias.ssw) v(xtop.xbias.slo) v(xtop.xbias.spre) v(xtop.xbias.sbuf) v(xtop.xbias.snvco) v(xtop.xlna.sp1) v(xtop.xlna.sp2) v(xtop.xlna.e2) i(vilna) v(xtop.xmixer.replica_emitter) v(xtop.xmixer.emitter_a) v(xtop.xmixer.degen) v(xtop.xmixer.tail_source) v(xtop.xmixer.sink_source) v(xtop.xlobuf.tail_source) )
 
 * HBT terminals, as listed in the post script's groups
 set terminals = ( v(vdd) v(xtop.xbias.pa) v(xtop.xbias.pg) v(xtop.xbias.eb) v(xtop.xbias.ca) v(xtop.xbias.sg) v(xtop.xbias.ed) v(xtop.xlna.c1) v(rfin) v(xtop.lnaout) v(xtop.xlna.e2) v(xtop.irep) v(xtop.xmixer.replica_base) v(xtop.xmixer.replica_emitter) v(xtop.xmixer.fold) v(xtop.xmixer.base) v(xtop.xmixer.emitter_a) v(xtop.xmixer.emitter_b) v(xtop.xmixer.emitter_c) v(xtop.xmixer.emitter_d) v(xtop.xmixer.emitter_e) v(xtop.xmixer.emitter_f) v(xtop.xmixer.emitter_g) v(xtop.xmixer.emitter_h) v(xtop.xmixer.emitter_i) v(xtop.xmixer.emitter_j) v(ifout) v(xtop.lo_p) v(xtop.lo_n) v(xtop.xmixer.pair_emitter) v(xtop.xlobuf.base_p) v(xtop.xlobuf.base_n) v(xtop.xlobuf.pair_emitter) )
@@ -64,5 +71,8 @@ alter @vsup[pwl] = [ 0 0 1u $supply 20u $supply ]
 tran 50p 4u 0 100p
 wrdata ramp_lo.dat $currents
 wrdata ramp_lo_hbt.dat $terminals
+
+* Log the run's CPU time
+shell tclsh $ROOT/benches/post/cpu_time.tcl
 .endc
 .end

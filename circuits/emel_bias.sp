@@ -1,6 +1,6 @@
 * EMEL bias
 
-.subckt emel_bias vcc gnd ilna1 ilna2 irep isw ilo pd
+.subckt emel_bias vcc gnd ilna1 ilna2 irep isw ilo pd ivco ibuf ipre
 
 * PTAT core
 * Qa and Qb are 4 and 32 separate units, so the 10% area draw of each unit
@@ -115,6 +115,9 @@ xrnl2 snl2 gnd gnd rppd w=0.5u l=38u  ; 20 kohm
 * LO buffer source
 xmplo ilo pg slo vcc sg13_hv_pmos w=72u l=1u ng=6 as=19.4e-12 ad=19.4e-12 ps=84.2u pd=84.2u  ; 6 uA, 1.2 times xmpb
 xrslo rail slo gnd rppd w=0.5u l=31.6u  ; 16.7 kohm
+* Prescaler source
+xmppre ipre pg spre vcc sg13_hv_pmos w=120u l=1u ng=10 as=32.4e-12 ad=32.4e-12 ps=137u pd=137u  ; 10 uA, twice xmpb
+xrspre rail spre gnd rppd w=0.5u l=19u  ; 10 kohm
 
 * Stable outputs
 * Mixer sources
@@ -122,6 +125,18 @@ xmprep irep sg srep vcc sg13_hv_pmos w=384u l=1u ng=32 as=103.7e-12 ad=103.7e-12
 xrsrep rail srep gnd rppd w=1u l=11.9u  ; 3.1 kohm
 xmpsw isw sg ssw vcc sg13_hv_pmos w=192u l=1u ng=16 as=51.8e-12 ad=51.8e-12 ps=225u pd=225u  ; 16 uA
 xrssw rail ssw gnd rppd w=0.5u l=11.9u  ; 6.2 kohm
+* VCO buffer source
+xmpbuf ibuf sg sbuf vcc sg13_hv_pmos w=48u l=1u ng=4 as=13e-12 ad=13e-12 ps=54.8u pd=54.8u  ; 4 uA, 0.4 times xmpd
+xrsbuf rail sbuf gnd rppd w=0.5u l=47.5u  ; 25 kohm
+* VCO sink
+* A stable copy into a degenerated NMOS diode, mirrored one to one, as the
+* PTAT sink master is.
+xmpvm vm sg svm vcc sg13_hv_pmos w=48u l=1u ng=4 as=13e-12 ad=13e-12 ps=54.8u pd=54.8u  ; 4 uA
+xrsvm rail svm gnd rppd w=0.5u l=47.5u  ; 25 kohm
+xmnv vm vm snv gnd sg13_hv_nmos w=16u l=1u ng=2 as=4.3e-12 ad=4.3e-12 ps=19.4u pd=19.4u  ; same density as xmnd
+xrnv snv gnd gnd rppd w=0.5u l=47.5u  ; 25 kohm, 0.1 V at 4 uA
+xmnvco ivco vm snvco gnd sg13_hv_nmos w=16u l=1u ng=2 as=4.3e-12 ad=4.3e-12 ps=19.4u pd=19.4u  ; 4 uA
+xrnvco snvco gnd gnd rppd w=0.5u l=47.5u  ; 25 kohm
 * Stable core sense
 xmpsense ns sg ssense vcc sg13_hv_pmos w=12u l=1u ng=1 as=3.2e-12 ad=3.2e-12 ps=14u pd=14u  ; 1 uA for the start-up
 xrssense rail ssense gnd rppd w=0.5u l=190u  ; 100 kohm
@@ -152,16 +167,20 @@ xmnrail rail pd gnd gnd sg13_hv_nmos w=2u l=1u as=0.54e-12 ad=0.54e-12 ps=4.5u p
 * Power-down clamps
 * A node that nothing drives once the rail is down is held at ground: the
 * core collectors, so that no HBT collector drifts up on junction leakage,
-* and the sink master and the two NMOS references, so that their diode
+* and both sink masters and the four NMOS references, so that their diode
 * currents do not decay slowly through the mirrors of the other blocks.
 xmncpg pg pd gnd gnd sg13_hv_nmos w=1u l=1u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u  ; small, carries no current
 xmncsg sg pd gnd gnd sg13_hv_nmos w=1u l=1u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
 xmncnd nd pd gnd gnd sg13_hv_nmos w=1u l=1u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
 xmncsw isw pd gnd gnd sg13_hv_nmos w=1u l=1u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
 xmnclo ilo pd gnd gnd sg13_hv_nmos w=1u l=1u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
-* The LNA's reference diodes are PMOS, so their nodes are pulled up to vcc
-* instead, which shuts the LNA's mirrors at once.
+xmncvm vm pd gnd gnd sg13_hv_nmos w=1u l=1u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
+xmncbuf ibuf pd gnd gnd sg13_hv_nmos w=1u l=1u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
+xmncpre ipre pd gnd gnd sg13_hv_nmos w=1u l=1u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
+* The LNA's and the VCO's reference diodes are PMOS, so their nodes are
+* pulled up to vcc instead, which shuts those mirrors at once.
 xmpul1 ilna1 rail vcc vcc sg13_hv_pmos w=1u l=1u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u  ; off while the rail is up
 xmpul2 ilna2 rail vcc vcc sg13_hv_pmos w=1u l=1u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
+xmpulv ivco rail vcc vcc sg13_hv_pmos w=1u l=1u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
 
 .ends emel_bias

@@ -3,7 +3,8 @@
 .subckt emel_top vcc_lna vcc_mix vcc_lo vcc_bias gnd rfin lop lon ifout pd
 
 * Blocks
-xbias vcc_bias gnd ilna1 ilna2 irep isw ilo pd emel_bias
+* The LO references ivco, ibuf and ipre stay on their own nets, unused here.
+xbias vcc_bias gnd ilna1 ilna2 irep isw ilo pd ivco ibuf ipre emel_bias
 xlna vcc_lna gnd rfin lnaout ilna1 ilna2 emel_lna
 xlobuf vcc_lo gnd lop lon lo_p lo_n ilo emel_lobuf
 xmixer vcc_mix gnd lnaout lo_p lo_n ifout irep isw pd emel_mixer

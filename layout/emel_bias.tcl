@@ -421,6 +421,110 @@ via 4 186.6 117.0
 vwire m4 186.6 $track(pdn,ilo) 117.0 0.4 0.15
 via 3 186.6 $track(pdn,ilo)
 
+# draw the LO reference row
+# The three LO sources share one PMOS row below the kick capacitors, apart
+# from the core mirrors, because neither mirror row has room for them.
+# p: xmppre, f: xmpbuf, m: xmpvm, x: dummy
+puts "emel_bias: drawing the LO references"
+set order {x p f p m p f p m p p m p f p m p f p x}
+set fingers {}
+foreach tag $order { lappend fingers [list $tag 12] }
+set nets {x {vcc vcc vcc} p {ipre pg spre} f {ibuf sg sbuf} m {vm sg svm}}
+fet_row lo pmos 142 12 $fingers $nets sg {vcc spre sbuf svm ipre ibuf vm} {pg}
+
+# draw the VCO sink row and its clamps
+# n: xmnv, v: xmnvco, x: dummy, then the clamps xmncvm, xmncbuf, xmncpre
+set fingers {{x 8} {n 8} {v 8} {v 8} {n 8} {x 8}}
+set nets {x {gnd gnd gnd} n {vm vm snv} v {ivco vm snvco}}
+fet_row sink nmos 210 40 $fingers $nets vm {gnd snv snvco vm ivco} {}
+set nets {c {vm pd gnd} b {ibuf pd gnd} p {ipre pd gnd}}
+fet_row lopd nmos 210 62 {{c 1} {b 1} {p 1}} $nets pd {gnd vm ibuf ipre} {}
+
+# place the LO source and sink resistors
+# The source strips hang from a rail line of their own, and the sink strips
+# end on the block's ring.
+set loRail 80.81
+foreach {name net l x} {xrspre spre 19 223 xrsbuf sbuf 47.5 225 xrsvm svm 47.5 227} {
+    lassign [strip $name rppd 0.5 $l $x [expr {$loRail + 0.19}]] cx top bottom
+    via 2 $cx $top
+    stack $cx $bottom 2 4 0.2 0.1
+    hwire m3 $track(lo,$net) [lindex $span(lo) 1] [expr {$cx + 0.2}] 0.4
+    vwire m4 $cx $bottom $track(lo,$net) 0.4 0.15
+    via 3 $cx $track(lo,$net)
+}
+hwire m3 $loRail 199.8 227.45 0.4
+vwire m4 200.0 $loRail $track(pdn,rail) 0.4 0.15
+via 3 200.0 $loRail
+foreach {name net x} {xrnv snv 217 xrnvco snvco 219} {
+    lassign [strip $name rppd 0.5 47.5 $x 105.0] cx top bottom
+    rect m1 [expr {$cx - 0.25}] [expr {$top - 0.15}] 231.7 [expr {$top + 0.15}]
+    stack $cx $bottom 2 4 0.2 0.1
+    vwire m4 $cx $bottom $track(sink,$net) 0.4 0.15
+    via 3 $cx $track(sink,$net)
+}
+
+# join the LO row to vcc
+# vcc comes down the block's right edge from the switch row's track.
+rect m1 [lindex $span(lo) 1] [expr {$tapy(lo) - 0.3}] 185.0 [expr {$tapy(lo) + 0.3}]
+stack 184.5 $tapy(lo) 1 4 0.2 0.1
+vwire m4 184.5 $tapy(lo) $track(lo,vcc) 0.4 0.15
+via 3 184.5 $track(lo,vcc)
+hwire m3 $track(lo,vcc) [lindex $span(lo) 1] 229.8 0.4
+hwire m3 $track(switch,vcc) 219.0 229.8 0.4
+vwire m4 229.6 $track(lo,vcc) $track(switch,vcc) 0.4 0.15
+foreach y [list $track(lo,vcc) $track(switch,vcc)] { via 3 229.6 $y }
+
+# join the sink and clamp rows to gnd
+foreach row {sink lopd} {
+    rect m1 203.2 [expr {$tapy($row) - 0.3}] 207.2 [expr {$tapy($row) + 0.3}]
+    stack 203.5 $tapy($row) 1 4 0.2 0.1
+    hwire m3 $track($row,gnd) 203.3 207.0 0.4
+    via 3 203.5 $track($row,gnd)
+}
+
+# run the core gates down to the LO row
+vwire m4 201.0 $low(lo,pg) $track(pdn,pg) 0.4 0.15
+foreach y [list $low(lo,pg) $track(pdn,pg)] { via 3 201.0 $y }
+hwire m3 [expr {12 + 0.15}] 176.0 202.2 0.4
+vwire m4 202.0 [expr {12 + 0.15}] $track(pdn,sg) 0.4 0.15
+foreach y [list [expr {12 + 0.15}] $track(pdn,sg)] { via 3 202.0 $y }
+
+# join the sink master's diode, its clamp and its PMOS copy
+hwire m3 [expr {40 + 0.15}] 208.3 213.1 0.4
+hwire m3 $track(lo,vm) [lindex $span(lo) 1] 208.7 0.4
+vwire m4 208.5 $track(lo,vm) $track(lopd,vm) 0.4 0.15
+foreach y [list $track(lo,vm) 40.15 $track(sink,vm) $track(lopd,vm)] { via 3 208.5 $y }
+
+# run the LO sources to their clamps
+foreach {net x} {ibuf 205.0 ipre 206.0} {
+    hwire m3 $track(lo,$net) [lindex $span(lo) 1] [expr {$x + 0.2}] 0.4
+    hwire m3 $track(lopd,$net) [expr {$x - 0.2}] 207.0 0.4
+    vwire m4 $x $track(lo,$net) $track(lopd,$net) 0.4 0.15
+    foreach y [list $track(lo,$net) $track(lopd,$net)] { via 3 $x $y }
+}
+
+# run pd down to the clamp row
+vwire m4 196.0 [expr {62 + 0.15}] [expr {80 + 0.15}] 0.4 0.15
+via 3 196.0 [expr {62 + 0.15}]
+hwire m3 [expr {62 + 0.15}] 195.8 210.7 0.4
+
+# place the VCO pull-up
+# It is gated by the rail, which comes up from the LO rail line, and takes
+# vcc from the line down the block's right edge.
+fet_row vpull pmos 222 112 {{v 1}} {v {ivco rail vcc}} rail {vcc ivco} {}
+hwire m3 [expr {112 + 0.15}] 221.3 223.1 0.4
+vwire m4 221.5 $loRail [expr {112 + 0.15}] 0.4 0.15
+foreach y [list $loRail [expr {112 + 0.15}]] { via 3 221.5 $y }
+rect m1 [lindex $span(vpull) 1] [expr {$tapy(vpull) - 0.3}] 228.8 [expr {$tapy(vpull) + 0.3}]
+stack 228.5 $tapy(vpull) 1 4 0.2 0.1
+vwire m4 228.5 $tapy(vpull) $track(vpull,vcc) 0.4 0.15
+hwire m3 $track(vpull,vcc) [lindex $span(vpull) 1] 229.8 0.4
+foreach {x y} [list 228.5 $track(vpull,vcc) 229.6 $track(vpull,vcc)] { via 3 $x $y }
+
+# run ivco from its pull-up to the sink row
+vwire m4 220.4 $track(sink,ivco) $track(vpull,ivco) 0.4 0.15
+foreach y [list $track(sink,ivco) $track(vpull,ivco)] { via 3 220.4 $y }
+
 # label the ports in subcircuit order
 label_on vcc m3 100 $vccy 1
 label_on gnd m1 100 0.3 1
@@ -428,12 +532,18 @@ foreach {net row} {ilna1 nmos ilna2 nmos irep stable isw stable ilo ptat} {
     label_on $net m3 [expr {[lindex $span($row) 0] - 2.5}] $track($row,$net) 1
 }
 label_on pd m3 190.0 80.15 1
+label_on ivco m3 [expr {[lindex $span(sink) 0] - 2.5}] $track(sink,ivco) 1
+foreach net {ibuf ipre} {
+    label_on $net m3 [expr {[lindex $span(lo) 0] - 2.5}] $track(lo,$net) 1
+}
 
 # label the inner nets
 foreach {row nets} {
     ptat {sa sb ssink slo pa pg nd}
     stable {sc sd srep ssw ssense ca sg ns}
     nmos {snd snl1 snl2 su1 su2}
+    lo {spre sbuf svm vm}
+    sink {snv snvco}
 } {
     foreach net $nets {
         label_on $net m3 [expr {[lindex $span($row) 0] - 2.5}] $track($row,$net)

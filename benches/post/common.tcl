@@ -35,6 +35,9 @@ namespace eval bench {
         bias_replica   v(xtop.xbias.rail)            v(xtop.xbias.srep)     0.099   stable
         bias_switch    v(xtop.xbias.rail)            v(xtop.xbias.ssw)      0.099   stable
         bias_lobuf     v(xtop.xbias.rail)            v(xtop.xbias.slo)      0.1     ptat
+        bias_prescaler v(xtop.xbias.rail)            v(xtop.xbias.spre)     0.1     ptat
+        bias_vcobuf    v(xtop.xbias.rail)            v(xtop.xbias.sbuf)     0.1     stable
+        bias_vco       v(xtop.xbias.snvco)           -                      0.1     stable
         lna_q1_source  v(vdd)                        v(xtop.xlna.sp1)       0.110   ptat
         lna_q2_source  v(vdd)                        v(xtop.xlna.sp2)       0.110   ptat
         lna_q2         v(xtop.xlna.e2)               -                      0.0385  ptat

@@ -56,6 +56,7 @@ if {$rampWake eq ""} {
 }
 set current [emelmeas::average $rampTimes [dict get $rampRun off_current] [expr {$rampWake - 0.12e-6}] [expr {$rampWake - 0.02e-6}]]
 puts [format "powerdown: %.4g uA off after the supply ramp with pd high" [expr {1e6 * $current}]]
+lappend offCurrents $current
 
 # Time each current into its 2% band after every wake
 # A current still outside its band at the window's end reports the whole
@@ -83,7 +84,7 @@ if {$outOfRange > 0} {
 set wakeUs [expr {1e6 * [emelmeas::worst max $wakeTimes]}]
 
 # Report the figures
-bench::figure idd_off_ua [expr {1e6 * [lindex $offCurrents 0]}]
+bench::figure idd_off_ua [expr {1e6 * [emelmeas::worst max $offCurrents]}]
 bench::figure wake_us $wakeUs
 set peaks [bench::hbtPeaks {cycle_hbt.dat ramp_hbt.dat}]
 bench::figure vce_off_max_v [dict get $peaks vce]

@@ -12,7 +12,7 @@ EMEL is a 200 MHz receive front end IP on IHP SG13G2 for the body-worn link betw
 
 | Block | Content | Drawn |
 |---|---|---|
-| emel_bias | PTAT core of 4 and 32 npn units on rppd for the LNA and LO buffer, a second core on rsil whose current holds over temperature for the mixer, start-up, five reference outputs, a power-down inverter whose output is the bias's own supply rail | yes, 43,456 um2 (232 by 187 um) |
+| emel_bias | PTAT core of 4 and 32 npn units on rppd for the LNA, the LO buffer and the prescaler, a second core on rsil whose current holds over temperature for the mixer, the VCO and its buffer, start-up, eight reference outputs (three of them for the LO subsystem, unused in emel_top), a power-down inverter whose output is the bias's own supply rail | yes, 43,456 um2 (232 by 187 um) |
 | emel_lna | Q1 (four units) with the Miller feedback resistor R_F1, DC-coupled Q2 (ten units) with emitter degeneration and a light feedback R_F2, filtered sg13_hv PMOS sources | yes, 16,910 um2 |
 | emel_mixer | Q3 of ten units with 316 ohm of RF degeneration, biased by a 1:10 replica on rppd, folding resistor behind a power-down switch, a 1.37 pF cap_cmim into the switching pair Q4 and Q5 that rejects the IF band, NMOS tail and PMOS bleed with filtered gates, IF load | yes, 90,445 um2 (307 by 294 um) |
 | emel_lobuf | AC-coupled npn differential pair with rppd loads and an NMOS tail, DC-coupled to the switching pair | yes, 5,547 um2 (82 by 68 um) |
