@@ -36,3 +36,17 @@ xesdn vcc ifout gnd diodevss_2kv
 cif ifout load 220p
 rload load gnd 600
 .ends if_port
+
+* Tank port, the off-chip coil
+* 220 nH with Q 40 at 200 MHz, its loss as a series resistance
+.subckt tank_port tank_p tank_n vcc gnd
+lcoil tank_p coil 220n
+rcoil coil tank_n 6.912
+cself tank_p tank_n 0.15p
+xpadp tank_p gnd cparasitic c=80f
+xpadn tank_n gnd cparasitic c=80f
+xesdpp vcc tank_p gnd diodevdd_2kv
+xesdpn vcc tank_p gnd diodevss_2kv
+xesdnp vcc tank_n gnd diodevdd_2kv
+xesdnn vcc tank_n gnd diodevss_2kv
+.ends tank_port

@@ -6,7 +6,8 @@ package provide emelmeas 1.0
 namespace eval emelmeas {
     namespace export read_wrdata dft_bin gain_db p1db settle_time worst \
         noise_figure_db read_noise noise_device loop_margin average moving_average read_figures \
-        tian_return_ratio cut_loop fit_cubic iip3_dbm cubic_iip3_amplitude sort_by_nets
+        tian_return_ratio cut_loop fit_cubic iip3_dbm cubic_iip3_amplitude sort_by_nets \
+        tone band_cover
 
     # Decimal numbers only, as ngspice prints them
     # A leading zero is refused because Tcl reads 010 as octal.
@@ -991,4 +992,95 @@ proc emelmeas::sort_by_nets {netlist subckt sides shared} {
         error "sort_by_nets: [join [lsort -dictionary $still] {, }] reach no labelled net in $subckt"
     }
     return $result
+}
+
+# Frequency and amplitude of an oscillation over a window
+
+# The frequency counts rising crossings of the midpoint between the window's
+# extremes, interpolated between samples, so a waveform needs at least three
+# crossings. The amplitude is half the peak-to-peak swing.
+proc emelmeas::tone {times values t0 t1} {
+    CheckSeries tone $times $values
+    CheckNumbers tone "t0 and t1" [list $t0 $t1]
+    if {$t1 <= $t0} {
+        error "tone: window end $t1 is not after its start $t0"
+    }
+    if {$t0 < [lindex $times 0] || $t1 > [lindex $times end]} {
+        error "tone: window $t0 to $t1 lies outside the data\
+            ([lindex $times 0] to [lindex $times end])"
+    }
+
+    # Take the extremes inside the window
+    set windowTimes {}
+    set windowValues {}
+    foreach time $times value $values {
+        if {$time >= $t0 && $time <= $t1} {
+            lappend windowTimes $time
+            lappend windowValues $value
+        }
+    }
+    set high [::tcl::mathfunc::max {*}$windowValues]
+    set low [::tcl::mathfunc::min {*}$windowValues]
+    if {$high == $low} {
+        error "tone: the waveform is flat from $t0 to $t1"
+    }
+    set middle [expr {0.5 * ($high + $low)}]
+
+    # Find the rising crossings of the midpoint
+    set crossings {}
+    set lastTime [lindex $windowTimes 0]
+    set lastValue [lindex $windowValues 0]
+    foreach time [lrange $windowTimes 1 end] value [lrange $windowValues 1 end] {
+        if {$lastValue < $middle && $value >= $middle} {
+            lappend crossings [expr {$lastTime + ($time - $lastTime) * ($middle - $lastValue) / ($value - $lastValue)}]
+        }
+        set lastTime $time
+        set lastValue $value
+    }
+    if {[llength $crossings] < 3} {
+        error "tone: [llength $crossings] rising crossings from $t0 to $t1, at least 3 are needed"
+    }
+
+    set periods [expr {[llength $crossings] - 1}]
+    set freq [expr {$periods / ([lindex $crossings end] - [lindex $crossings 0])}]
+    return [dict create freq $freq amplitude [expr {0.5 * ($high - $low)}] periods $periods]
+}
+
+# Union and least overlap of tuning bands
+
+# Each band is a pair of its lowest and highest frequency, in band order, and
+# adjacent bands in that order are compared. Returns the union's ends and the
+# least overlap in percent of the narrower band of a pair, negative for a gap.
+proc emelmeas::band_cover {bands} {
+    if {[llength $bands] < 2} {
+        error "band_cover: at least two bands are needed, got [llength $bands]"
+    }
+    set index 0
+    foreach band $bands {
+        if {[llength $band] != 2} {
+            error "band_cover: band $index is \"$band\", not a low and a high frequency"
+        }
+        CheckNumbers band_cover "band $index" $band
+        lassign $band low high
+        if {$high <= $low} {
+            error "band_cover: band $index ends at $high, not above its start $low"
+        }
+        incr index
+    }
+
+    # Compare each band with the next
+    set least Inf
+    set previous [lindex $bands 0]
+    foreach band [lrange $bands 1 end] {
+        lassign $previous low0 high0
+        lassign $band low1 high1
+        set shared [expr {min($high0, $high1) - max($low0, $low1)}]
+        set narrower [expr {min($high0 - $low0, $high1 - $low1)}]
+        set least [expr {min($least, 100.0 * $shared / $narrower)}]
+        set previous $band
+    }
+
+    set lows [lmap band $bands {lindex $band 0}]
+    set highs [lmap band $bands {lindex $band 1}]
+    return [dict create low [::tcl::mathfunc::min {*}$lows] high [::tcl::mathfunc::max {*}$highs] overlap_pct $least]
 }
