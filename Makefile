@@ -73,7 +73,7 @@ crossings: build
 	signoff run crossings/emel_crossings.toml
 
 long: build
-	signoff sim signoff/emel.toml p1db --corner tt --samples 30
+	signoff run crossings/emel_long.toml --seed 7
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 # EMEL phase noise by the impulse sensitivity function
 
 namespace eval emelmeas {
-    namespace export rising_crossings isf_kicks isf_pwl isf_shifts phase_noise_dbc
+    namespace export rising_crossings isf_reference isf_kicks isf_pwl isf_shifts phase_noise_dbc
 }
 
 # Rising crossings of a level, by linear interpolation
@@ -20,6 +20,45 @@ proc emelmeas::rising_crossings {times values {level 0.0}} {
         set lastAbove $above
     }
     return $crossings
+}
+
+# Crossings of the undisturbed oscillation, from a run's own settled part
+# A straight line through the crossings between t0 and t1 (the part before
+# the first kick) is carried over every crossing of the run, so that one run
+# serves as its own reference.
+
+proc emelmeas::isf_reference {crossings t0 t1} {
+    CheckNumbers isf_reference crossings $crossings
+    CheckNumbers isf_reference "t0 and t1" [list $t0 $t1]
+    set indices {}
+    set times {}
+    foreach time $crossings index [lsearch -all $crossings *] {
+        if {$time >= $t0 && $time <= $t1} {
+            lappend indices $index
+            lappend times $time
+        }
+    }
+    set count [llength $times]
+    if {$count < 10} {
+        error "isf_reference: $count crossings between $t0 and $t1 s, too few to fit the period"
+    }
+    set meanIndex [expr {[tcl::mathop::+ {*}$indices] / double($count)}]
+    set meanTime [expr {[tcl::mathop::+ {*}$times] / double($count)}]
+    set products 0.0
+    set squares 0.0
+    foreach index $indices time $times {
+        set products [expr {$products + ($index - $meanIndex) * ($time - $meanTime)}]
+        set squares [expr {$squares + ($index - $meanIndex) ** 2}]
+    }
+    set period [expr {$products / $squares}]
+    if {$period <= 0} {
+        error "isf_reference: the fitted period $period s is not positive"
+    }
+    set reference {}
+    for {set index 0} {$index < [llength $crossings]} {incr index} {
+        lappend reference [expr {$meanTime + ($index - $meanIndex) * $period}]
+    }
+    return $reference
 }
 
 # Kick times at evenly spread phases of a settled oscillation

@@ -107,6 +107,19 @@ test shifts-2.2 {a zero charge fails} -body {
     emelmeas::isf_shifts $reference $kicked {{298e-9 0.5}} 0 100e-9
 } -returnCodes error -match glob -result {*charge is zero*}
 
+test reference-1.1 {a run's settled crossings carry on at their own period} -body {
+    set crossings {}
+    for {set index 0} {$index < 100} {incr index} {
+        lappend crossings [expr {1e-9 + $index * 5e-9 + ($index >= 50 ? 1e-12 : 0)}]
+    }
+    set reference [emelmeas::isf_reference $crossings 0 240e-9]
+    format "%.4g %.4g %d" [lindex $reference 0] [expr {[lindex $reference 99] - [lindex $crossings 99]}] [llength $reference]
+} -result {1e-09 -1e-12 100}
+
+test reference-2.1 {too few settled crossings fail} -body {
+    emelmeas::isf_reference {1e-9 6e-9 11e-9} 0 20e-9
+} -returnCodes error -match glob -result {*too few*}
+
 # A sine sensitivity of peak 1/qmax at 64 phases
 proc sineShifts {qmax {count 64}} {
     lmap index [lsearch -all [lrepeat $count x] x] {
@@ -190,6 +203,36 @@ test tank-1.1 {the kicked ideal LC tank's phase noise equals Leeson's with F = 1
     set shifts [emelmeas::isf_shifts $reference $kicked $kicks $charge 150e-9]
     set period [expr {([lindex $reference end] - [lindex $reference 100]) / ([llength $reference] - 101)}]
     set v0 [lindex [emelmeas::dft_bin [dict get $data time] [dict get $data v(t)] [expr {1 / $period}] 2e-6 3e-6] 0]
+    set kT [expr {1.380649e-23 * 300.15}]
+    set result [emelmeas::phase_noise_dbc [list [list r $shifts [expr {4 * $kT / 10e3}]]] 100e3]
+    set leeson [expr {10 * log10($kT / (10e3 * 2.594e-12 ** 2 * $v0 ** 2 * (2 * $pi * 100e3) ** 2))}]
+    set error [expr {[dict get $result total_dbc] - $leeson}]
+    expr {abs($error) < 0.1 ? "ok" : "phase noise off Leeson's by $error dB"}
+} -cleanup {
+    file delete -force $folder
+} -result ok
+
+test tank-1.2 {one kicked run that serves as its own reference gives the same figure} -setup {
+    set folder [file join [temporaryDirectory] lc_tank_single_[pid]]
+    file mkdir $folder
+} -body {
+    puts "running the ideal LC tank once more, kicked, with no reference run"
+    set period [expr {2 * $pi * sqrt(220e-9 * 2.594e-12)}]
+    set kicks {}
+    for {set kick 0} {$kick < 16} {incr kick} {
+        lappend kicks [list [expr {1e-6 + ($kick * 60 + $kick / 16.0) * $period}] 0]
+    }
+    set charge 7.8e-15
+    lassign [runTank $folder single [emelmeas::isf_pwl $kicks $charge 10e-12]] kicked data
+    set reference [emelmeas::isf_reference $kicked 0.5e-6 0.99e-6]
+    set first [lindex $reference 0]
+    set fitted [expr {([lindex $reference end] - $first) / ([llength $reference] - 1)}]
+    set kicks [lmap kick $kicks {
+        set cycles [expr {([lindex $kick 0] - $first) / $fitted}]
+        list [lindex $kick 0] [expr {2 * $pi * ($cycles - floor($cycles))}]
+    }]
+    set shifts [emelmeas::isf_shifts $reference $kicked $kicks $charge 150e-9]
+    set v0 [lindex [emelmeas::dft_bin [dict get $data time] [dict get $data v(t)] [expr {1 / $fitted}] 0.5e-6 0.99e-6] 0]
     set kT [expr {1.380649e-23 * 300.15}]
     set result [emelmeas::phase_noise_dbc [list [list r $shifts [expr {4 * $kT / 10e3}]]] 100e3]
     set leeson [expr {10 * log10($kT / (10e3 * 2.594e-12 ** 2 * $v0 ** 2 * (2 * $pi * 100e3) ** 2))}]

@@ -269,3 +269,15 @@ proc bench::convDeck {name title instance} {
     set body [regsub {(?n)^\.include .*/emel_top\.sp\s*$} $body ""]
     return "$title\n$header\n$body"
 }
+
+# Print the CPU time of a command bench, its own and its finished runs'
+# Fields 14 to 17 of /proc/PID/stat hold user and system time, the
+# process's own and its waited-for children's, in the kernel's clock ticks.
+proc bench::logCpu {} {
+    set channel [open /proc/[pid]/stat]
+    set line [read $channel]
+    close $channel
+    set fields [string range $line [string last ) $line]+2 end]
+    set ticks [tcl::mathop::+ {*}[lrange $fields 11 14]]
+    puts [format "CPU time of the bench: %.1f s" [expr {double($ticks) / [exec getconf CLK_TCK]}]]
+}

@@ -1,0 +1,174 @@
+# VCO phase noise by impulse sensitivity
+# CPU time of one run at tt: logged at its end
+
+source [file join [file dirname [info script]] post common.tcl]
+source [file join [file dirname [info script]] post lo.tcl]
+
+set runDir [bench::commandSetup]
+cd $runDir
+set cells [bench::readFile $::env(SIGNOFF_NETLIST)]
+set pi [expr {acos(-1)}]
+set kT [expr {$lo::boltzmann * ($::env(SIGNOFF_TEMP) + 273.15)}]
+set step 50p
+set offset 100e3
+
+# Kick plan
+# Sixteen kicks of 5 fC, under 1% of the tank's charge, each 12 cycles after
+# the one before and 1/16 of a cycle later in phase, from 0.45 us, once the
+# oscillation has settled from its start pulse. 45 ns after a kick the
+# amplitude has settled back.
+set kickCount 16
+set kickSpacing 12
+set kickCharge 5e-15
+set kickWidth 20e-12
+set firstKick 0.45e-6
+set settle 45e-9
+
+# Tune the VCO to 210.7 MHz
+# The search runs take 100 ps steps and stop within 1 MHz, which is as near
+# as the phase noise needs. The prescaler is stood in for by its input load,
+# which the buffer keeps off the tank.
+puts "vco_pn: tuning"
+set tuning [lo::tune $runDir 100p 0 1e6]
+set band [dict get $tuning band]
+set vtune [dict get $tuning vtune]
+set period [expr {1.0 / [dict get $tuning frequency]}]
+
+# Find the pair, the collector of each on its own tank node
+set pair {}
+foreach name [lo::instances $cells emel_vco npn13g2] {
+    lassign [lo::nodes $cells emel_vco $name] collector base emitter
+    if {$collector in {tank_p tank_n} && $base in {tank_p tank_n} && $collector ne $base} {
+        dict set pair $name [list $collector $base $emitter]
+    }
+}
+if {[dict size $pair] != 2} {
+    error "vco_pn: emel_vco has [dict size $pair] cross-coupled HBTs on the tank, not two"
+}
+
+# Run the VCO once with the kicks into tank_p
+set kicks {}
+for {set kick 0} {$kick < $kickCount} {incr kick} {
+    lappend kicks [list [expr {$firstKick + ($kick * $kickSpacing + double($kick) / $kickCount) * $period}] 0]
+}
+set end [expr {[lindex $kicks end 0] + $kickSpacing * $period}]
+set pwl [emelmeas::isf_pwl $kicks $kickCharge $kickWidth]
+set saves {v(tank_p) v(tank_n)}
+dict for {name nodes} $pair {
+    lappend saves "@q.xvco.$name.qnpn13g2\[ic\]" "@q.xvco.$name.qnpn13g2\[ib\]"
+}
+set body "save $saves\ntran 20p $end 0 $step\nwrdata kicked.dat $saves"
+set deck [lo::deck "EMEL VCO phase noise, kicked" $vtune $band $body 0]
+set deck [string map [list "ikick tank_p tank_n" "ikp 0 tank_p pwl([join $pwl])\nikick tank_p tank_n"] $deck]
+bench::writeFile kicked.sp $deck
+
+# Hold the tank at its DC level for the noise of every other part
+# Each tank node is held by a source at its level in the kicked run, and
+# the noise current that flows into the source is each part's density at
+# that node. The coil and the pair are counted from the kicked run instead.
+puts "vco_pn: kicked run"
+bench::runDecks $runDir kicked
+set data [emelmeas::read_wrdata kicked.dat]
+set times [dict get $data time]
+set difference [lmap p [dict get $data v(tank_p)] n [dict get $data v(tank_n)] {expr {$p - $n}}]
+set levels {}
+foreach node {tank_p tank_n} {
+    dict set levels $node [emelmeas::average $times [dict get $data v($node)] [expr {$firstKick - 30 * $period}] [expr {$firstKick - 4 * $period}]]
+}
+set holds [format "vhp tank_p 0 %.6f\nvhn tank_n 0 %.6f\nhp out_p 0 vhp 1\nhn out_n 0 vhn 1" [dict get $levels tank_p] [dict get $levels tank_n]]
+set noiseRuns {}
+foreach node {p n} {
+    set body "noise v(out_$node) vtsrc lin 1 [dict get $tuning frequency] [dict get $tuning frequency] 1\nprint all > held_$node.txt"
+    set deck [lo::deck "EMEL VCO phase noise, tank_$node held" $vtune $band $body 0]
+    set deck [string map [list "xtank tank_p tank_n vdd 0 tank_port" $holds "ikick tank_p tank_n pulse(0 150u 1n 0.1n 0.1n 2n 1)" ""] $deck]
+    bench::writeFile held_$node.sp $deck
+    lappend noiseRuns held_$node
+}
+bench::runDecks $runDir {*}$noiseRuns
+
+# Shift per coulomb at each phase, for kicks into tank_p
+set crossings [emelmeas::rising_crossings $times $difference]
+set reference [emelmeas::isf_reference $crossings [expr {$firstKick - 30 * $period}] [expr {$firstKick - 2 * $period}]]
+set first [lindex $reference 0]
+set fitted [expr {([lindex $reference end] - $first) / ([llength $reference] - 1)}]
+set kicks [lmap kick $kicks {
+    set cycles [expr {([lindex $kick 0] - $first) / $fitted}]
+    list [lindex $kick 0] [expr {2 * $pi * ($cycles - floor($cycles))}]
+}]
+set shiftsP [emelmeas::isf_shifts $reference $crossings $kicks $kickCharge $settle]
+
+# Take tank_n's shifts half a cycle on, as the circuit is symmetric
+set shiftsN [lmap shift $shiftsP {
+    list [expr {fmod([lindex $shift 0] + $pi, 2 * $pi)}] [lindex $shift 1]
+}]
+proc shiftAt {shifts phase} {
+    set sorted [lsort -real -index 0 $shifts]
+    set phases [lmap shift $sorted {lindex $shift 0}]
+    set values [lmap shift $sorted {lindex $shift 1}]
+    set pi [expr {acos(-1)}]
+    set phases [list [expr {[lindex $phases end] - 2 * $pi}] {*}$phases [expr {[lindex $phases 0] + 2 * $pi}]]
+    set values [list [lindex $values end] {*}$values [lindex $values 0]]
+    set phase [expr {fmod($phase, 2 * $pi)}]
+    if {$phase < [lindex $phases 1]} {
+        set phase [expr {$phase < [lindex $phases 0] ? $phase + 2 * $pi : $phase}]
+    }
+    return [emelmeas::Interpolate $phases $values $phase]
+}
+set shiftsNatP [lmap shift $shiftsP {list [lindex $shift 0] [shiftAt $shiftsN [lindex $shift 0]]}]
+set shiftsDiff [lmap p $shiftsP n $shiftsNatP {list [lindex $p 0] [expr {[lindex $p 1] - [lindex $n 1]}]}]
+
+# Read each pair device's current at the kick phases, over one settled cycle
+set cycleStart [lindex $reference [lsearch -real -sorted -increasing -bisect $reference [expr {$firstKick - 3 * $period}]]]
+set sources {}
+dict for {name nodes} $pair {
+    lassign $nodes collector base
+    foreach terminal {ic ib} node [list $collector $base] kind {collector base} {
+        set column "@q.xvco.$name.qnpn13g2\[$terminal\]"
+        set density [lmap shift $shiftsP {
+            set time [expr {$cycleStart + [lindex $shift 0] / (2 * $pi) * $fitted}]
+            expr {2 * $lo::charge * abs([emelmeas::Interpolate $times [dict get $data $column] $time])}
+        }]
+        set shifts [expr {$node eq "tank_p" ? $shiftsP : $shiftsNatP}]
+        lappend sources [list pair_$kind $shifts $density]
+    }
+}
+
+# Count the coil's loss across the tank
+set ports [bench::readFile [file join $root benches ports.sp]]
+if {![regexp -line {^lcoil\s+\S+\s+\S+\s+(\S+)n\s*$} $ports -> inductance] ||
+    ![regexp -line {^rcoil\s+\S+\s+\S+\s+(\S+)\s*$} $ports -> resistance]} {
+    error "vco_pn: tank_port in ports.sp has no lcoil in nH or rcoil in ohm"
+}
+set omega [expr {2 * $pi / $fitted}]
+set coilDensity [expr {4 * $kT * $resistance / ($omega * $inductance * 1e-9) ** 2}]
+lappend sources [list coil $shiftsDiff $coilDensity]
+
+# Count every other part at the node it feeds
+foreach node {p n} shifts [list $shiftsP $shiftsNatP] {
+    set noise [emelmeas::read_noise held_$node.txt]
+    dict for {device density} [dict get $noise totals] {
+        set owner [emelmeas::noise_device $device {xbias xvco xbuf xlobuf}]
+        if {[string match xvco.xq* $owner] && [lindex [split $owner .] 1] in [dict keys $pair]} {
+            continue
+        }
+        set group [expr {[string match xvco.* $owner] ? "vco_other" : "bias_and_buffer"}]
+        lappend sources [list $group $shifts $density]
+    }
+}
+
+# Report the estimate and each source's share
+set result [emelmeas::phase_noise_dbc $sources $offset]
+set values [lmap shift $shiftsDiff {lindex $shift 1}]
+set mean [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
+set rms [expr {sqrt([tcl::mathop::+ {*}[lmap value $values {expr {$value ** 2}}]] / [llength $values])}]
+set amplitude [lindex [emelmeas::dft_bin $times $difference [expr {1 / $fitted}] [expr {$firstKick - 30 * $period}] [expr {$firstKick - 2 * $period}]] 0]
+bench::figure f_mhz [expr {1e-6 / $fitted}]
+bench::figure band $band
+bench::figure vtune_v $vtune
+bench::figure amp_v $amplitude
+bench::figure pn_100k_dbc [dict get $result total_dbc]
+dict for {name share} [dict get $result shares] {
+    bench::figure share_${name}_pct [expr {100 * $share}]
+}
+bench::figure isf_dc_ratio [expr {abs($mean) / $rms}]
+bench::logCpu
