@@ -1,6 +1,6 @@
 EMEL VCO tuning, amplitude and current over the four bands
-* CPU time of one run at tt: 52.5 s on one thread of an idle machine (76 s beside
-* other runs); each run logs its own
+* CPU time of one run at tt: 116 s on one thread beside other runs (load near 8),
+* not yet timed on an idle machine; each run logs its own
 
 .include $ROOT/circuits/emel_vco.sp
 .include $ROOT/circuits/emel_vcobuf.sp
@@ -20,24 +20,23 @@ iivco ib_vco 0 4u
 iibuf vcc_buf ib_buf 4u
 iilo vcc_lo ib_lo 6u
 
-* Band bits and vtune, one band a microsecond
-* The oscillator starts in band 0 (band1 and band0 low) with vtune at 0.2 V.
-* In each band vtune steps through four levels from 0.2 V to vcc less 0.2 V,
-* 0.25 us each, the last 0.17 us of which are measured.
-.param step = {(vdd - 0.4) / 3}
-vb0src b0src 0 pwl(0 0 1.3u 0 1.305u {vdd} 2.3u {vdd} 2.305u 0 3.3u 0 3.305u {vdd})
-vb1src b1src 0 pwl(0 0 2.3u 0 2.305u {vdd})
+* Band bits and vtune at loop speed
+* The oscillator starts in band 00 with vtune high, at the top of the top
+* band. Each band is held at vtune high, vtune then falls in band 01 at about
+* 0.7 V/us, where the tuning gain is read at 210.7 MHz, and each band is held
+* again at vtune low. The band bits change in 50 ns ramps, each followed by a
+* 0.45 us hold. The post script reads the same schedule and checks the levels.
+.param high = {vdd - 0.2}
+vb0src b0src 0 pwl(0 0 0.6u 0 0.65u {vdd} 1.1u {vdd} 1.15u 0 1.6u 0 1.65u {vdd} 4.1u {vdd} 4.15u 0 5.1u 0 5.15u {vdd})
+vb1src b1src 0 pwl(0 0 1.1u 0 1.15u {vdd} 2.1u {vdd} 2.15u 0 4.6u 0 4.65u {vdd})
 rb0 b0src band0 1k
 rb1 b1src band1 1k
-vtsrc vtsrc 0 pwl(0 0.2
-+ 0.55u 0.2 0.555u {0.2 + step} 0.8u {0.2 + step} 0.805u {0.2 + 2 * step} 1.05u {0.2 + 2 * step} 1.055u {vdd - 0.2}
-+ 1.3u {vdd - 0.2} 1.305u 0.2
-+ 1.55u 0.2 1.555u {0.2 + step} 1.8u {0.2 + step} 1.805u {0.2 + 2 * step} 2.05u {0.2 + 2 * step} 2.055u {vdd - 0.2}
-+ 2.3u {vdd - 0.2} 2.305u 0.2
-+ 2.55u 0.2 2.555u {0.2 + step} 2.8u {0.2 + step} 2.805u {0.2 + 2 * step} 3.05u {0.2 + 2 * step} 3.055u {vdd - 0.2}
-+ 3.3u {vdd - 0.2} 3.305u 0.2
-+ 3.55u 0.2 3.555u {0.2 + step} 3.8u {0.2 + step} 3.805u {0.2 + 2 * step} 4.05u {0.2 + 2 * step} 4.055u {vdd - 0.2})
-rtune vtsrc vtune 1k
+vtsrc vtsrc 0 pwl(0 {high} 2.3u {high} 3.8u 0.2)
+
+* Loop filter's output
+* 2 kohm and 20 pF stand in for the filter's last pole.
+rtune vtsrc vtune 2k
+ctune vtune 0 20p
 vpd pd 0 0
 
 * Tank noise from t = 0
@@ -75,11 +74,11 @@ alter @d.xvco.xv9.dsubw[temp] = 27
 alter @d.xvco.xv10.dsubw[temp] = 27
 alter @d.xvco.xv11.dsubw[temp] = 27
 
-save v(tank_p) v(tank_n) v(vtune) v(lo_p) v(lo_n) v(xbuf.base_p) v(xbuf.base_n) v(xbuf.pair_emitter) v(lo_out_p) v(lo_out_n) v(xlobuf.base_p) v(xlobuf.base_n) v(xlobuf.pair_emitter) i(vivco) i(vibuf)
+save v(tank_p) v(tank_n) v(vtune) v(band0) v(band1) v(lo_p) v(lo_n) v(xbuf.base_p) v(xbuf.base_n) v(xbuf.pair_emitter) v(lo_out_p) v(lo_out_n) v(xlobuf.base_p) v(xlobuf.base_n) v(xlobuf.pair_emitter) i(vivco) i(vibuf)
 
 * 50 ps steps at most keep the frequency within about 0.3% at 265 MHz.
-tran 0.1n 4.3u 0 50p
-wrdata vco_tune.dat v(tank_p) v(tank_n) v(vtune) v(lo_p) v(lo_n) v(xbuf.base_p) v(xbuf.base_n) v(xbuf.pair_emitter) v(lo_out_p) v(lo_out_n) v(xlobuf.base_p) v(xlobuf.base_n) v(xlobuf.pair_emitter) i(vivco) i(vibuf)
+tran 0.1n 5.6u 0 50p
+wrdata vco_tune.dat v(tank_p) v(tank_n) v(vtune) v(band0) v(band1) v(lo_p) v(lo_n) v(xbuf.base_p) v(xbuf.base_n) v(xbuf.pair_emitter) v(lo_out_p) v(lo_out_n) v(xlobuf.base_p) v(xlobuf.base_n) v(xlobuf.pair_emitter) i(vivco) i(vibuf)
 
 * Log the run's CPU time
 shell tclsh $ROOT/benches/post/cpu_time.tcl

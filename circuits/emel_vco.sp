@@ -8,14 +8,32 @@ xmpd ib ib diode_source vcc sg13_hv_pmos w=48u l=1u ng=4 as=9.8p ad=9.8p ps=55u 
 xrsd vcc diode_source gnd rppd w=0.5u l=95u                                       ; 25 kohm, 0.1 V
 
 * tank current sources
-* Degenerated 0.1 V so that their noise current stays below the tank's own.
-xmpa tank_p ib source_p vcc sg13_hv_pmos w=156u l=1u ng=12 as=28p ad=28p ps=172u pd=172u  ; 13 uA, 3.25 times the diode
-xrsa vcc source_p gnd rppd w=0.5u l=29.2u                                    ; 7.7 kohm
-xmpb tank_n ib source_n vcc sg13_hv_pmos w=156u l=1u ng=12 as=28p ad=28p ps=172u pd=172u
-xrsb vcc source_n gnd rppd w=0.5u l=29.2u
+* Each band bit adds a leg, so the bands with more capacitance, and so a
+* lower tank resistance, hold near the same swing. A unit leg is a quarter of
+* the diode; the legs are degenerated 0.1 V so that their noise current stays
+* below the tank's own.
+xmpa tank_p ib source_p vcc sg13_hv_pmos w=132u l=1u ng=11 as=23.8p ad=23.8p ps=147u pd=147u   ; 11 units, about 11 uA
+xrsa vcc source_p gnd rppd w=0.5u l=34.5u                                            ; 9.1 kohm
+xmpb tank_n ib source_n vcc sg13_hv_pmos w=132u l=1u ng=11 as=23.8p ad=23.8p ps=147u pd=147u
+xrsb vcc source_n gnd rppd w=0.5u l=34.5u
+
+* band0 legs
+xmpa0 tank_p ib source0_p vcc sg13_hv_pmos w=36u l=1u ng=3 as=7.2p ad=7.2p ps=42u pd=42u    ; 3 units
+xrsa0 leg0_supply source0_p gnd rppd w=0.5u l=126u                                   ; 33 kohm
+xmpb0 tank_n ib source0_n vcc sg13_hv_pmos w=36u l=1u ng=3 as=7.2p ad=7.2p ps=42u pd=42u
+xrsb0 leg0_supply source0_n gnd rppd w=0.5u l=126u
+xmsw0 leg0_supply band0_bar vcc vcc sg13_hv_pmos w=10u l=0.45u ng=2 as=2.2p ad=2.2p ps=13u pd=13u     ; about 1 mV drop
+
+* band1 legs
+xmpa1 tank_p ib source1_p vcc sg13_hv_pmos w=72u l=1u ng=6 as=13.8p ad=13.8p ps=82u pd=82u  ; 6 units
+xrsa1 leg1_supply source1_p gnd rppd w=0.5u l=63.3u                                  ; 16.7 kohm
+xmpb1 tank_n ib source1_n vcc sg13_hv_pmos w=72u l=1u ng=6 as=13.8p ad=13.8p ps=82u pd=82u
+xrsb1 leg1_supply source1_n gnd rppd w=0.5u l=63.3u
+xmsw1 leg1_supply band1_bar vcc vcc sg13_hv_pmos w=10u l=0.45u ng=2 as=2.2p ad=2.2p ps=13u pd=13u
 
 * cross-coupled pair
-* Bases on the opposite tank node, so Vbc peaks at the differential amplitude.
+* Bases on the opposite tank node, so Vbc peaks at the differential
+* amplitude, which the legs hold near 0.35 V at the top of every band.
 xq1 tank_p tank_n gnd gnd npn13G2 Nx=1
 xq2 tank_n tank_p gnd gnd npn13G2 Nx=1
 
@@ -34,20 +52,22 @@ xv10 tank_p vtune tank_n gnd sg13_hv_svaricap l=0.8u w=9.74u Nx=10
 xv11 tank_p vtune tank_n gnd sg13_hv_svaricap l=0.8u w=9.74u Nx=10
 
 * band0 switch, 0.44 pF across the tank
-* An off switch's drains are held at vcc through the bias resistors, so the
-* swing coupled onto them never forward-biases a junction.
+* The drains sit at ground whether the switch is on or off, so a band change
+* moves no charge through the coupling capacitors into the tank's common
+* mode. The swing coupled onto an off drain, about 0.15 V, is far too small to
+* forward-bias its junction.
 xc0p tank_p switch0_p cap_cmim w=24.2u l=24.2u                                                ; 0.88 pF
 xc0n tank_n switch0_n cap_cmim w=24.2u l=24.2u
 xms0 switch0_p band0 switch0_n gnd sg13_hv_nmos w=110u l=0.45u ng=11 as=22.4p ad=22.4p ps=126u pd=126u   ; 30 ohm on
-xrb0p switch0_p band0_bar gnd rppd w=0.5u l=190u                                              ; 50 kohm, also loads the upper bands to hold their swing down
-xrb0n switch0_n band0_bar gnd rppd w=0.5u l=190u
+xrb0p switch0_p gnd gnd rppd w=0.5u l=760u                                                    ; 200 kohm, 5 uS on the tank with the switch off
+xrb0n switch0_n gnd gnd rppd w=0.5u l=760u
 
 * band1 switch, twice band0
 xc1p tank_p switch1_p cap_cmim w=34.2u l=34.2u                                                ; 1.76 pF
 xc1n tank_n switch1_n cap_cmim w=34.2u l=34.2u
 xms1 switch1_p band1 switch1_n gnd sg13_hv_nmos w=220u l=0.45u ng=22 as=42.1p ad=42.1p ps=244u pd=244u   ; 15 ohm on
-xrb1p switch1_p band1_bar gnd rppd w=0.5u l=190u
-xrb1n switch1_n band1_bar gnd rppd w=0.5u l=190u
+xrb1p switch1_p gnd gnd rppd w=0.5u l=760u
+xrb1n switch1_n gnd gnd rppd w=0.5u l=760u
 
 * band inverters
 xmpi0 band0_bar band0 vcc vcc sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.7u pd=4.7u

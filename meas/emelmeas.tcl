@@ -7,7 +7,7 @@ namespace eval emelmeas {
     namespace export read_wrdata dft_bin gain_db p1db settle_time worst \
         noise_figure_db read_noise noise_device loop_margin average moving_average read_figures \
         tian_return_ratio cut_loop fit_cubic iip3_dbm cubic_iip3_amplitude sort_by_nets \
-        tone band_cover
+        tone band_cover local_slope envelope
 
     # Decimal numbers only, as ngspice prints them
     # A leading zero is refused because Tcl reads 010 as octal.
@@ -1083,4 +1083,111 @@ proc emelmeas::band_cover {bands} {
     set lows [lmap band $bands {lindex $band 0}]
     set highs [lmap band $bands {lindex $band 1}]
     return [dict create low [::tcl::mathfunc::min {*}$lows] high [::tcl::mathfunc::max {*}$highs] overlap_pct $least]
+}
+
+# Slope of a sampled curve where it crosses a level
+
+# The crossing is interpolated between the first pair of adjacent points that
+# brackets the level, and the slope is the least-squares line through every
+# point within half_width of it along x, at least three of them. Returns the
+# crossing's x and the slope.
+proc emelmeas::local_slope {xs ys level half_width} {
+    if {[llength $xs] != [llength $ys]} {
+        error "local_slope: [llength $xs] x values against [llength $ys] y values"
+    }
+    if {[llength $xs] < 3} {
+        error "local_slope: [llength $xs] points, at least 3 are needed"
+    }
+    CheckNumbers local_slope xs $xs
+    CheckNumbers local_slope ys $ys
+    CheckNumbers local_slope "level and half_width" [list $level $half_width]
+    if {$half_width <= 0} {
+        error "local_slope: half width $half_width is not positive"
+    }
+
+    # Find the crossing
+    set crossing {}
+    for {set index 1} {$index < [llength $xs]} {incr index} {
+        set x0 [lindex $xs $index-1]
+        set x1 [lindex $xs $index]
+        set y0 [lindex $ys $index-1]
+        set y1 [lindex $ys $index]
+        if {($y0 - $level) * ($y1 - $level) <= 0 && $y0 != $y1} {
+            set crossing [expr {$x0 + ($x1 - $x0) * ($level - $y0) / double($y1 - $y0)}]
+            break
+        }
+    }
+    if {$crossing eq ""} {
+        error "local_slope: the curve never reaches $level\
+            ([::tcl::mathfunc::min {*}$ys] to [::tcl::mathfunc::max {*}$ys])"
+    }
+
+    # Fit a line through the points near it
+    set count 0
+    set sumX 0.0
+    set sumY 0.0
+    foreach x $xs y $ys {
+        if {abs($x - $crossing) <= $half_width} {
+            incr count
+            set sumX [expr {$sumX + $x}]
+            set sumY [expr {$sumY + $y}]
+        }
+    }
+    if {$count < 3} {
+        error "local_slope: $count points within $half_width of $crossing, at least 3 are needed"
+    }
+    set meanX [expr {$sumX / $count}]
+    set meanY [expr {$sumY / $count}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        if {abs($x - $crossing) <= $half_width} {
+            set sxx [expr {$sxx + ($x - $meanX) ** 2}]
+            set sxy [expr {$sxy + ($x - $meanX) * ($y - $meanY)}]
+        }
+    }
+    if {$sxx == 0} {
+        error "local_slope: the points near $crossing share one x value"
+    }
+    return [dict create x $crossing slope [expr {$sxy / $sxx}]]
+}
+
+# Envelope of an oscillation
+
+# Half the peak-to-peak swing in windows of the given width, one a step from
+# the first sample, each reported at its centre. Returns a list of the
+# centres and a list of the amplitudes.
+proc emelmeas::envelope {times values width step} {
+    CheckSeries envelope $times $values
+    CheckNumbers envelope "width and step" [list $width $step]
+    if {$width <= 0 || $step <= 0} {
+        error "envelope: width $width and step $step must be positive"
+    }
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    if {$last - $first < $width} {
+        error "envelope: the data span [expr {$last - $first}] s, less than one window of $width s"
+    }
+    set centres {}
+    set amplitudes {}
+    set start 0
+    set count [llength $times]
+    set windows [expr {int(floor(($last - $first - $width) / $step * (1 + 1e-9))) + 1}]
+    for {set window 0} {$window < $windows} {incr window} {
+        set t0 [expr {$first + $window * $step}]
+        set t1 [expr {$t0 + $width}]
+        while {[lindex $times $start] < $t0} {
+            incr start
+        }
+        set high -Inf
+        set low Inf
+        for {set index $start} {$index < $count && [lindex $times $index] <= $t1} {incr index} {
+            set value [lindex $values $index]
+            if {$value > $high} {set high $value}
+            if {$value < $low} {set low $value}
+        }
+        lappend centres [expr {$t0 + 0.5 * $width}]
+        lappend amplitudes [expr {0.5 * ($high - $low)}]
+    }
+    return [list $centres $amplitudes]
 }

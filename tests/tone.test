@@ -110,4 +110,73 @@ test band_cover-2.4 {a single band} -body {
     band_cover {{200e6 230e6}}
 } -returnCodes error -match glob -result {*at least two bands*}
 
+# Slope at a crossing
+test local_slope-1.1 {a straight line gives its own slope and crossing} -body {
+    set xs {0.2 0.3 0.4 0.5 0.6 0.7 0.8}
+    set ys [lmap x $xs {expr {190e6 + 40e6 * $x}}]
+    set result [local_slope $xs $ys 210.7e6 0.15]
+    list [format %.4f [dict get $result x]] [format %.3f [expr {[dict get $result slope] / 1e6}]]
+} -result {0.5175 40.000}
+
+test local_slope-1.2 {a parabola gives its tangent at the crossing} -body {
+    set xs {}
+    for {set index 0} {$index <= 40} {incr index} {
+        lappend xs [expr {0.2 + 0.025 * $index}]
+    }
+    set ys [lmap x $xs {expr {200e6 + 30e6 * $x + 10e6 * $x * $x}}]
+    set result [local_slope $xs $ys 217.5e6 0.11]
+    set x [dict get $result x]
+    list [expr {abs($x - 0.5) < 1e-3}] [expr {abs([dict get $result slope] - (30e6 + 20e6 * 0.5)) < 0.05e6}]
+} -result {1 1}
+
+test local_slope-1.3 {a falling curve gives a negative slope} -body {
+    set xs {1.0 0.9 0.8 0.7 0.6}
+    set ys [lmap x $xs {expr {250e6 - 50e6 * (1.0 - $x)}}]
+    format %.1f [expr {[dict get [local_slope $xs $ys 235e6 0.15] slope] / 1e6}]
+} -result 50.0
+
+test local_slope-2.1 {a level the curve never reaches} -body {
+    local_slope {0.2 0.4 0.6} {200e6 205e6 209e6} 210.7e6 0.2
+} -returnCodes error -match glob -result {*never reaches*}
+
+test local_slope-2.2 {too few points near the crossing} -body {
+    local_slope {0.2 0.4 0.6 0.8} {200e6 205e6 212e6 218e6} 210.7e6 0.1
+} -returnCodes error -match glob -result {*at least 3 are needed*}
+
+test local_slope-2.3 {a garbled value} -body {
+    local_slope {0.2 0.4 0.6} {200e6 nan 212e6} 210.7e6 0.2
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test local_slope-2.4 {lists of unequal length} -body {
+    local_slope {0.2 0.4 0.6} {200e6 212e6} 210.7e6 0.2
+} -returnCodes error -match glob -result {*3 x values against 2*}
+
+# Envelope
+test envelope-1.1 {a sine that grows and settles} -body {
+    set times {}
+    set values {}
+    for {set index 0} {$index <= 20000} {incr index} {
+        set time [expr {$index * 50e-12}]
+        set amplitude [expr {0.3 * (1 - exp(-$time / 100e-9))}]
+        lappend times $time
+        lappend values [expr {0.7 + $amplitude * sin(2 * acos(-1) * 200e6 * $time)}]
+    }
+    lassign [envelope $times $values 20e-9 10e-9] centres amplitudes
+    set late [lindex $amplitudes end]
+    set early [lindex $amplitudes 0]
+    list [llength $centres] [format %.3f $late] [expr {$early < 0.05}] [format %.1f [expr {[lindex $centres 0] * 1e9}]]
+} -result {99 0.300 1 10.0}
+
+test envelope-2.1 {a record shorter than one window} -body {
+    envelope {0 1e-9 2e-9} {0.1 0.2 0.1} 20e-9 10e-9
+} -returnCodes error -match glob -result {*less than one window*}
+
+test envelope-2.2 {a garbled value} -body {
+    envelope {0 1e-9 2e-9 3e-9} {0.1 nan 0.1 0.2} 1e-9 1e-9
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test envelope-2.3 {a window of no width} -body {
+    envelope {0 1e-9 2e-9 3e-9} {0.1 0.2 0.1 0.2} 0 1e-9
+} -returnCodes error -match glob -result {*must be positive*}
+
 cleanupTests

@@ -9,14 +9,40 @@ if {![info exists ::env(SIGNOFF_VDD)]} {
 }
 set vdd $::env(SIGNOFF_VDD)
 
-# Windows of the deck's schedule
-# Band k holds from 0.305 us + k us, with four vtune levels of 0.25 us each;
-# each is measured over its last 0.165 us.
-set bandCount 4
-set levelCount 4
-proc window {band level} {
-    set start [expr {0.305e-6 + $band * 1.0e-6 + $level * 0.25e-6}]
-    return [list [expr {$start + 0.08e-6}] [expr {$start + 0.245e-6}]]
+# Holds of the deck's schedule
+# Each: band (band1 band0 as a number), vtune level, end of the hold in us.
+# A hold is read over its last 0.1 us.
+set holds {
+    0 high 0.6
+    1 high 1.1
+    2 high 1.6
+    3 high 2.1
+    1 low  4.1
+    0 low  4.6
+    2 low  5.1
+    3 low  5.6
+}
+set window 0.1e-6
+set levels [dict create low 0.2 high [expr {$vdd - 0.2}]]
+
+# The band 01 ramp, read in short windows for the tuning gain
+set rampStart 2.34e-6
+set rampEnd 3.82e-6
+set rampWindow 0.04e-6
+
+# Cut a series down to a window, a sample either side, so that each window
+# is read without scanning the whole run
+proc slice {values t0 t1} {
+    global times
+    set first [expr {max(0, [lsearch -sorted -real -bisect $times $t0])}]
+    set last [expr {min([llength $times] - 1, [lsearch -sorted -real -bisect $times $t1] + 1)}]
+    return [list [lrange $times $first $last] [lrange $values $first $last]]
+}
+proc tone {values t0 t1} {
+    return [emelmeas::tone {*}[slice $values $t0 $t1] $t0 $t1]
+}
+proc average {values t0 t1} {
+    return [emelmeas::average {*}[slice $values $t0 $t1] $t0 $t1]
 }
 
 proc difference {data plus minus} {
@@ -25,64 +51,81 @@ proc difference {data plus minus} {
 set tank [difference $data v(tank_p) v(tank_n)]
 set lo [difference $data v(lo_p) v(lo_n)]
 
-# Measure every band at every level
-set bands {}
+# Check the deck's levels in a window
+proc check_hold {band level t0 t1} {
+    global data times vdd levels
+    set tune [average [dict get $data v(vtune)] $t0 $t1]
+    if {abs($tune - [dict get $levels $level]) > 0.02} {
+        error [format "vtune is %.3f V from %g to %g s, not the %s level" $tune $t0 $t1 $level]
+    }
+    foreach bit {0 1} {
+        set want [expr {($band >> $bit) & 1 ? $vdd : 0.0}]
+        set have [average [dict get $data v(band$bit)] $t0 $t1]
+        if {abs($have - $want) > 0.02} {
+            error [format "band$bit is %.3f V from %g to %g s, not that of band %d" $have $t0 $t1 $band]
+        }
+    }
+    return $tune
+}
+
+# Measure every hold
+set ends [dict create]
 set amplitudes {}
 set loAmplitudes {}
-set curves {}
-for {set band 0} {$band < $bandCount} {incr band} {
-    set freqs {}
-    set tunes {}
-    for {set level 0} {$level < $levelCount} {incr level} {
-        lassign [window $band $level] t0 t1
-        set tone [emelmeas::tone $times $tank $t0 $t1]
-        set tune [emelmeas::average $times [dict get $data v(vtune)] $t0 $t1]
-        set loTone [emelmeas::tone $times $lo $t0 $t1]
-        puts [format "band %d vtune %.3f V: %.3f MHz, tank %.4f V, lobuf input %.4f V peak differential" \
-            $band $tune [expr {[dict get $tone freq] / 1e6}] [dict get $tone amplitude] [dict get $loTone amplitude]]
-        lappend freqs [dict get $tone freq]
-        lappend tunes $tune
-        lappend amplitudes [dict get $tone amplitude]
-        lappend loAmplitudes [dict get $loTone amplitude]
-    }
-    lappend bands [list [emelmeas::worst min $freqs] [emelmeas::worst max $freqs]]
-    lappend curves $tunes $freqs
+set drifts {}
+set vcoCurrents {}
+set bufferCurrents {}
+foreach {band level end} $holds {
+    set t1 [expr {$end * 1e-6}]
+    set t0 [expr {$t1 - $window}]
+    set tune [check_hold $band $level $t0 $t1]
+    set tone [tone $tank $t0 $t1]
+    set loTone [tone $lo $t0 $t1]
+
+    # Compare the window's halves to show the amplitude has settled
+    set middle [expr {0.5 * ($t0 + $t1)}]
+    set first [dict get [tone $tank $t0 $middle] amplitude]
+    set second [dict get [tone $tank $middle $t1] amplitude]
+    lappend drifts [expr {100.0 * abs($second - $first) / $second}]
+
+    set vcoCurrent [expr {1e6 * [average [dict get $data i(vivco)] $t0 $t1]}]
+    set bufferCurrent [expr {1e6 * [average [dict get $data i(vibuf)] $t0 $t1]}]
+    puts [format "band %d vtune %.3f V: %.3f MHz, tank %.4f V, buffer output %.4f V peak differential, VCO %.1f uA, buffer %.1f uA" \
+        $band $tune [expr {[dict get $tone freq] / 1e6}] [dict get $tone amplitude] [dict get $loTone amplitude] $vcoCurrent $bufferCurrent]
+    dict set ends $band $level [dict get $tone freq]
+    lappend amplitudes [dict get $tone amplitude]
+    lappend loAmplitudes [dict get $loTone amplitude]
+    lappend vcoCurrents $vcoCurrent
+    lappend bufferCurrents $bufferCurrent
 }
 
 # Report the union and the overlap
+set bands {}
+foreach band [lsort -integer [dict keys $ends]] {
+    lappend bands [list [dict get $ends $band low] [dict get $ends $band high]]
+}
 set cover [emelmeas::band_cover $bands]
 bench::figure f_low_mhz [expr {[dict get $cover low] / 1e6}]
 bench::figure f_high_mhz [expr {[dict get $cover high] / 1e6}]
 bench::figure overlap_pct [dict get $cover overlap_pct]
 
 # Report the tuning gain at 210.7 MHz
-# Taken between the two levels that bracket it, in the band where it lies
-# nearest the middle of the vtune range, as the synthesizer would pick.
-set target 210.7e6
-set best {}
-foreach {tunes freqs} $curves {
-    for {set level 1} {$level < $levelCount} {incr level} {
-        set f0 [lindex $freqs $level-1]
-        set f1 [lindex $freqs $level]
-        if {($f0 - $target) * ($f1 - $target) > 0} continue
-        set v0 [lindex $tunes $level-1]
-        set v1 [lindex $tunes $level]
-        set gain [expr {($f1 - $f0) / ($v1 - $v0)}]
-        set tune [expr {$v0 + ($target - $f0) / $gain}]
-        set distance [expr {abs($tune - 0.5 * $vdd)}]
-        if {$best eq "" || $distance < [lindex $best 0]} {
-            set best [list $distance $gain]
-        }
-    }
+# Band 01 holds 210.7 MHz near the middle of vtune's range at every corner.
+set tunes {}
+set freqs {}
+for {set t0 $rampStart} {$t0 + $rampWindow <= $rampEnd + 1e-12} {set t0 [expr {$t0 + $rampWindow}]} {
+    set t1 [expr {$t0 + $rampWindow}]
+    lappend tunes [average [dict get $data v(vtune)] $t0 $t1]
+    lappend freqs [dict get [tone $tank $t0 $t1] freq]
 }
-if {$best eq ""} {
-    error "no band reaches 210.7 MHz"
-}
-bench::figure kvco_mhz_v [expr {[lindex $best 1] / 1e6}]
+set gain [emelmeas::local_slope $tunes $freqs 210.7e6 0.1]
+puts [format "210.7 MHz at vtune %.3f V in band 1" [dict get $gain x]]
+bench::figure kvco_mhz_v [expr {[dict get $gain slope] / 1e6}]
 
-# Report the amplitudes
+# Report the settled amplitudes
 bench::figure amp_min_v [emelmeas::worst min $amplitudes]
 bench::figure amp_max_v [emelmeas::worst max $amplitudes]
+bench::figure amp_drift_pct [emelmeas::worst max $drifts]
 bench::figure lo_amp_min_v [emelmeas::worst min $loAmplitudes]
 
 # Report Vce and Vbc of every HBT over the whole run
@@ -113,8 +156,6 @@ foreach {name collector base emitter} $hbts {
 bench::figure vce_max_v [emelmeas::worst max $vceAll]
 bench::figure vbc_max_v [emelmeas::worst max $vbcAll]
 
-# Report each block's current with its reference
-set t0 [lindex [window 0 0] 0]
-set t1 [lindex [window [expr {$bandCount - 1}] [expr {$levelCount - 1}]] 1]
-bench::figure vco_idd_ua [expr {1e6 * [emelmeas::average $times [dict get $data i(vivco)] $t0 $t1]}]
-bench::figure vcobuf_idd_ua [expr {1e6 * [emelmeas::average $times [dict get $data i(vibuf)] $t0 $t1]}]
+# Report each block's current with its reference, in its hungriest band
+bench::figure vco_idd_ua [emelmeas::worst max $vcoCurrents]
+bench::figure vcobuf_idd_ua [emelmeas::worst max $bufferCurrents]
