@@ -24,15 +24,16 @@ set kickWidth 20e-12
 set firstKick 0.45e-6
 set settle 45e-9
 
-# Tune the VCO to 210.7 MHz
-# The search runs take 100 ps steps and stop within 1 MHz, which is as near
-# as the phase noise needs. The prescaler is stood in for by its input load,
-# which the buffer keeps off the tank.
+# Set the VCO near 210.7 MHz
+# Two runs in band 1 at 30% and 70% of vtune's range, side by side, and a
+# line through them set vtune to within about 2 MHz, which is as near as the
+# phase noise needs; the kicked run reports where it ran. The prescaler is
+# stood in for by its input load, which the buffer keeps off the tank.
 puts "vco_pn: tuning"
-set tuning [lo::tune $runDir 100p 0 1e6]
+set tuning [lo::bracket $runDir 100p 0]
 set band [dict get $tuning band]
 set vtune [dict get $tuning vtune]
-set period [expr {1.0 / [dict get $tuning frequency]}]
+set period [expr {1.0 / $lo::target}]
 
 # Find the pair, the collector of each on its own tank node
 set pair {}
@@ -46,7 +47,9 @@ if {[dict size $pair] != 2} {
     error "vco_pn: emel_vco has [dict size $pair] cross-coupled HBTs on the tank, not two"
 }
 
-# Run the VCO once with the kicks into tank_p
+# Run the VCO twice, once with the kicks into tank_p
+# The run without kicks is the reference, because the oscillation's
+# frequency still drifts by a few hundred ppm as its common mode settles.
 set kicks {}
 for {set kick 0} {$kick < $kickCount} {incr kick} {
     lappend kicks [list [expr {$firstKick + ($kick * $kickSpacing + double($kick) / $kickCount) * $period}] 0]
@@ -57,18 +60,23 @@ set saves {v(tank_p) v(tank_n)}
 dict for {name nodes} $pair {
     lappend saves "@q.xvco.$name.qnpn13g2\[ic\]" "@q.xvco.$name.qnpn13g2\[ib\]"
 }
-set body "save $saves\ntran 20p $end 0 $step\nwrdata kicked.dat $saves"
-set deck [lo::deck "EMEL VCO phase noise, kicked" $vtune $band $body 0]
-set deck [string map [list "ikick tank_p tank_n" "ikp 0 tank_p pwl([join $pwl])\nikick tank_p tank_n"] $deck]
-bench::writeFile kicked.sp $deck
+foreach run {reference kicked} {
+    set body "save $saves\ntran 20p $end 0 $step\nwrdata $run.dat $saves"
+    set deck [lo::deck "EMEL VCO phase noise, $run run" $vtune $band $body 0]
+    if {$run eq "kicked"} {
+        set deck [string map [list "ikick tank_p tank_n" "ikp 0 tank_p pwl([join $pwl])\nikick tank_p tank_n"] $deck]
+    }
+    bench::writeFile $run.sp $deck
+}
 
 # Hold the tank at its DC level for the noise of every other part
 # Each tank node is held by a source at its level in the kicked run, and
 # the noise current that flows into the source is each part's density at
 # that node. The coil and the pair are counted from the kicked run instead.
-puts "vco_pn: kicked run"
-bench::runDecks $runDir kicked
-set data [emelmeas::read_wrdata kicked.dat]
+puts "vco_pn: reference and kicked runs"
+bench::runDecks $runDir reference kicked
+set data [emelmeas::read_wrdata reference.dat]
+set kickedData [emelmeas::read_wrdata kicked.dat]
 set times [dict get $data time]
 set difference [lmap p [dict get $data v(tank_p)] n [dict get $data v(tank_n)] {expr {$p - $n}}]
 set levels {}
@@ -78,22 +86,35 @@ foreach node {tank_p tank_n} {
 set holds [format "vhp tank_p 0 %.6f\nvhn tank_n 0 %.6f\nhp out_p 0 vhp 1\nhn out_n 0 vhn 1" [dict get $levels tank_p] [dict get $levels tank_n]]
 set noiseRuns {}
 foreach node {p n} {
-    set body "noise v(out_$node) vtsrc lin 1 [dict get $tuning frequency] [dict get $tuning frequency] 1\nprint all > held_$node.txt"
+    set body "noise v(out_$node) vtsrc lin 1 $lo::target $lo::target 1\nprint all > held_$node.txt"
     set deck [lo::deck "EMEL VCO phase noise, tank_$node held" $vtune $band $body 0]
-    set deck [string map [list "xtank tank_p tank_n vdd 0 tank_port" $holds "ikick tank_p tank_n pulse(0 150u 1n 0.1n 0.1n 2n 1)" ""] $deck]
+    set deck [string map [list "xtank tank_p tank_n vdd 0 tank_port" $holds "ikick tank_p tank_n pulse(0 150u 1n 0.1n 0.1n 2n 1)" "" \
+        "vtsrc vtsrc 0 $vtune\n" "vtsrc vtsrc 0 dc $vtune ac 1\n"] $deck]
     bench::writeFile held_$node.sp $deck
     lappend noiseRuns held_$node
 }
 bench::runDecks $runDir {*}$noiseRuns
 
 # Shift per coulomb at each phase, for kicks into tank_p
-set crossings [emelmeas::rising_crossings $times $difference]
-set reference [emelmeas::isf_reference $crossings [expr {$firstKick - 30 * $period}] [expr {$firstKick - 2 * $period}]]
-set first [lindex $reference 0]
-set fitted [expr {([lindex $reference end] - $first) / ([llength $reference] - 1)}]
+# The kicks were planned on the target's period, so the phase at which each
+# landed is read from the reference run's crossings.
+proc tankCrossings {data from} {
+    set times [dict get $data time]
+    set difference [lmap p [dict get $data v(tank_p)] n [dict get $data v(tank_n)] {expr {$p - $n}}]
+    lmap time [emelmeas::rising_crossings $times $difference] {
+        if {$time < $from} continue
+        set time
+    }
+}
+set fitStart [expr {$firstKick - 30 * $period}]
+set reference [tankCrossings $data $fitStart]
+set crossings [tankCrossings $kickedData $fitStart]
+set fitted [expr {([lindex $reference end] - [lindex $reference 0]) / ([llength $reference] - 1)}]
 set kicks [lmap kick $kicks {
-    set cycles [expr {([lindex $kick 0] - $first) / $fitted}]
-    list [lindex $kick 0] [expr {2 * $pi * ($cycles - floor($cycles))}]
+    set index [expr {max(0, [lsearch -real -sorted -increasing -bisect $reference [lindex $kick 0]])}]
+    set start [lindex $reference $index]
+    set local [expr {[lindex $reference $index+1] - $start}]
+    list [lindex $kick 0] [expr {2 * $pi * ([lindex $kick 0] - $start) / $local}]
 }]
 set shiftsP [emelmeas::isf_shifts $reference $crossings $kicks $kickCharge $settle]
 
@@ -118,7 +139,7 @@ set shiftsNatP [lmap shift $shiftsP {list [lindex $shift 0] [shiftAt $shiftsN [l
 set shiftsDiff [lmap p $shiftsP n $shiftsNatP {list [lindex $p 0] [expr {[lindex $p 1] - [lindex $n 1]}]}]
 
 # Read each pair device's current at the kick phases, over one settled cycle
-set cycleStart [lindex $reference [lsearch -real -sorted -increasing -bisect $reference [expr {$firstKick - 3 * $period}]]]
+set cycleStart [lindex $reference [lsearch -real -sorted -increasing -bisect $reference [expr {$firstKick + 3 * $period}]]]
 set sources {}
 dict for {name nodes} $pair {
     lassign $nodes collector base
@@ -135,8 +156,9 @@ dict for {name nodes} $pair {
 
 # Count the coil's loss across the tank
 set ports [bench::readFile [file join $root benches ports.sp]]
-if {![regexp -line {^lcoil\s+\S+\s+\S+\s+(\S+)n\s*$} $ports -> inductance] ||
-    ![regexp -line {^rcoil\s+\S+\s+\S+\s+(\S+)\s*$} $ports -> resistance]} {
+if {![regexp {\.subckt tank_port.*?\.ends} $ports coil] ||
+    ![regexp -line {^lcoil\s+\S+\s+\S+\s+(\S+)n\s*$} $coil -> inductance] ||
+    ![regexp -line {^rcoil\s+\S+\s+\S+\s+(\S+)\s*$} $coil -> resistance]} {
     error "vco_pn: tank_port in ports.sp has no lcoil in nH or rcoil in ohm"
 }
 set omega [expr {2 * $pi / $fitted}]
@@ -148,6 +170,9 @@ foreach node {p n} shifts [list $shiftsP $shiftsNatP] {
     set noise [emelmeas::read_noise held_$node.txt]
     dict for {device density} [dict get $noise totals] {
         set owner [emelmeas::noise_device $device {xbias xvco xbuf xlobuf}]
+        if {[lindex [split $owner .] 0] ni {xbias xvco xbuf xlobuf}} {
+            continue
+        }
         if {[string match xvco.xq* $owner] && [lindex [split $owner .] 1] in [dict keys $pair]} {
             continue
         }

@@ -2,6 +2,7 @@ EMEL VCO tuning, amplitude and current over the four bands
 * CPU time of one run at tt: 116 s on one thread beside other runs (load near 8),
 * not yet timed on an idle machine; each run logs its own
 
+.include $ROOT/circuits/emel_bias.sp
 .include $ROOT/circuits/emel_vco.sp
 .include $ROOT/circuits/emel_vcobuf.sp
 .include $ROOT/circuits/emel_lobuf.sp
@@ -13,12 +14,14 @@ vivco vdd vcc_vco 0
 vibuf vdd vcc_buf 0
 vilo vdd vcc_lo 0
 
-* References until the bias has ivco and ibuf
-* ivco sinks out of the VCO's diode and ibuf is fed from the buffer's own pin,
-* so each ammeter holds its block's reference.
-iivco ib_vco 0 4u
-iibuf vcc_buf ib_buf 4u
-iilo vcc_lo ib_lo 6u
+* Bias
+* ivco sinks out of the VCO's own diode, so the VCO's ammeter holds its
+* reference, and ibuf's ammeter is added to the buffer's. The references
+* that the front end takes are tied off.
+vibias vdd vcc_bias 0
+xbias vcc_bias 0 vcc_bias vcc_bias 0 0 ib_lo pd ib_vco ibuf_out ipre emel_bias
+vmbuf ibuf_out ib_buf 0
+xdpre ipre ipre 0 0 sg13_hv_nmos w=40u l=1u ng=4 as=10.8e-12 ad=10.8e-12 ps=46.8u pd=46.8u
 
 * Band bits and vtune at loop speed
 * The oscillator starts in band 00 with vtune high, at the top of the top
@@ -74,11 +77,11 @@ alter @d.xvco.xv9.dsubw[temp] = 27
 alter @d.xvco.xv10.dsubw[temp] = 27
 alter @d.xvco.xv11.dsubw[temp] = 27
 
-save v(tank_p) v(tank_n) v(vtune) v(band0) v(band1) v(lo_p) v(lo_n) v(xbuf.base_p) v(xbuf.base_n) v(xbuf.pair_emitter) v(lo_out_p) v(lo_out_n) v(xlobuf.base_p) v(xlobuf.base_n) v(xlobuf.pair_emitter) i(vivco) i(vibuf)
+save v(tank_p) v(tank_n) v(vtune) v(band0) v(band1) v(lo_p) v(lo_n) v(xbuf.base_p) v(xbuf.base_n) v(xbuf.pair_emitter) v(lo_out_p) v(lo_out_n) v(xlobuf.base_p) v(xlobuf.base_n) v(xlobuf.pair_emitter) i(vivco) i(vibuf) i(vmbuf)
 
 * 50 ps steps at most keep the frequency within about 0.3% at 265 MHz.
 tran 0.1n 5.6u 0 50p
-wrdata vco_tune.dat v(tank_p) v(tank_n) v(vtune) v(band0) v(band1) v(lo_p) v(lo_n) v(xbuf.base_p) v(xbuf.base_n) v(xbuf.pair_emitter) v(lo_out_p) v(lo_out_n) v(xlobuf.base_p) v(xlobuf.base_n) v(xlobuf.pair_emitter) i(vivco) i(vibuf)
+wrdata vco_tune.dat v(tank_p) v(tank_n) v(vtune) v(band0) v(band1) v(lo_p) v(lo_n) v(xbuf.base_p) v(xbuf.base_n) v(xbuf.pair_emitter) v(lo_out_p) v(lo_out_n) v(xlobuf.base_p) v(xlobuf.base_n) v(xlobuf.pair_emitter) i(vivco) i(vibuf) i(vmbuf)
 
 * Log the run's CPU time
 shell tclsh $ROOT/benches/post/cpu_time.tcl

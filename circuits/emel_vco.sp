@@ -23,6 +23,8 @@ xrsa0 leg0_supply source0_p gnd rppd w=0.5u l=126u                              
 xmpb0 tank_n ib source0_n vcc sg13_hv_pmos w=36u l=1u ng=3 as=7.2p ad=7.2p ps=42u pd=42u
 xrsb0 leg0_supply source0_n gnd rppd w=0.5u l=126u
 xmsw0 leg0_supply band0_bar vcc vcc sg13_hv_pmos w=10u l=0.45u ng=2 as=2.2p ad=2.2p ps=13u pd=13u     ; about 1 mV drop
+* An off leg is held at ground, so that its nodes have a DC level.
+xmoff0 leg0_supply band0_bar gnd gnd sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.7u pd=2.7u              ; small, carries no current
 
 * band1 legs
 xmpa1 tank_p ib source1_p vcc sg13_hv_pmos w=72u l=1u ng=6 as=13.8p ad=13.8p ps=82u pd=82u  ; 6 units
@@ -30,6 +32,7 @@ xrsa1 leg1_supply source1_p gnd rppd w=0.5u l=63.3u                             
 xmpb1 tank_n ib source1_n vcc sg13_hv_pmos w=72u l=1u ng=6 as=13.8p ad=13.8p ps=82u pd=82u
 xrsb1 leg1_supply source1_n gnd rppd w=0.5u l=63.3u
 xmsw1 leg1_supply band1_bar vcc vcc sg13_hv_pmos w=10u l=0.45u ng=2 as=2.2p ad=2.2p ps=13u pd=13u
+xmoff1 leg1_supply band1_bar gnd gnd sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.7u pd=2.7u
 
 * cross-coupled pair
 * Bases on the opposite tank node, so Vbc peaks at the differential

@@ -593,3 +593,73 @@ figure in batch mode, and ngspice substitutes every ``$`` in a ``shell``
 line, even after a backslash. The deck now calls benches/post/cpu_time.tcl,
 which finds the ngspice process above it and reads its user and system
 ticks from /proc.
+
+Operating point of the chain under KLU
+--------------------------------------
+In 32 mismatch samples (seed 7) at slow process, 70 C and 1.3 V, with every
+block extracted, the conversion deck's operating point failed in one sample
+(70029) under ``.option klu``: gmin and source stepping failed with singular
+pivots in the bias ("timestep too small"). The same deck converged with the
+default solver, in 397 s of CPU against about 150 s, and with KLU and gmin
+raised from 1e-12 to 1e-10 S. 32 samples at fast process, -20 C and 1.5 V
+all converged. The conversion, compression, temperature and model decks now
+set ``gmin=1e-10`` beside KLU, which moved the gain of that sample by 0.008
+dB. The rerun of both crossings is recorded in Crossings.
+
+Varactor well diode above 50 C
+------------------------------
+Every transient that held the VCO stopped at its first time point above
+about 50 C ("timestep too small" at a dsubw diode). The kit's svaricap holds
+a well-to-substrate diode whose model has vj = 0.1 V, and ngspice's
+temperature update takes that below zero. A lone varactor failed at 55, 62
+and 70 C and ran at 45 C. Each deck that holds the VCO sets that diode's
+temperature to 27 C with ``alter``, one line a varactor; the diode only
+sits between vtune and the substrate.
+
+VCO reference diode out of headroom
+-----------------------------------
+The VCO's PMOS reference diode, first drawn 20 um wide and 2 um long, needed
+1.07 V of |Vgs| at 4 uA, which left its drain at 0.18 V at tt and no room at
+1.3 V. It is now 48 um wide and 1 um long in weak inversion, as the bias's
+mirrors are, with 0.1 V of degeneration, and sits 0.45 V above ground.
+
+VCO swing over the base-collector limit
+---------------------------------------
+The first VCO fed both tank nodes with 13 uA in every band. The top band,
+whose tank resistance is highest, swung 0.44 to 0.50 V peak differential,
+and with each base on the other tank node Vbc peaks at the differential
+swing, so it reached 0.855 V after a vtune step against the 0.4 V limit.
+The band bits now also switch source legs, so that the bands with more
+capacitance get more current (11, 14, 17 and 20 units of about 1 uA a
+side), and every band settles at 0.28 to 0.34 V. The highest Vbc is now
+0.368 V at tt.
+
+VCO collapse on band changes
+----------------------------
+With the off switches' drains held at vcc through 50 kohm, each band change
+moved 1.2 to 2.4 pC through the band capacitors into the tank's common mode.
+The amplitude collapsed for about 100 ns on one change and overshot to
+0.47 V on another at fast_hot. A slower 200 kohm path moved the same charge.
+The drains now sit at ground in both states through 200 kohm, which also
+cut the off bands' loading from 20 to 5 uS. vtune ramps of 3.3 V/us disturbed
+the common mode the same way through the varactors' 6 to 7 pF a side, so
+the tuning testbench ramps vtune at about 0.7 V/us, and the loop filter must
+keep vtune within about 1 V/us.
+
+Phase noise reference drift
+---------------------------
+The first phase noise testbench took its undisturbed crossings from a line
+fitted to the kicked run's own crossings before the first kick, as the
+ideal-tank test does. On the VCO every kick then read nearly the same shift,
+because the oscillation's frequency still drifted by a few hundred ppm as
+its common mode settled. The testbench now runs an unkicked copy beside the
+kicked one and takes the crossings of that run as the reference.
+
+KLU on the LO decks
+-------------------
+The LO testbenches' decks with the extracted bias, the VCO, its buffer and
+the LO buffer stopped at their first time step under ``.option klu``
+("timestep too small" at the bias's rail), with or without a larger gmin,
+while the default solver ran them. KLU with ``pivrel=0.1`` also ran them,
+but no faster, because the extracted bias's devices and not the matrix set
+the time a step. The LO decks keep the default solver.

@@ -245,7 +245,9 @@ proc emelmeas::phase_noise_dbc {sources offset} {
             lassign [lindex $points $index+1] phase1 value1
             set integral [expr {$integral + 0.5 * ($phase1 - $phase0) * ($value0 + $value1)}]
         }
-        dict incr terms $name 0
+        if {![dict exists $terms $name]} {
+            dict set terms $name 0.0
+        }
         dict set terms $name [expr {[dict get $terms $name] + $integral / (2 * $pi)}]
     }
     set total 0.0

@@ -151,32 +151,28 @@ proc lo::runFrequencies {names} {
     }
 }
 
-# Search vtune for the target frequency by secant on short runs
+# Bracket the target in a band with two short runs
 # Band 1 holds 210.7 MHz near mid vtune at every corner by design, so the
-# search starts there with two runs side by side, and moves to the next band
-# only if the line through them reaches the target outside vtune's range.
-# Each further run is a secant step from its own operating point, until the
-# tank is within tolerance. step is the runs' largest time step, which must
-# equal that of the run the result is for, because the integration's own
-# phase error moves the frequency. Returns a dict of band, vtune, frequency
-# and runs, and logs every step.
-proc lo::tune {folder step {prescaler 1} {tolerance 3e3}} {
+# search starts there with two runs side by side at 30% and 70% of vtune's
+# range, and moves to the next band only if the line through them reaches
+# the target outside that range. step is the runs' largest time step, which
+# must equal that of the run the result is for, because the integration's
+# own phase error moves the frequency. Returns a dict of band, vtune (on the
+# line), the two points and the runs made, and logs each run.
+proc lo::bracket {folder step {prescaler 1}} {
     variable target
     variable runDir $folder
     variable length 0.5e-6
     set vdd $::env(SIGNOFF_VDD)
     set low 0.2
     set high [expr {$vdd - 0.2}]
-    set body "save v(tank_p) v(tank_n)\ntran 20p $length 0 $step\nwrdata @NAME@.dat v(tank_p) v(tank_n)"
     set runs 0
-
-    # Bracket the target in a band with two runs
     foreach band {1 2 0 3} {
         set names {}
         set levels [list [expr {$low + 0.3 * ($high - $low)}] [expr {$low + 0.7 * ($high - $low)}]]
         foreach vtune $levels side {a b} {
             set name tune_band${band}$side
-            bench::writeFile $name.sp [deck "EMEL VCO tuning search, band $band" $vtune $band [string map [list @NAME@ $name] $body] $prescaler]
+            bench::writeFile $name.sp [deck "EMEL VCO tuning search, band $band" $vtune $band [searchBody $name $step] $prescaler]
             lappend names $name
         }
         set frequencies [runFrequencies $names]
@@ -189,27 +185,38 @@ proc lo::tune {folder step {prescaler 1} {tolerance 3e3}} {
         lassign [lindex $points 0] vtune0 frequency0
         lassign [lindex $points 1] vtune1 frequency1
         if {$frequency1 == $frequency0} {
-            error "lo::tune: the frequency does not move with vtune in band $band"
+            error "lo::bracket: the frequency does not move with vtune in band $band"
         }
         set vtune [expr {$vtune1 + ($target - $frequency1) * ($vtune1 - $vtune0) / ($frequency1 - $frequency0)}]
         if {$vtune >= $low && $vtune <= $high} {
-            break
+            return [dict create band $band vtune $vtune points $points runs $runs]
         }
         puts [format "lo: band %d would need vtune at %.3f V" $band $vtune]
-        set vtune {}
     }
-    if {$vtune eq {}} {
-        error "lo::tune: no band reaches [expr {$target / 1e6}] MHz within vtune's range"
-    }
-    lassign [lindex $points 1] lastVtune lastFrequency
-    if {abs($frequency1 - $target) <= $tolerance} {
-        return [dict create band $band vtune $vtune1 frequency $frequency1 runs $runs]
-    }
+    error "lo::bracket: no band reaches [expr {$target / 1e6}] MHz within vtune's range"
+}
 
-    # Move vtune by secant steps
+# Analyses of one search run
+proc lo::searchBody {name step} {
+    variable length
+    return "save v(tank_p) v(tank_n)\ntran 20p $length 0 $step\nwrdata $name.dat v(tank_p) v(tank_n)"
+}
+
+# Search vtune for the target frequency by secant on short runs
+# From the bracket's line, each run is a secant step from its own operating
+# point, until the tank is within tolerance. Returns a dict of band, vtune,
+# frequency and runs.
+proc lo::tune {folder step {prescaler 1} {tolerance 3e3}} {
+    variable target
+    set vdd $::env(SIGNOFF_VDD)
+    set start [bracket $folder $step $prescaler]
+    set band [dict get $start band]
+    set vtune [dict get $start vtune]
+    set runs [dict get $start runs]
+    lassign [lindex [dict get $start points] 1] lastVtune lastFrequency
     while {1} {
         set name tune_step$runs
-        bench::writeFile $name.sp [deck "EMEL VCO tuning search, step $runs" $vtune $band [string map [list @NAME@ $name] $body] $prescaler]
+        bench::writeFile $name.sp [deck "EMEL VCO tuning search, step $runs" $vtune $band [searchBody $name $step] $prescaler]
         set frequency [lindex [runFrequencies [list $name]] 0]
         incr runs
         puts [format "lo: band %d at %.5f V runs at %.5f MHz" $band $vtune [expr {$frequency / 1e6}]]

@@ -89,7 +89,7 @@ foreach {band level end} $holds {
     lappend drifts [expr {100.0 * abs($second - $first) / $second}]
 
     set vcoCurrent [expr {1e6 * [average [dict get $data i(vivco)] $t0 $t1]}]
-    set bufferCurrent [expr {1e6 * [average [dict get $data i(vibuf)] $t0 $t1]}]
+    set bufferCurrent [expr {1e6 * ([average [dict get $data i(vibuf)] $t0 $t1] + [average [dict get $data i(vmbuf)] $t0 $t1])}]
     puts [format "band %d vtune %.3f V: %.3f MHz, tank %.4f V, buffer output %.4f V peak differential, VCO %.1f uA, buffer %.1f uA" \
         $band $tune [expr {[dict get $tone freq] / 1e6}] [dict get $tone amplitude] [dict get $loTone amplitude] $vcoCurrent $bufferCurrent]
     dict set ends $band $level [dict get $tone freq]
