@@ -36,3 +36,12 @@ xesdn vcc ifout gnd diodevss_2kv
 cif ifout load 220p
 rload load gnd 600
 .ends if_port
+
+* Prescaler driver
+* 100 mV peak differential from 3 kohm a side
+.subckt prescaler_driver outp outn gnd amplitude=0.05 frequency=280meg
+vdrivep emfp gnd dc 0 sin(0 {amplitude} {frequency})
+vdriven emfn gnd dc 0 sin(0 {-amplitude} {frequency})
+rdrivep emfp outp 3k
+rdriven emfn outn 3k
+.ends prescaler_driver

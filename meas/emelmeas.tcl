@@ -6,7 +6,8 @@ package provide emelmeas 1.0
 namespace eval emelmeas {
     namespace export read_wrdata dft_bin gain_db p1db settle_time worst \
         noise_figure_db read_noise noise_device loop_margin average moving_average read_figures \
-        tian_return_ratio cut_loop fit_cubic iip3_dbm cubic_iip3_amplitude sort_by_nets
+        tian_return_ratio cut_loop fit_cubic iip3_dbm cubic_iip3_amplitude sort_by_nets \
+        rising_edges cycle_counts ratio_errors levels_at
 
     # Decimal numbers only, as ngspice prints them
     # A leading zero is refused because Tcl reads 010 as octal.
@@ -991,4 +992,124 @@ proc emelmeas::sort_by_nets {netlist subckt sides shared} {
         error "sort_by_nets: [join [lsort -dictionary $still] {, }] reach no labelled net in $subckt"
     }
     return $result
+}
+
+# Rising edges with hysteresis
+
+# An edge is the interpolated time at which the waveform rises through level,
+# counted only once it has been at or below arm since the last edge, so that
+# ringing about the level makes no second edge.
+proc emelmeas::rising_edges {times values level arm} {
+    CheckSeries rising_edges $times $values
+    CheckNumbers rising_edges "level and arm" [list $level $arm]
+    if {$arm >= $level} {
+        error "rising_edges: arm $arm is not below level $level"
+    }
+    set edges {}
+    set armed 0
+    set previousTime [lindex $times 0]
+    set previousValue [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        if {$previousValue <= $arm} {
+            set armed 1
+        }
+        if {$armed && $previousValue < $level && $value >= $level} {
+            lappend edges [expr {$previousTime + ($time - $previousTime) * ($level - $previousValue) / ($value - $previousValue)}]
+            set armed 0
+        }
+        set previousTime $time
+        set previousValue $value
+    }
+    return $edges
+}
+
+# Input cycles in each output period
+
+# Each output edge is given a position in input cycles, the index of the last
+# input edge before it plus the fraction of that cycle, so that an output edge
+# that falls close to an input edge counts the same either side of it. Returns
+# one count a period, a real number near an integer. The input must cover
+# every output edge, and no input cycle may be more than 1.5 times as long or
+# short as the one before it, which a dropped or broken input would make.
+proc emelmeas::cycle_counts {edges cycles} {
+    foreach {name list} [list "output edges" $edges "input edges" $cycles] {
+        if {[llength $list] < 2} {
+            error "cycle_counts: [llength $list] $name, at least two are needed"
+        }
+        CheckNumbers cycle_counts $name $list
+        set previous [lindex $list 0]
+        foreach time [lrange $list 1 end] {
+            if {$time <= $previous} {
+                error "cycle_counts: $name not increasing at $time"
+            }
+            set previous $time
+        }
+    }
+
+    # Check that the input runs without a gap
+    set previousLength {}
+    foreach time0 [lrange $cycles 0 end-1] time1 [lrange $cycles 1 end] {
+        set length [expr {$time1 - $time0}]
+        if {$previousLength ne "" && ($length > 1.5 * $previousLength || $length < $previousLength / 1.5)} {
+            error [format "cycle_counts: the input cycle at %.6g s lasts %.3g s after one of %.3g s" $time0 $length $previousLength]
+        }
+        set previousLength $length
+    }
+    if {[lindex $edges 0] < [lindex $cycles 0] || [lindex $edges end] >= [lindex $cycles end]} {
+        error [format "cycle_counts: the output edges from %.6g to %.6g s are not inside the input's, %.6g to %.6g s" \
+            [lindex $edges 0] [lindex $edges end] [lindex $cycles 0] [lindex $cycles end]]
+    }
+
+    # Place each output edge among the input cycles
+    set positions {}
+    set index 0
+    foreach edge $edges {
+        while {[lindex $cycles $index+1] <= $edge} {
+            incr index
+        }
+        set time0 [lindex $cycles $index]
+        set time1 [lindex $cycles $index+1]
+        lappend positions [expr {$index + ($edge - $time0) / ($time1 - $time0)}]
+    }
+    return [lmap position0 [lrange $positions 0 end-1] position1 [lrange $positions 1 end] {
+        expr {$position1 - $position0}
+    }]
+}
+
+# Periods not divided as commanded
+
+# A period is wrong when its count lies more than a quarter cycle from the
+# ratio commanded for it, so an output edge that wanders counts as wrong too.
+proc emelmeas::ratio_errors {counts ratios} {
+    if {[llength $counts] != [llength $ratios]} {
+        error "ratio_errors: [llength $counts] counts but [llength $ratios] ratios"
+    }
+    if {![llength $counts]} {
+        error "ratio_errors: no periods"
+    }
+    CheckNumbers ratio_errors counts $counts
+    CheckNumbers ratio_errors ratios $ratios
+    set errors 0
+    foreach count $counts ratio $ratios {
+        if {abs($count - $ratio) > 0.25} {
+            incr errors
+        }
+    }
+    return $errors
+}
+
+# Logic levels of a waveform at given instants
+
+# Returns 1 where the interpolated value is above threshold, else 0.
+proc emelmeas::levels_at {times values instants threshold} {
+    CheckSeries levels_at $times $values
+    CheckNumbers levels_at "instants and threshold" [list {*}$instants $threshold]
+    set levels {}
+    foreach instant $instants {
+        if {$instant < [lindex $times 0] || $instant > [lindex $times end]} {
+            error "levels_at: $instant lies outside the data ([lindex $times 0] to [lindex $times end])"
+        }
+        lappend levels [expr {[Interpolate $times $values $instant] > $threshold}]
+    }
+    return $levels
 }
