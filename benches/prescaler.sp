@@ -1,6 +1,7 @@
 EMEL prescaler division ratio and supply current
-* CPU time of one run at tt: 45 s on one thread, both runs together, with the
-* prescaler on its schematic; each run logs its own
+* CPU time of one run at tt: 44 to 64 s on one thread of a machine shared with
+* other runs, both runs together, with the prescaler on its schematic; each run
+* logs its own
 
 .include $ROOT/circuits/emel_prescaler.sp
 .include $ROOT/benches/ports.sp

@@ -92,17 +92,22 @@ xsb rail gnd mbp mbn bp bn an ap ib emel_prescaler_latch lr=287u fingers=2
 * mc passes while fdiv is low and is held from fdiv's rise, so a change made
 * anywhere in one period sets the next. The stretched cycle, at QA = QB = 1,
 * lies wholly in the held half.
+* The latch is clocked from fdiv itself, because the output stage's delay into
+* 0.5 pF would otherwise close it several ns before the edge that the
+* synthesizer sees.
+xmpclock fdiv_n fdiv rail rail sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; small, two gates of load
+xmnclock fdiv_n fdiv gnd gnd sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * The input inverter keeps the pin off every junction, so mc may stay high with pd.
 xmpmc mc_n mc rail rail sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; small, mc moves once a period
 xmnmc mc_n mc gnd gnd sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmnpass mc_n drive2 mc_latch gnd sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u      ; least load on the clock
-xmppass mc_n drive1 mc_latch rail sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmnpass mc_n fdiv_n mc_latch gnd sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u      ; least load on the clock
+xmppass mc_n fdiv mc_latch rail sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmpheld mc_held mc_latch rail rail sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmnheld mc_held mc_latch gnd gnd sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmpheldn mc_held_n mc_held rail rail sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmnheldn mc_held_n mc_held gnd gnd sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmnkeep mc_held_n drive1 mc_latch gnd sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmpkeep mc_held_n drive2 mc_latch rail sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmnkeep mc_held_n fdiv mc_latch gnd sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmpkeep mc_held_n fdiv_n mc_latch rail sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * modulus_n is high unless mc, QA and QB are all high.
 xrmod rail modulus_n gnd rppd w=0.5u l=287u                                      ; 150 kohm, 0.3 V at 2 uA
 xqgm rail mc_held_n gate_emitter gnd npn13G2 Nx=1

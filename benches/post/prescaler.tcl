@@ -2,11 +2,29 @@
 
 source [file join [file dirname [info script]] common.tcl]
 
+# Keep the last of each group of rows that print the same time
+# Around an XSPICE event ngspice can take steps shorter than wrdata's eleven
+# digits resolve, which would read as times that do not increase.
+proc distinctTimes {data} {
+    set times [dict get $data time]
+    set keep {}
+    foreach time [lrange $times 0 end-1] next [lrange $times 1 end] index [lsearch -all $times *] {
+        if {$next != $time} {
+            lappend keep $index
+        }
+    }
+    lappend keep [expr {[llength $times] - 1}]
+    dict for {name values} $data {
+        dict set data $name [lmap index $keep {lindex $values $index}]
+    }
+    return $data
+}
+
 # Count every period of one run against the input cycles
 # Returns a dict of the run's period counts, commanded ratios, input frequency
 # and its highest mean supply current over one period.
 proc countRun {name} {
-    set data [bench::data $name.dat]
+    set data [distinctTimes [bench::data $name.dat]]
     set times [dict get $data time]
     set supply [lindex [dict get $data v(vdd)] end]
     if {$supply < 1.0} {
