@@ -178,6 +178,24 @@ test post-1.2 {a dropped count is an error in the figure} -setup {
     removeDirectory prescaler_dropped
 } -result {{errors = 1}}
 
+test post-1.3 {rows that print the same time, as around an XSPICE event, are read once} -setup {
+    set folder [makeDirectory prescaler_repeated]
+    set path [file join $folder high.dat]
+    writeRun $path 280e6 {16 16 17 17 16 17 16} {16 16 17 17 16 17 16}
+    set channel [open $path r]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    set channel [open $path w]
+    puts $channel [join [linsert $lines 2000 [lindex $lines 2000] [lindex $lines 2000]] \n]
+    close $channel
+    writeRun [file join $folder low.dat] 170e6 {16 16 17 17} {16 16 17 17}
+} -body {
+    set output [runPost $folder]
+    regexp -line -inline {^errors = .*$} $output
+} -cleanup {
+    removeDirectory prescaler_repeated
+} -result {{errors = 0}}
+
 test post-2.1 {an input that stops early fails the post} -setup {
     set folder [makeDirectory prescaler_cut]
     writeRun [file join $folder high.dat] 280e6 {16 16 17 17 16 17 16} {16 16 17 17 16 17 16} 200e-9
