@@ -50,3 +50,12 @@ xesdpn vcc tank_p gnd diodevss_2kv
 xesdnp vcc tank_n gnd diodevdd_2kv
 xesdnn vcc tank_n gnd diodevss_2kv
 .ends tank_port
+
+* Prescaler driver
+* 100 mV peak differential from 3 kohm a side
+.subckt prescaler_driver outp outn gnd amplitude=0.05 frequency=280meg
+vdrivep emfp gnd dc 0 sin(0 {amplitude} {frequency})
+vdriven emfn gnd dc 0 sin(0 {-amplitude} {frequency})
+rdrivep emfp outp 3k
+rdriven emfn outn 3k
+.ends prescaler_driver
