@@ -1190,6 +1190,7 @@ proc emelmeas::envelope {times values width step} {
         lappend amplitudes [expr {0.5 * ($high - $low)}]
     }
     return [list $centres $amplitudes]
+}
 
 # Rising edges with hysteresis
 
