@@ -47,36 +47,30 @@ if {[dict size $pair] != 2} {
     error "vco_pn: emel_vco has [dict size $pair] cross-coupled HBTs on the tank, not two"
 }
 
-# Run the VCO twice, once with the kicks into tank_p
+# Run the VCO without kicks, then with them into tank_p
 # The run without kicks is the reference, because the oscillation's
-# frequency still drifts by a few hundred ppm as its common mode settles.
-set kicks {}
-for {set kick 0} {$kick < $kickCount} {incr kick} {
-    lappend kicks [list [expr {$firstKick + ($kick * $kickSpacing + double($kick) / $kickCount) * $period}] 0]
-}
-set end [expr {[lindex $kicks end 0] + $kickSpacing * $period}]
-set pwl [emelmeas::isf_pwl $kicks $kickCharge $kickWidth]
+# frequency still drifts by a few hundred ppm as its common mode settles,
+# and its crossings place each kick at its phase.
+set end [expr {$firstKick + ($kickCount * $kickSpacing + 8) * $period}]
 set saves {v(tank_p) v(tank_n)}
 dict for {name nodes} $pair {
     lappend saves "@q.xvco.$name.qnpn13g2\[ic\]" "@q.xvco.$name.qnpn13g2\[ib\]"
 }
-foreach run {reference kicked} {
+proc runDeck {run extra} {
+    global saves end step vtune band
     set body "save $saves\ntran 20p $end 0 $step\nwrdata $run.dat $saves"
     set deck [lo::deck "EMEL VCO phase noise, $run run" $vtune $band $body 0]
-    if {$run eq "kicked"} {
-        set deck [string map [list "ikick tank_p tank_n" "ikp 0 tank_p pwl([join $pwl])\nikick tank_p tank_n"] $deck]
-    }
-    bench::writeFile $run.sp $deck
+    return [string map [list "ikick tank_p tank_n" "$extra\nikick tank_p tank_n"] $deck]
 }
+bench::writeFile reference.sp [runDeck reference ""]
+puts "vco_pn: reference run"
+bench::runDecks $runDir reference
+set data [emelmeas::read_wrdata reference.dat]
 
 # Hold the tank at its DC level for the noise of every other part
-# Each tank node is held by a source at its level in the kicked run, and
+# Each tank node is held by a source at its level in the reference run, and
 # the noise current that flows into the source is each part's density at
-# that node. The coil and the pair are counted from the kicked run instead.
-puts "vco_pn: reference and kicked runs"
-bench::runDecks $runDir reference kicked
-set data [emelmeas::read_wrdata reference.dat]
-set kickedData [emelmeas::read_wrdata kicked.dat]
+# that node. The coil and the pair are counted from the kicked runs instead.
 set times [dict get $data time]
 set difference [lmap p [dict get $data v(tank_p)] n [dict get $data v(tank_n)] {expr {$p - $n}}]
 set levels {}
@@ -93,11 +87,8 @@ foreach node {p n} {
     bench::writeFile held_$node.sp $deck
     lappend noiseRuns held_$node
 }
-bench::runDecks $runDir {*}$noiseRuns
 
-# Shift per coulomb at each phase, for kicks into tank_p
-# The kicks were planned on the target's period, so the phase at which each
-# landed is read from the reference run's crossings.
+# Place the kicks on the reference run's crossings, then run them
 proc tankCrossings {data from} {
     set times [dict get $data time]
     set difference [lmap p [dict get $data v(tank_p)] n [dict get $data v(tank_n)] {expr {$p - $n}}]
@@ -108,14 +99,16 @@ proc tankCrossings {data from} {
 }
 set fitStart [expr {$firstKick - 30 * $period}]
 set reference [tankCrossings $data $fitStart]
+set first [lsearch -real -sorted -increasing -bisect $reference $firstKick]
+set kicks [emelmeas::isf_kicks $reference [expr {max(0, $first)}] $kickCount $kickSpacing]
+bench::writeFile kicked.sp [runDeck kicked "ikp 0 tank_p pwl([join [emelmeas::isf_pwl $kicks $kickCharge $kickWidth]])"]
+puts "vco_pn: kicked run and the held tank's noise"
+bench::runDecks $runDir kicked {*}$noiseRuns
+set kickedData [emelmeas::read_wrdata kicked.dat]
+
+# Shift per coulomb at each phase, for kicks into tank_p
 set crossings [tankCrossings $kickedData $fitStart]
 set fitted [expr {([lindex $reference end] - [lindex $reference 0]) / ([llength $reference] - 1)}]
-set kicks [lmap kick $kicks {
-    set index [expr {max(0, [lsearch -real -sorted -increasing -bisect $reference [lindex $kick 0]])}]
-    set start [lindex $reference $index]
-    set local [expr {[lindex $reference $index+1] - $start}]
-    list [lindex $kick 0] [expr {2 * $pi * ([lindex $kick 0] - $start) / $local}]
-}]
 set shiftsP [emelmeas::isf_shifts $reference $crossings $kicks $kickCharge $settle]
 
 # Take tank_n's shifts half a cycle on, as the circuit is symmetric
