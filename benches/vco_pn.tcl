@@ -13,24 +13,25 @@ set step 50p
 set offset 100e3
 
 # Kick plan
-# Sixteen kicks of 5 fC, under 1% of the tank's charge, each 12 cycles after
+# Sixteen kicks of 5 fC, under 1% of the tank's charge, each 8 cycles after
 # the one before and 1/16 of a cycle later in phase, from 0.45 us, once the
-# oscillation has settled from its start pulse. 45 ns after a kick the
+# oscillation has settled from its start pulse. 30 ns after a kick the
 # amplitude has settled back.
 set kickCount 16
-set kickSpacing 12
+set kickSpacing 8
 set kickCharge 5e-15
 set kickWidth 20e-12
 set firstKick 0.45e-6
-set settle 45e-9
+set settle 30e-9
 
 # Set the VCO near 210.7 MHz
-# Two runs in band 1 at 30% and 70% of vtune's range, side by side, and a
-# line through them set vtune to within about 2 MHz, which is as near as the
-# phase noise needs; the kicked run reports where it ran. The prescaler is
-# stood in for by its input load, which the buffer keeps off the tank.
+# Two short runs in band 1 at 30% and 70% of vtune's range, side by side,
+# and a line through them set vtune to within about 2 MHz, which is as near
+# as the phase noise needs; the kicked run reports where it ran. The
+# prescaler is stood in for by its input load, which the buffer keeps off
+# the tank.
 puts "vco_pn: tuning"
-set tuning [lo::bracket $runDir 100p 0]
+set tuning [lo::bracket $runDir 100p 0 0.35e-6]
 set band [dict get $tuning band]
 set vtune [dict get $tuning vtune]
 set period [expr {1.0 / $lo::target}]

@@ -147,7 +147,7 @@ proc lo::runFrequencies {names} {
     variable length
     bench::runDecks $runDir {*}$names
     lmap name $names {
-        frequency [emelmeas::read_wrdata [file join $runDir $name.dat]] 0.3e-6 $length
+        frequency [emelmeas::read_wrdata [file join $runDir $name.dat]] [expr {$length - 0.2e-6}] $length
     }
 }
 
@@ -157,12 +157,13 @@ proc lo::runFrequencies {names} {
 # range, and moves to the next band only if the line through them reaches
 # the target outside that range. step is the runs' largest time step, which
 # must equal that of the run the result is for, because the integration's
-# own phase error moves the frequency. Returns a dict of band, vtune (on the
+# own phase error moves the frequency. Each run lasts duration and reads its
+# frequency over the last 0.2 us. Returns a dict of band, vtune (on the
 # line), the two points and the runs made, and logs each run.
-proc lo::bracket {folder step {prescaler 1}} {
+proc lo::bracket {folder step {prescaler 1} {duration 0.5e-6}} {
     variable target
     variable runDir $folder
-    variable length 0.5e-6
+    variable length $duration
     set vdd $::env(SIGNOFF_VDD)
     set low 0.2
     set high [expr {$vdd - 0.2}]
