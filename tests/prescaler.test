@@ -158,18 +158,18 @@ proc runPost {folder} {
 
 test post-1.1 {the post reads every period of both runs and prints the figures} -setup {
     set folder [makeDirectory prescaler_good]
-    writeRun [file join $folder high.dat] 280e6 {16 16 17 17 16 17 16} {16 16 17 17 16 17 16}
+    writeRun [file join $folder high.dat] 280e6 {16 16 17 16 17 17} {16 16 17 16 17 17}
     writeRun [file join $folder low.dat] 170e6 {16 16 17 17} {16 16 17 17}
 } -body {
     set output [runPost $folder]
     regexp -all -inline -line {^\S+ = .*$} $output
 } -cleanup {
     removeDirectory prescaler_good
-} -result {{errors = 0} {fin_low_mhz = 170} {fin_high_mhz = 280} {pre_idd_ua = 115}}
+} -result {{errors = 0} {f_low_mhz = 170} {f_high_mhz = 280} {pre_idd_ua = 115}}
 
 test post-1.2 {a dropped count is an error in the figure} -setup {
     set folder [makeDirectory prescaler_dropped]
-    writeRun [file join $folder high.dat] 280e6 {16 16 17 16 16 17 16} {16 16 17 17 16 17 16}
+    writeRun [file join $folder high.dat] 280e6 {16 16 17 16 16 17} {16 16 17 16 17 17}
     writeRun [file join $folder low.dat] 170e6 {16 16 17 17} {16 16 17 17}
 } -body {
     set output [runPost $folder]
@@ -181,7 +181,7 @@ test post-1.2 {a dropped count is an error in the figure} -setup {
 test post-1.3 {rows that print the same time, as around an XSPICE event, are read once} -setup {
     set folder [makeDirectory prescaler_repeated]
     set path [file join $folder high.dat]
-    writeRun $path 280e6 {16 16 17 17 16 17 16} {16 16 17 17 16 17 16}
+    writeRun $path 280e6 {16 16 17 16 17 17} {16 16 17 16 17 17}
     set channel [open $path r]
     set lines [split [string trimright [read $channel] \n] \n]
     close $channel
@@ -198,13 +198,13 @@ test post-1.3 {rows that print the same time, as around an XSPICE event, are rea
 
 test post-2.1 {an input that stops early fails the post} -setup {
     set folder [makeDirectory prescaler_cut]
-    writeRun [file join $folder high.dat] 280e6 {16 16 17 17 16 17 16} {16 16 17 17 16 17 16} 200e-9
+    writeRun [file join $folder high.dat] 280e6 {16 16 17 16 17 17} {16 16 17 16 17 17} 200e-9
     writeRun [file join $folder low.dat] 170e6 {16 16 17 17} {16 16 17 17}
 } -body {
     runPost $folder
 } -cleanup {
     removeDirectory prescaler_cut
-} -returnCodes error -match glob -result {*high: the input stops at *}
+} -returnCodes error -match glob -result {*high: the tank stops at *}
 
 test post-2.2 {a run that never toggles mc fails the post} -setup {
     set folder [makeDirectory prescaler_static]
@@ -214,11 +214,21 @@ test post-2.2 {a run that never toggles mc fails the post} -setup {
     runPost $folder
 } -cleanup {
     removeDirectory prescaler_static
-} -returnCodes error -match glob -result {*toggles the ratio over 2 periods, at least 4 are needed*}
+} -returnCodes error -match glob -result {*alternates the ratio over 2 periods, at least 4 are needed*}
 
-test post-2.3 {a missing run fails the post} -setup {
+test post-2.3 {a high run no faster than the low run fails the post} -setup {
+    set folder [makeDirectory prescaler_band]
+    writeRun [file join $folder high.dat] 170e6 {16 16 17 16 17 17} {16 16 17 16 17 17}
+    writeRun [file join $folder low.dat] 170e6 {16 16 17 17} {16 16 17 17}
+} -body {
+    runPost $folder
+} -cleanup {
+    removeDirectory prescaler_band
+} -returnCodes error -match glob -result {*is not 10% above the low run's*}
+
+test post-2.4 {a missing run fails the post} -setup {
     set folder [makeDirectory prescaler_missing]
-    writeRun [file join $folder high.dat] 280e6 {16 16 17 17 16 17 16} {16 16 17 17 16 17 16}
+    writeRun [file join $folder high.dat] 280e6 {16 16 17 16 17 17} {16 16 17 16 17 17}
 } -body {
     runPost $folder
 } -cleanup {

@@ -20,9 +20,9 @@ proc distinctTimes {data} {
     return $data
 }
 
-# Count every period of one run against the input cycles
-# Returns a dict of the run's period counts, commanded ratios, input frequency
-# and its highest mean supply current over one period.
+# Count every period of one run against the tank's cycles
+# Returns a dict of the run's period counts, commanded ratios, tank frequency
+# and the prescaler's highest mean current over one period.
 proc countRun {name} {
     set data [distinctTimes [bench::data $name.dat]]
     set times [dict get $data time]
@@ -47,27 +47,27 @@ proc countRun {name} {
         error "prescaler: $name has [llength $edges] fdiv edges after the start-up"
     }
 
-    # Take the input cycles, armed at half the input's peak
+    # Take the tank's cycles, armed at half its peak
     set input [dict get $data vin]
     set peak [::tcl::mathfunc::max {*}[lmap value $input {expr {abs($value)}}]]
     if {$peak < 1e-3} {
-        error "prescaler: $name has an input of $peak V peak"
+        error "prescaler: $name has a tank swing of $peak V peak"
     }
     set cycles [emelmeas::rising_edges $times $input 0.0 [expr {-0.5 * $peak}]]
     if {[llength $cycles] < 2} {
-        error "prescaler: $name has [llength $cycles] input cycles"
+        error "prescaler: $name has [llength $cycles] tank cycles"
     }
 
-    # Check that the input runs to the end
+    # Check that the tank runs to the end
     set lastCycle [expr {[lindex $cycles end] - [lindex $cycles end-1]}]
     if {[lindex $times end] - [lindex $cycles end] > 2 * $lastCycle} {
-        error [format "prescaler: %s: the input stops at %.1f ns, before the run's end" $name [expr {1e9 * [lindex $cycles end]}]]
+        error [format "prescaler: %s: the tank stops at %.1f ns, before the run's end" $name [expr {1e9 * [lindex $cycles end]}]]
     }
 
-    # Drop an fdiv edge in the input's last, unfinished cycle at the run's end
+    # Drop an fdiv edge in the tank's last, unfinished cycle at the run's end
     set edges [lmap edge $edges {expr {$edge < [lindex $cycles end] ? $edge : [continue]}}]
     if {[llength $edges] < 2} {
-        error "prescaler: $name has [llength $edges] fdiv edges within the input's cycles"
+        error "prescaler: $name has [llength $edges] fdiv edges within the tank's cycles"
     }
     set counts [emelmeas::cycle_counts $edges $cycles]
 
@@ -112,7 +112,7 @@ proc alternation {ratios} {
 
 set errors 0
 set currents {}
-foreach name {high low} {
+foreach name {low high} {
     set run [countRun $name]
     dict set runs $name $run
     checkCases $name [dict get $run ratios]
@@ -122,13 +122,22 @@ foreach name {high low} {
     lappend currents [dict get $run current]
 }
 
-# The swallow case toggles mc every period of the high run.
+# Check that the high run switches the ratio on consecutive edges
 set toggled [alternation [dict get $runs high ratios]]
 if {$toggled < 4} {
-    error "prescaler: the high run toggles the ratio over $toggled periods, at least 4 are needed"
+    error "prescaler: the high run alternates the ratio over $toggled periods, at least 4 are needed"
+}
+
+# Check that the band bits and vtune moved the tank
+# The two settings lie about 55% apart, so a tank less than 10% faster in the
+# high run means that the band or vtune did not reach the VCO.
+set low [dict get $runs low frequency]
+set high [dict get $runs high frequency]
+if {$high < 1.1 * $low} {
+    error [format "prescaler: the high run's tank at %.2f MHz is not 10%% above the low run's at %.2f MHz" [expr {1e-6 * $high}] [expr {1e-6 * $low}]]
 }
 
 bench::figure errors $errors
-bench::figure fin_low_mhz [expr {1e-6 * [dict get $runs low frequency]}]
-bench::figure fin_high_mhz [expr {1e-6 * [dict get $runs high frequency]}]
+bench::figure f_low_mhz [expr {1e-6 * $low}]
+bench::figure f_high_mhz [expr {1e-6 * $high}]
 bench::figure pre_idd_ua [expr {1e6 * [::tcl::mathfunc::max {*}$currents]}]
