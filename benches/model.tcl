@@ -171,7 +171,7 @@ foreach amplitude $lnaAmps start $lnaStarts {
     lappend lnaPwl [expr {$start + $lnaWindow}] $amplitude
 }
 bench::writeFile lna_tran.sp [transistorDeck "EMEL model fit, LNA compression" "
-.option klu gmin=1e-10
+.option klu
 vsup vdd 0 {vdd}
 vamp amp 0 pwl($lnaPwl)
 bemf emf 0 v = v(amp)*sin(2*pi*200e6*time)
@@ -205,7 +205,7 @@ foreach current $mixerCurrents start $mixerStarts length $mixerWindows {
     lappend mixerPwl [expr {$start + $length}] $current
 }
 bench::writeFile mixer_tran.sp [transistorDeck "EMEL model fit, mixer and LO buffer" "
-.option klu gmin=1e-10
+.option klu
 vsup vdd 0 {vdd}
 rsrc src 0 50
 xrf src rfin vdd 0 rf_port

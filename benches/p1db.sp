@@ -3,10 +3,10 @@ EMEL input 1 dB compression
 * measured with the first window at 1 us, before the run was cut by an eighth
 
 * KLU solves the extracted netlists' larger matrices about a third faster.
-* Its gmin stepping failed at some mismatch samples at slow process, 70 C and
-* 1.3 V where the default solver's passed, so gmin is raised to 10 Gohm, which
-* lets it finish there and moves the gain by under 0.01 dB.
-.option klu gmin=1e-10
+* benches/chain.tcl runs the deck once more without it if the operating
+* point fails, as it does in some mismatch samples at slow process, 70 C
+* and 1.3 V.
+.option klu
 
 .include $ROOT/circuits/emel_top.sp
 .include $ROOT/benches/ports.sp

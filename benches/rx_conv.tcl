@@ -17,7 +17,7 @@ set vdd $::env(SIGNOFF_VDD)
 # own phase error moves the frequency by about 0.5% at that step, and the
 # window must hold whole LO cycles.
 puts "rx_conv: tuning"
-set tuning [lo::tune $runDir 100p]
+set tuning [lo::tune $runDir 100p 1 5e3]
 set band [dict get $tuning band]
 set vtune [dict get $tuning vtune]
 set band1 [expr {($band >> 1) & 1 ? $vdd : 0}]
@@ -25,7 +25,8 @@ set band0 [expr {$band & 1 ? $vdd : 0}]
 
 # Run the receiver with the RF at -60 dBm
 # A 2 ns pulse across the tank at 1 ns starts the VCO, which has settled
-# before the window opens at 0.53 us.
+# before the window opens at 0.53 us. The prescaler's pin rises in 5 ns
+# after the operating point, which fails with it powered (see lo::deck).
 set fix [lo::varactorFix $cells xrx.xvco]
 bench::writeFile receiver.sp [string map [list @HEADER@ $header @CELLS@ $cells @RX@ $receiver \
     @PORTS@ $ports @VTUNE@ $vtune @BAND1@ $band1 @BAND0@ $band0 @FIX@ $fix] {EMEL receiver conversion gain
@@ -33,7 +34,7 @@ bench::writeFile receiver.sp [string map [list @HEADER@ $header @CELLS@ $cells @
 @CELLS@
 @RX@
 @PORTS@
-.option klu gmin=1e-10
+.option klu
 
 vsup vdd 0 {vdd}
 vilna vdd vcc_lna 0
@@ -41,7 +42,8 @@ vimix vdd vcc_mix 0
 vilo vdd vcc_lo 0
 vibias vdd vcc_bias 0
 vivco vdd vcc_vco 0
-vipre vdd vcc_pre 0
+vipre vpre vcc_pre 0
+vpresrc vpre 0 pwl(0 0 1n 0 6n {vdd})
 
 vemf emf 0 dc 0 sin(0 0.63246m 200meg)
 rsrc emf src 50

@@ -1,5 +1,5 @@
 # VCO phase noise by impulse sensitivity
-# CPU time of one run at tt: logged at its end
+# CPU time of one run at tt: 200 s beside other runs (load near 10); each run logs its own
 
 source [file join [file dirname [info script]] post common.tcl]
 source [file join [file dirname [info script]] post lo.tcl]
@@ -9,7 +9,10 @@ cd $runDir
 set cells [bench::readFile $::env(SIGNOFF_NETLIST)]
 set pi [expr {acos(-1)}]
 set kT [expr {$lo::boltzmann * ($::env(SIGNOFF_TEMP) + 273.15)}]
-set step 50p
+
+# The runs take 100 ps steps: at 50 ps the estimate came out 1.9 dB lower
+# at tt, and its shares moved by up to 10 points, for twice the CPU time.
+set step 100p
 set offset 100e3
 
 # Kick plan

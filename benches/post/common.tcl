@@ -168,7 +168,7 @@ proc bench::commandSetup {args} {
         }
     }
     set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
-    set init "set num_threads=1\nset ng_nomodcheck\n"
+    set init "set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
     foreach model {psp103.osdi psp103_nqs.osdi r3_cmc.osdi mosvar.osdi} {
         append init "osdi [file join $osdi $model]\n"
     }
@@ -184,10 +184,53 @@ proc bench::commandSetup {args} {
 
 # Run decks side by side in the run folder and wait for every one
 # Each deck is NAME.sp with its log in NAME.log; a failed run or an
-# ngspice error line fails the bench.
+# ngspice error line fails the bench. A deck under KLU whose operating
+# point fails is run once more with the default solver, because KLU's
+# gmin stepping fails in some mismatch samples where the default
+# solver's passes; its first log is kept as NAME.klu.log.
 proc bench::runDecks {runDir args} {
-    set pipes {}
+    set failed [StartDecks $runDir $args]
+    set retry {}
     foreach name $args {
+        if {$name ni $failed} {
+            continue
+        }
+        set deck [file join $runDir $name.sp]
+        set log [readFile [file join $runDir $name.log]]
+        set text [readFile $deck]
+        if {![regexp {(?i)operating point could not be simulated|transient op failed|timestep too small} $log]
+            || ![regexp -line {^\.option klu\M.*$} $text]} {
+            continue
+        }
+        puts "bench: $name failed its operating point under KLU; running it again with the default solver"
+        file rename -force [file join $runDir $name.log] [file join $runDir $name.klu.log]
+        writeFile $deck [regsub -line {^\.option klu\M} $text ".option"]
+        lappend retry $name
+    }
+    if {[llength $retry]} {
+        set kept {}
+        foreach name $failed {
+            if {$name ni $retry} {
+                lappend kept $name
+            }
+        }
+        set failed [concat $kept [StartDecks $runDir $retry]]
+    }
+    if {[llength $failed]} {
+        set reasons {}
+        foreach name $failed {
+            set log [readFile [file join $runDir $name.log]]
+            set errors [regexp -all -inline -line {^.*(?:[Ee]rror|interrupted).*$} $log]
+            lappend reasons "$name ([expr {[llength $errors] ? [lindex $errors 0] : {exited abnormally}}])"
+        }
+        error "ngspice failed: [join $reasons {, }]"
+    }
+}
+
+# Start decks side by side, wait for them and return those that failed
+proc bench::StartDecks {runDir names} {
+    set pipes {}
+    foreach name $names {
         puts "running $name"
         flush stdout
         set deck [file join $runDir $name.sp]
@@ -196,20 +239,16 @@ proc bench::runDecks {runDir args} {
     }
     set failed {}
     foreach {name pipe} $pipes {
-        if {[catch {close $pipe} message]} {
-            lappend failed "$name ($message)"
+        if {[catch {close $pipe}]} {
+            lappend failed $name
+            continue
         }
-    }
-    foreach name $args {
         set log [readFile [file join $runDir $name.log]]
-        set errors [regexp -all -inline -line {^.*(?:[Ee]rror|interrupted).*$} $log]
-        if {[llength $errors]} {
-            lappend failed "$name ([lindex $errors 0])"
+        if {[regexp -line {^.*(?:[Ee]rror|interrupted).*$} $log]} {
+            lappend failed $name
         }
     }
-    if {[llength $failed]} {
-        error "ngspice failed: [join $failed {, }]"
-    }
+    return $failed
 }
 
 # Return the highest Vce and reverse Veb of every HBT group over the given

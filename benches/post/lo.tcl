@@ -71,7 +71,10 @@ proc lo::varactorFix {netlist path} {
 # A 2 ns differential pulse of 0.3 pC across the tank starts the oscillator
 # near its full swing; the benches that watch the start use noise instead.
 # body holds the analyses, and the band and vtune are numbers. With
-# prescaler 0 the prescaler's inputs are stood in for by 100 fF a side. The
+# prescaler 0 the prescaler's inputs are stood in for by 100 fF a side.
+# Otherwise the prescaler's pin rises in 5 ns after the operating point,
+# because every operating point method fails with the prescaler powered and
+# fed from ipre (a NaN in the HBTs' self-heating). The
 # default solver is kept, because KLU stopped this deck at its first time
 # step and runs it no faster.
 proc lo::deck {title vtune band body {prescaler 1}} {
@@ -82,12 +85,14 @@ proc lo::deck {title vtune band body {prescaler 1}} {
     set band1 [expr {($band >> 1) & 1 ? $vdd : 0}]
     set band0 [expr {$band & 1 ? $vdd : 0}]
     set fix [varactorFix $cells xvco]
+    set supply "{vdd}"
     if {$prescaler} {
+        set supply "pwl(0 0 1n 0 6n {vdd})"
         set load "xpre vcc_pre 0 buf_p buf_n mc fdiv ipre pd emel_prescaler\ncfdiv fdiv 0 0.5p"
     } else {
         set load "cprep buf_p 0 100f\ncpren buf_n 0 100f\nxdpre ipre ipre 0 0 sg13_hv_nmos w=40u l=1u ng=4 as=10.8e-12 ad=10.8e-12 ps=46.8u pd=46.8u"
     }
-    return [string map [list @TITLE@ $title @LOAD@ $load @HEADER@ $header @CELLS@ $cells @PORTS@ $ports \
+    return [string map [list @TITLE@ $title @PRESUPPLY@ $supply @LOAD@ $load @HEADER@ $header @CELLS@ $cells @PORTS@ $ports \
         @VTUNE@ $vtune @BAND1@ $band1 @BAND0@ $band0 @FIX@ $fix @BODY@ $body] {@TITLE@
 @HEADER@
 @CELLS@
@@ -95,7 +100,8 @@ proc lo::deck {title vtune band body {prescaler 1}} {
 vsup vdd 0 {vdd}
 vibias vdd vcc_bias 0
 vivco vdd vcc_vco 0
-vipre vdd vcc_pre 0
+vipre vpre vcc_pre 0
+vpresrc vpre 0 @PRESUPPLY@
 vilo vdd vcc_lo 0
 vpd pd 0 0
 vmc mc 0 0
