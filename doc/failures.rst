@@ -663,3 +663,28 @@ the LO buffer stopped at their first time step under ``.option klu``
 while the default solver ran them. KLU with ``pivrel=0.1`` also ran them,
 but no faster, because the extracted bias's devices and not the matrix set
 the time a step. The LO decks keep the default solver.
+
+Model load order under KLU
+--------------------------
+The receiver's conversion deck stopped at its first time step under KLU
+("timestep too small" at vtune) when a command bench built it, and ran when
+the same deck was run by hand. The two runs differed only in the order in
+which the spiceinit loaded the kit's compiled models, which sets the order
+of the devices and so of the matrix that KLU pivots. Command benches now
+load them in the sign-off tool's order (mosvar, psp103, psp103_nqs,
+r3_cmc) and print ten digits as its decks do. A chain deck whose operating
+point still fails under KLU is run once more with the default solver by
+bench::runDecks.
+
+Prescaler operating point
+-------------------------
+With the prescaler powered and fed from the bias's ipre, every operating
+point method failed: a NaN in the HBTs' self-heating, then gmin and source
+stepping, then the transient operating point ("timestep too small" at one
+of the bias's stable-core HBTs). It converged with the prescaler unpowered
+or fed from an ideal 10 uA, and failed with only the bias and the
+prescaler. 10 Mohm leaks on every emitter and tail node and the HBTs'
+self-heating switched off did not help, and no node lacks a DC path. The
+cause was not found. Every deck that holds the prescaler ramps its supply
+pin from 1 to 6 ns after the operating point, and the prescaler testbench
+counts from 30 ns, after the false fdiv pulse that the ramp makes.

@@ -160,7 +160,10 @@ proc bench::writeFile {path text} {
 }
 
 # Check a command bench's settings and write its spiceinit
-# The kit's compiled models come first, then any of the project's own.
+# The kit's compiled models come first, in the order of the sign-off tool's
+# own decks, then any of the project's own. The order sets the devices' and
+# so the matrix's order, and under KLU the receiver's deck stopped at its
+# first time step in another.
 proc bench::commandSetup {args} {
     foreach variable {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR PDK_ROOT} {
         if {![info exists ::env($variable)]} {
@@ -168,8 +171,8 @@ proc bench::commandSetup {args} {
         }
     }
     set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
-    set init "set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
-    foreach model {psp103.osdi psp103_nqs.osdi r3_cmc.osdi mosvar.osdi} {
+    set init "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+    foreach model {mosvar.osdi psp103.osdi psp103_nqs.osdi r3_cmc.osdi} {
         append init "osdi [file join $osdi $model]\n"
     }
     foreach model $args {
