@@ -1,6 +1,9 @@
 EMEL VCO tuning, amplitude and current over the four bands
-* CPU time of one run at tt: 116 s on one thread beside other runs (load near 8),
-* not yet timed on an idle machine; each run logs its own
+* CPU time of one run at tt: 516 s on one thread beside other runs (load 8 to
+* 11), where the 5.6 us schedule took 793 s; each run logs its own
+
+* KLU solves the extracted bias's matrix about a quarter faster here.
+.option klu
 
 .include $ROOT/circuits/emel_bias.sp
 .include $ROOT/circuits/emel_vco.sp
@@ -25,16 +28,18 @@ xdpre ipre ipre 0 0 sg13_hv_nmos w=40u l=1u ng=4 as=10.8e-12 ad=10.8e-12 ps=46.8
 
 * Band bits and vtune at loop speed
 * The oscillator starts in band 00 with vtune high, at the top of the top
-* band. Each band is held at vtune high, vtune then falls in band 01 at about
-* 0.7 V/us, where the tuning gain is read at 210.7 MHz, and each band is held
-* again at vtune low. The band bits change in 50 ns ramps, each followed by a
-* 0.45 us hold. The post script reads the same schedule and checks the levels.
+* band, and is held 0.55 us. Bands 10, 11 and 01 follow at vtune high, then
+* vtune falls in band 01 over 1.3 us (0.7 to 0.85 V/us), where the tuning
+* gain is read at 210.7 MHz, and bands 01, 00, 10 and 11 are held at vtune
+* low. Each band change is a 50 ns ramp of one bit followed by 0.3 us, by
+* which the frequency has settled within 0.05% and the amplitude within 2%.
+* The post script reads the same schedule and checks the levels.
 .param high = {vdd - 0.2}
-vb0src b0src 0 pwl(0 0 0.6u 0 0.65u {vdd} 1.1u {vdd} 1.15u 0 1.6u 0 1.65u {vdd} 4.1u {vdd} 4.15u 0 5.1u 0 5.15u {vdd})
-vb1src b1src 0 pwl(0 0 1.1u 0 1.15u {vdd} 2.1u {vdd} 2.15u 0 4.6u 0 4.65u {vdd})
+vb0src b0src 0 pwl(0 0 0.9u 0 0.95u {vdd} 3.2u {vdd} 3.25u 0 3.9u 0 3.95u {vdd})
+vb1src b1src 0 pwl(0 0 0.55u 0 0.6u {vdd} 1.25u {vdd} 1.3u 0 3.55u 0 3.6u {vdd})
 rb0 b0src band0 1k
 rb1 b1src band1 1k
-vtsrc vtsrc 0 pwl(0 {high} 2.3u {high} 3.8u 0.2)
+vtsrc vtsrc 0 pwl(0 {high} 1.6u {high} 2.9u 0.2)
 
 * Loop filter's output
 * 2 kohm and 20 pF stand in for the filter's last pole.
@@ -79,8 +84,15 @@ alter @d.xvco.xv11.dsubw[temp] = 27
 
 save v(tank_p) v(tank_n) v(vtune) v(band0) v(band1) v(lo_p) v(lo_n) v(xbuf.base_p) v(xbuf.base_n) v(xbuf.pair_emitter) v(lo_out_p) v(lo_out_n) v(xlobuf.base_p) v(xlobuf.base_n) v(xlobuf.pair_emitter) i(vivco) i(vibuf) i(vmbuf)
 
-* 50 ps steps at most keep the frequency within about 0.3% at 265 MHz.
-tran 0.1n 5.6u 0 50p
+* Steps of 50 ps at most
+* Against 25 ps steps they read 262 MHz 0.2% low (0.27% against the limit of
+* shrinking steps) and its amplitude 1.6% low. The frequency error shrinks
+* with the frequency squared, to about 0.12% at 175 MHz, and the post script
+* raises f_low by 0.2% for it. Larger steps are not safe here, because the
+* noise source's breakpoint each 1 ns restarts the integration at first
+* order: 70 ps steps read 262 MHz 0.45% low and 100 ps steps 0.2% or 0.9%
+* low, and its amplitude 1% or 10% low, depending on the solver.
+tran 0.1n 4.25u 0 50p
 wrdata vco_tune.dat v(tank_p) v(tank_n) v(vtune) v(band0) v(band1) v(lo_p) v(lo_n) v(xbuf.base_p) v(xbuf.base_n) v(xbuf.pair_emitter) v(lo_out_p) v(lo_out_n) v(xlobuf.base_p) v(xlobuf.base_n) v(xlobuf.pair_emitter) i(vivco) i(vibuf) i(vmbuf)
 
 * Log the run's CPU time

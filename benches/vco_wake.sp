@@ -1,7 +1,11 @@
 EMEL VCO wake from power-down
-* CPU time of one run at tt: 51.7 s on one thread beside other runs (load near 8),
-* not yet timed on an idle machine; each run logs its own
+* CPU time of one run at tt: 114 s on one thread beside other runs (load near
+* 8); each run logs its own
 
+* KLU solves the extracted bias's matrix about a quarter faster here.
+.option klu
+
+.include $ROOT/circuits/emel_bias.sp
 .include $ROOT/circuits/emel_vco.sp
 .include $ROOT/circuits/emel_vcobuf.sp
 .include $ROOT/circuits/emel_lobuf.sp
@@ -12,18 +16,18 @@ vsup vdd 0 {vdd}
 vivco vdd vcc_vco 0
 vibuf vdd vcc_buf 0
 vilo vdd vcc_lo 0
+vibias vdd vcc_bias 0
 
-* Power-down, falling at 0.2 us in 50 ns
-vpdsrc pdsrc 0 pwl(0 {vdd} 0.2u {vdd} 0.25u 0)
+* Power-down, falling at 50 ns in 5 ns
+* The tank's noise has built up to its thermal level by then.
+vpdsrc pdsrc 0 pwl(0 {vdd} 50n {vdd} 55n 0)
 rpd pdsrc pd 1k
 
-* References until the bias has ivco and ibuf
-* Bench sources stand in for emel_bias and follow pd, as the bias's outputs
-* do when it is already awake. ivco sinks out of the VCO's diode and ibuf is
-* fed from the buffer's own pin.
-iivco ib_vco 0 pwl(0 0 0.2u 0 0.25u 4u)
-iibuf vcc_buf ib_buf pwl(0 0 0.2u 0 0.25u 4u)
-iilo vcc_lo ib_lo 6u
+* Bias, asleep until pd falls
+* The front end's references are tied off and ipre feeds a stand-in for the
+* prescaler's diode.
+xbias vcc_bias 0 vcc_bias vcc_bias 0 0 ib_lo pd ib_vco ib_buf ipre emel_bias
+xdpre ipre ipre 0 0 sg13_hv_nmos w=40u l=1u ng=4 as=10.8e-12 ad=10.8e-12 ps=46.8u pd=46.8u
 
 * Band 00 with vtune at 0.2 V
 * The top band at its low end has the least loop gain of the four.
@@ -70,8 +74,11 @@ alter @d.xvco.xv11.dsubw[temp] = 27
 
 save v(tank_p) v(tank_n) v(pd) v(lo_p) v(lo_n) v(xbuf.base_p) v(xbuf.base_n) v(xbuf.pair_emitter)
 
-* 50 ps steps at most, as in vco_tune
-tran 0.1n 2.4u 0 50p
+* Run through the bias's wake and the oscillator's growth
+* Steps of 100 ps at most read the wake 20 ns later than 50 ps steps and the
+* amplitude 4% lower. Steps of 200 ps read the same wake but lose a fifth of
+* the amplitude.
+tran 0.1n 1.7u 0 100p
 wrdata vco_wake.dat v(tank_p) v(tank_n) v(pd) v(lo_p) v(lo_n) v(xbuf.base_p) v(xbuf.base_n) v(xbuf.pair_emitter)
 
 * Log the run's CPU time

@@ -13,21 +13,25 @@ set vdd $::env(SIGNOFF_VDD)
 # Each: band (band1 band0 as a number), vtune level, end of the hold in us.
 # A hold is read over its last 0.1 us.
 set holds {
-    0 high 0.6
-    1 high 1.1
-    2 high 1.6
-    3 high 2.1
-    1 low  4.1
-    0 low  4.6
-    2 low  5.1
-    3 low  5.6
+    0 high 0.55
+    2 high 0.9
+    3 high 1.25
+    1 high 1.6
+    1 low  3.2
+    0 low  3.55
+    2 low  3.9
+    3 low  4.25
 }
 set window 0.1e-6
+
+# The deck's 50 ps steps read the frequency low by at most this fraction,
+# which is added to the lowest frequency to keep it on the safe side
+set stepError 0.002
 set levels [dict create low 0.2 high [expr {$vdd - 0.2}]]
 
 # The band 01 ramp, read in short windows for the tuning gain
-set rampStart 2.34e-6
-set rampEnd 3.82e-6
+set rampStart 1.64e-6
+set rampEnd 2.92e-6
 set rampWindow 0.04e-6
 
 # Cut a series down to a window, a sample either side, so that each window
@@ -105,7 +109,7 @@ foreach band [lsort -integer [dict keys $ends]] {
     lappend bands [list [dict get $ends $band low] [dict get $ends $band high]]
 }
 set cover [emelmeas::band_cover $bands]
-bench::figure f_low_mhz [expr {[dict get $cover low] / 1e6}]
+bench::figure f_low_mhz [expr {(1 + $stepError) * [dict get $cover low] / 1e6}]
 bench::figure f_high_mhz [expr {[dict get $cover high] / 1e6}]
 bench::figure overlap_pct [dict get $cover overlap_pct]
 

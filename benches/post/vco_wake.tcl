@@ -39,7 +39,13 @@ if {$settled < 0.05} {
 }
 
 # Report the wake
+# A wake that ends inside the last 0.3 us may still be growing into the
+# window that sets the settled value, so the run is too short to judge it.
 set wake [emelmeas::settle_time $centres $amplitudes $settled 0.1 $fall]
+if {$fall + $wake > $end - 0.3e-6} {
+    error [format "the tank settles at %.3f us, too close to the run's end at %.3f us" \
+        [expr {($fall + $wake) * 1e6}] [expr {$end * 1e6}]]
+}
 bench::figure wake_us [expr {$wake * 1e6}]
 bench::figure amp_v $settled
 
