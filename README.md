@@ -1,13 +1,17 @@
 # EMEL
 
-EMEL is a 200 MHz receive front end IP on IHP SG13G2 for the body-worn link between two hearing-aid ear-pieces and a belt unit (174 to 223 MHz). It draws about 1.1 mA from a 1.3 to 1.5 V cell and works from -20 to 70 C. A two-stage shunt-feedback npn13G2 LNA amplifies the antenna signal, and a current-folded single-balanced mixer converts it to a 10.7 MHz IF. The LNA's 500 ohm input resistance is set by a Miller feedback resistor around its first stage rather than by a shunt resistor, so the match adds little noise. A bench L-match with a Q 50 coil steps the 50 ohm port up to it. The LO comes from outside, and image rejection belongs to an off-chip preselector. A power-down input turns every block off for a duty-cycled link, and the bias restarts by itself when it is released.
+EMEL is a 200 MHz receiver IP on IHP SG13G2 for the body-worn link between two hearing-aid ear-pieces and a belt unit (174 to 223 MHz). It runs from a 1.3 to 1.5 V cell from -20 to 70 C. A two-stage shunt-feedback npn13G2 LNA amplifies the antenna signal, and a current-folded single-balanced mixer converts it to a 10.7 MHz IF. The LNA's 500 ohm input resistance is set by a Miller feedback resistor around its first stage rather than by a shunt resistor, so the match adds little noise. A bench L-match with a Q 50 coil steps the 50 ohm port up to it. The receiver emel_rx makes its own LO: an LC VCO on an off-chip 220 nH coil, with on-chip varactors and a two-bit band switch, a buffer that feeds the mixer's LO buffer, and a 16/17 prescaler whose output clocks a synthesizer's counters. The front end emel_top is the same chain with the LO brought in from outside; it is what the specification's rows judge. Image rejection belongs to an off-chip preselector. A power-down input turns every block off for a duty-cycled link, and the bias restarts by itself when it is released.
 
 ```
- bench                          emel_top                                           bench
+ bench                          emel_rx                                            bench
  50 ohm --C_dc--L(Q 50)--+--rfin--> emel_lna --lnaout--> emel_mixer --ifout--C_if-- 600 ohm
                        C_sh                                  ^  ^
- LO 210.7 MHz, 50 ohm a side ---lop/lon--> emel_lobuf --lo_p/lo_n
+ coil 220 nH --tank_p/tank_n--> emel_vco --> emel_vcobuf --+--> emel_lobuf --lo_p/lo_n
+ vtune, band1, band0 ------------^                         +--> emel_prescaler --fdiv--> counters
+ mc ----------------------------------------------------------------^
  pd --------------------------------------> emel_bias --> a reference current to each block
+
+ emel_top (front end): the same without the LO blocks, the LO from the bench on lop/lon
 ```
 
 | Block | Content | Drawn |
@@ -16,10 +20,13 @@ EMEL is a 200 MHz receive front end IP on IHP SG13G2 for the body-worn link betw
 | emel_lna | Q1 (four units) with the Miller feedback resistor R_F1, DC-coupled Q2 (ten units) with emitter degeneration and a light feedback R_F2, filtered sg13_hv PMOS sources | yes, 16,910 um2 |
 | emel_mixer | Q3 of ten units with 316 ohm of RF degeneration, biased by a 1:10 replica on rppd, folding resistor behind a power-down switch, a 1.37 pF cap_cmim into the switching pair Q4 and Q5 that rejects the IF band, NMOS tail and PMOS bleed with filtered gates, IF load | yes, 90,445 um2 (307 by 294 um) |
 | emel_lobuf | AC-coupled npn differential pair with rppd loads and an NMOS tail, DC-coupled to the switching pair | yes, 5,547 um2 (82 by 68 um) |
+| emel_vco | cross-coupled npn13G2 pair fed from degenerated sg13_hv PMOS sources whose legs the band bits add, eleven sg13_hv_svaricap varactors from the tank to vtune, two cap_cmim pairs through floating sg13_hv NMOS switches (band0 and band1) | no, schematic |
+| emel_vcobuf | AC-coupled npn pair on 0.2 pF from the tank, 5 kohm rppd loads, NMOS tail, driving the LO buffer and the prescaler | no, schematic |
+| emel_prescaler | synchronous divide-by-4/5 of six single-level current-mode latches whose tails an NMOS pair steers from an AC-coupled clock driver, an asynchronous divide-by-4, mc held in a latch clocked by fdiv, a converter to CMOS into 0.5 pF | no, schematic |
 
 A Verilog-A model of the whole front end, `model/emel_fe.va`, is fitted from the block simulations at each corner, agrees with the transistors on conversion gain, and serves the records too long to simulate on transistors. The document Datasheet gives the pins, the figures with their sources, the curves, the cascade noise estimate and the model.
 
-Each block is one SPICE subcircuit in `circuits/`. `emel_top` connects them, carries the wire loads between blocks, and brings out a supply pin for each block, so that the testbenches can measure each block's current. Every block is drawn as a Magic Tcl script in `layout/`, on the shared drawing procedures of `layout/draw.tcl`, and built into GDS by `make layout`. Each passes the kit's KLayout DRC and matches its schematic in LVS. Their pictures are `doc/emel_lna.png`, `doc/emel_bias.png`, `doc/emel_mixer.png` and `doc/emel_lobuf.png`.
+Each block is one SPICE subcircuit in `circuits/`. `emel_top` and `emel_rx` connect them, carry the wire loads between blocks, and bring out a supply pin for each block, so that the testbenches can measure each block's current. The four blocks of the front end are drawn as Magic Tcl scripts in `layout/`, on the shared drawing procedures of `layout/draw.tcl`, and built into GDS by `make layout`. Each passes the kit's KLayout DRC and matches its schematic in LVS. Their pictures are `doc/emel_lna.png`, `doc/emel_bias.png`, `doc/emel_mixer.png` and `doc/emel_lobuf.png`. The LO blocks are simulated on their schematics until they are drawn.
 
 ## Ports
 
