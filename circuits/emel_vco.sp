@@ -12,10 +12,10 @@ xrsd vcc diode_source gnd rppd w=0.5u l=95u                                     
 * lower tank resistance, hold near the same swing. A unit leg is a quarter of
 * the diode; the legs are degenerated 0.1 V so that their noise current stays
 * below the tank's own.
-xmpa tank_p ib source_p vcc sg13_hv_pmos w=132u l=1u ng=11 as=23.8p ad=23.8p ps=147u pd=147u   ; 11 units, about 11 uA
-xrsa vcc source_p gnd rppd w=0.5u l=34.5u                                            ; 9.1 kohm
-xmpb tank_n ib source_n vcc sg13_hv_pmos w=132u l=1u ng=11 as=23.8p ad=23.8p ps=147u pd=147u
-xrsb vcc source_n gnd rppd w=0.5u l=34.5u
+xmpa tank_p ib source_p vcc sg13_hv_pmos w=120u l=1u ng=10 as=21.6p ad=21.6p ps=134u pd=134u   ; 10 units, about 10 uA; 11 took band 00 to Vbc 0.412 V at fast_hot
+xrsa vcc source_p gnd rppd w=0.5u l=38u                                              ; 10 kohm
+xmpb tank_n ib source_n vcc sg13_hv_pmos w=120u l=1u ng=10 as=21.6p ad=21.6p ps=134u pd=134u
+xrsb vcc source_n gnd rppd w=0.5u l=38u
 
 * band0 legs
 xmpa0 tank_p ib source0_p vcc sg13_hv_pmos w=36u l=1u ng=3 as=7.2p ad=7.2p ps=42u pd=42u    ; 3 units
