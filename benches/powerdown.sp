@@ -69,10 +69,12 @@ let off_current = i(vilna) + i(vimix) + i(vilo) + i(vibias) - if_outflow - rf_ou
 wrdata cycle.dat $currents v(pd) off_current
 wrdata cycle_hbt.dat $terminals
 
-* Ramp the supply from 0 V in 1 us with pd high, then wake at 3 us
+* Ramp the supply from 0 V in 1 us with pd high, then wake at 7 us
+* The hold after the ramp lasts 6 us, as the others do, because 2 us after
+* the ramp the pins still carry about 0.5 uA of charging current.
 alter @vsup[pwl] = [ 0 0 1u $&supply 40u $&supply ]
-alter @vpdctl[pwl] = [ 0 1 3u 1 3.005u 0 ]
-tran 1n 9.2u 0 5n
+alter @vpdctl[pwl] = [ 0 1 7u 1 7.005u 0 ]
+tran 1n 13.2u 0 5n
 let if_outflow = (v(load) + abs(v(load))) / 1200
 let rf_outflow = (v(src) + abs(v(src))) / 100
 let off_current = i(vilna) + i(vimix) + i(vilo) + i(vibias) - if_outflow - rf_outflow

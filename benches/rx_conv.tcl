@@ -15,9 +15,10 @@ set vdd $::env(SIGNOFF_VDD)
 # Tune the VCO to 210.7 MHz on short runs of the LO subsystem
 # The runs take the conv window's 100 ps steps, because the integration's
 # own phase error moves the frequency by about 0.5% at that step, and the
-# window must hold whole LO cycles.
+# window must hold whole LO cycles. The prescaler is stood in for by its
+# input load, which the buffer keeps off the tank, at about half the CPU.
 puts "rx_conv: tuning"
-set tuning [lo::tune $runDir 100p 1 5e3]
+set tuning [lo::tune $runDir 100p 0 5e3]
 set band [dict get $tuning band]
 set vtune [dict get $tuning vtune]
 set band1 [expr {($band >> 1) & 1 ? $vdd : 0}]

@@ -657,12 +657,14 @@ kicked one and takes the crossings of that run as the reference.
 
 KLU on the LO decks
 -------------------
-The LO testbenches' decks with the extracted bias, the VCO, its buffer and
-the LO buffer stopped at their first time step under ``.option klu``
-("timestep too small" at the bias's rail), with or without a larger gmin,
-while the default solver ran them. KLU with ``pivrel=0.1`` also ran them,
-but no faster, because the extracted bias's devices and not the matrix set
-the time a step. The LO decks keep the default solver.
+The LO decks that command benches build (bias, VCO, its buffer and the LO
+buffer) stopped at their first time step under ``.option klu`` ("timestep
+too small" at the bias's rail), with or without a larger gmin, while the
+default solver ran them. KLU with ``pivrel=0.1`` ran them, but no faster,
+because the extracted bias's devices and not the matrix set the time a
+step. The plain tuning and wake decks run under KLU, about 27% faster.
+The difference was later traced to the model load order (below); the
+command benches' LO decks keep the default solver.
 
 Model load order under KLU
 --------------------------
@@ -688,3 +690,62 @@ self-heating switched off did not help, and no node lacks a DC path. The
 cause was not found. Every deck that holds the prescaler ramps its supply
 pin from 1 to 6 ns after the operating point, and the prescaler testbench
 counts from 30 ns, after the false fdiv pulse that the ramp makes.
+
+Tuning testbench steps above 50 ps
+----------------------------------
+The tank's seeded noise source sets a breakpoint every 1 ns, and each one
+restarts the integration at first order, so the frequency error above
+50 ps steps depends on the pattern of steps and not on their size alone.
+At 100 ps a full run read 262 MHz 0.7% lower than at 50 ps, the amplitude
+8% lower and Vbc 0.338 V instead of 0.373 V. The tuning testbench keeps
+50 ps, which reads 262 MHz 0.2% low and 175 MHz about 0.12% low against
+25 ps, and its post script raises f_low by 0.2% so that the error stays on
+the safe side. A deck's own ``method=trap`` was ignored, because the
+sign-off header sets gear.
+
+VCO swing at fast_hot with the bias's reference
+-----------------------------------------------
+With the VCO fed from the bias's ivco instead of a bench source, band 00
+at vtune 1.3 V settled at 0.41 V peak differential at fast_hot, and the
+pair's Vbc reached 0.412 V against 0.4 V. The fixed source legs went from
+11 to 10 units a side.
+
+Wake testbench too short
+------------------------
+In a 1.5 us run at slow_cold the tank settled at 1.13 us, and the settled
+value is read over the last 0.2 us, so a slower wake could have read as
+settled. The run is 1.7 us, and the post script fails if the tank settles
+within 0.3 us of the end.
+
+Prescaler counting
+------------------
+The first prescaler testbench counted periods across a change of input
+frequency, and the fixed latency from input to fdiv made a period that
+spanned the step count 15 or 18. Each frequency now has its own run. At
+slow_cold and 170 MHz an fdiv edge fell within 10 ps of an input crossing
+and read a false 18, so each edge is placed at its interpolated position in
+input cycles with 0.25 cycle allowed. mc was first sampled on an internal
+node about 9 ns before fdiv at slow_cold, so a change late in a period
+would have been missed; the mc latch is now clocked by fdiv through an
+inverter. Tails of 1 to 28 um as single fingers took the wrong share at
+slow_cold and the divider stopped; they are unit fingers of 1 um. The
+prescaler first took ten times longer than expected to start, because
+l=2u tails put about 2 pF on the ib line; they are l=1u with a 75 kohm
+bias and 100 fF couplings.
+
+Prescaler testbench on the VCO
+------------------------------
+The supply ramp that gets the prescaler through its operating point makes
+a false fdiv pulse that ends near 24 ns at slow_cold, so counting starts at
+30 ns. ``stop when`` is ignored under ``ngspice -b``, so each run has a
+fixed stop time sized from the slowest corner.
+
+Receiver LO drift
+-----------------
+The tuning search reads the VCO over the last 0.2 us of 0.5 us runs, and
+set 210.700 MHz at tt, but over the conversion window from 0.53 to
+1.745 us of the receiver's run the LO averaged 210.594 MHz and fell by
+about 35 kHz across the window, as the tank's common mode still settles.
+The 0.01 MHz that design review LO8 asks is not met. The receiver's
+testbench reports the offset (rx_lo_offset), and it stays listed in
+signoff/pending.
