@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 SHELL := bash
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all build layout model characterise check test signoff pending crossings noise cascade curves plots long clean
+.PHONY: all build layout model characterise check test signoff pending crossings lo noise cascade curves plots long clean
 
 all: build characterise
 
@@ -71,6 +71,9 @@ plots: layout
 
 crossings: build
 	signoff run crossings/emel_crossings.toml
+
+lo: build
+	signoff run crossings/emel_lo.toml
 
 long: build
 	signoff run crossings/emel_long.toml --seed 7

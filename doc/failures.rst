@@ -749,3 +749,20 @@ about 35 kHz across the window, as the tank's common mode still settles.
 The 0.01 MHz that design review LO8 asks is not met. The receiver's
 testbench reports the offset (rx_lo_offset), and it stays listed in
 signoff/pending.
+
+Power-down testbench on the receiver
+------------------------------------
+The power-down testbench was moved to emel_rx with the VCO quiet, and
+stopped at tt 12 ns after the first wake ("timestep too small" in one of
+the prescaler's HBTs). The prescaler alone, at a steady 1.4 V with an ideal
+10 uA reference, stops the same way when pd falls in 5 ns, with its input
+still or running; a 20% unbalanced clock load, its HBTs' self-heating
+switched off, reltol 1e-4, gmin 1e-10, rshunt 1e12, pd edges of 50 and
+200 ns and a reference present from the start did not help. Its operating
+point at full supply also failed, so the run started from a supply ramp.
+With the prescaler replaced by its reference diode the run completed at
+the three corners (off current 0.10, 0.13 and 0.09 uA, wake 2.23, 2.82 and
+1.76 us, Vce while off at most 1.276 V), but cost about 550 s of CPU at tt
+against about 50 s on emel_top, at about 15 Newton iterations a time
+point. The power-down rows stay on emel_top until the prescaler wakes from
+pd in a transient and the cost is found.

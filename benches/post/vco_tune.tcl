@@ -103,6 +103,12 @@ foreach {band level end} $holds {
     lappend bufferCurrents $bufferCurrent
 }
 
+# Keep the tuning points for the datasheet's curves
+set points {}
+foreach {band level end} $holds {
+    lappend points [list $band [dict get $levels $level] [expr {[dict get $ends $band $level] / 1e6}]]
+}
+
 # Report the union and the overlap
 set bands {}
 foreach band [lsort -integer [dict keys $ends]] {
@@ -122,6 +128,14 @@ for {set t0 $rampStart} {$t0 + $rampWindow <= $rampEnd + 1e-12} {set t0 [expr {$
     lappend tunes [average [dict get $data v(vtune)] $t0 $t1]
     lappend freqs [dict get [tone $tank $t0 $t1] freq]
 }
+foreach tune $tunes freq $freqs {
+    lappend points [list 1 $tune [expr {$freq / 1e6}]]
+}
+set channel [open [file join $::env(SIGNOFF_DIR) tuning.txt] w]
+foreach point [lsort -integer -index 0 [lsort -real -index 1 $points]] {
+    puts $channel [format "%d %.4f %.4f" {*}$point]
+}
+close $channel
 set gain [emelmeas::local_slope $tunes $freqs 210.7e6 0.1]
 puts [format "210.7 MHz at vtune %.3f V in band 1" [dict get $gain x]]
 bench::figure kvco_mhz_v [expr {[dict get $gain slope] / 1e6}]
