@@ -207,3 +207,16 @@ start-up move by at most 0.01 dB and 0.01 us. Two mismatch samples (seed
 ``signoff sim crossings/emel_crossings.toml conv --corner slow_hot_low
 --samples 2 --seed 7``, reached their operating points and gave 20.79 and
 20.81 dB.
+
+Long mismatch runs
+------------------
+
+``make long`` runs the conversion testbench over 32 mismatch samples of
+your own (``--seed 7``) at the two crossings where the chain's operating
+point is hardest: slow process, 70 C and 1.3 V (slow_hot_low), and fast
+process, -20 C and 1.5 V (fast_cold_high), with every block extracted.
+Each run starts from its own operating point under KLU, and
+benches/chain.tcl runs a sample once more with the default solver when
+that operating point fails.
+
+@LONGTEXT@

@@ -600,11 +600,14 @@ In 32 mismatch samples (seed 7) at slow process, 70 C and 1.3 V, with every
 block extracted, the conversion deck's operating point failed in one sample
 (70029) under ``.option klu``: gmin and source stepping failed with singular
 pivots in the bias ("timestep too small"). The same deck converged with the
-default solver, in 397 s of CPU against about 150 s, and with KLU and gmin
-raised from 1e-12 to 1e-10 S. 32 samples at fast process, -20 C and 1.5 V
-all converged. The conversion, compression, temperature and model decks now
-set ``gmin=1e-10`` beside KLU, which moved the gain of that sample by 0.008
-dB. The rerun of both crossings is recorded in Crossings.
+default solver, in 397 s of CPU against about 150 s. 32 samples at fast
+process, -20 C and 1.5 V all converged. Raising gmin to 1e-10 S beside KLU
+let sample 70029 converge but stopped sample 70013 and one other, so no
+solver setting was found that holds everywhere. The conversion,
+compression and temperature decks now run through benches/chain.tcl, and
+every command bench's decks through bench::runDecks, which run a deck once
+more with the default solver when its operating point fails under KLU. The
+rerun of both crossings is recorded in Crossings.
 
 Varactor well diode above 50 C
 ------------------------------

@@ -108,12 +108,13 @@ A whole `bash .ci/run` of commit f59a693 in a fresh clone with an empty HOME, on
 
 | Target | Run |
 |---|---|
-| `make crossings` | each block's shortest testbench at the crossings of the corners |
+| `make crossings` | each block's shortest testbench at the crossings of the corners, and the VCO's tuning against 182.9 and 236.0 MHz |
+| `make lo` | the LO subsystem's rows at the three corners (crossings/emel_lo.toml): tuning, phase noise, wake, the prescaler on the VCO and the receiver's conversion |
 | `make noise` | each device's share of the source's noise at 200 MHz, LNA on its schematic at tt |
 | `make cascade` | the cascade testbench at tt alone, with each part of the noise estimate |
 | `make curves` | the datasheet's curves, from the model and compression testbenches at tt |
 | `make plots` | the layout pictures under doc/, from the built GDS |
-| `make long` | the compression testbench over 30 mismatch samples |
+| `make long` | the conversion testbench over 32 mismatch samples (seed 7) at slow process, 70 C and 1.3 V and at fast process, -20 C and 1.5 V |
 
 ## Layout of the repository
 
@@ -126,5 +127,5 @@ A whole `bash .ci/run` of commit f59a693 in a fresh clone with an empty HOME, on
 | meas | the Tcl measurement package `emelmeas` |
 | tests | tcltest suite of the measurement package, its inputs, and planted faults |
 | signoff | the locked limits, the sign-off configurations and the pending list |
-| crossings | the configuration of the crossings run |
+| crossings | the configurations run outside CI: the crossings, the long mismatch runs and the LO subsystem |
 | doc | the datasheet and its curves, the design review table, the crossings, the log of design failures and the layout pictures |

@@ -2,7 +2,7 @@
 
 EMEL converts a 200 MHz signal from a 50 ohm antenna port to a 10.7 MHz IF at about 1.1 mA from a 1.3 to 1.5 V cell, and draws about 0.01 uA when its power-down input is high. It is IP on IHP SG13G2 for the body-worn link between two hearing-aid ear-pieces and a belt unit, which uses the 174 to 223 MHz band. A two-stage shunt-feedback npn13G2 LNA drives a current-folded single-balanced mixer, and a differential-pair buffer squares the LO for the switching pair. The LNA's 500 ohm input resistance comes from a Miller feedback resistor around its first stage, so the match costs little noise. A PTAT bias with start-up feeds every block.
 
-You provide the L-match ahead of rfin, the LO, the IF filter, and an image-rejecting preselector ahead of the match.
+You provide the L-match ahead of rfin, the LO, the IF filter, and an image-rejecting preselector ahead of the match. The receiver emel_rx, described under Receiver and LO subsystem, makes its own LO from an off-chip coil and gives a synthesizer the LO divided by 16 or 17.
 
 ## Pins
 
@@ -102,7 +102,7 @@ The IF rejection is the conversion gain at 200 MHz less the gain of a 10.7 MHz t
 
 ## Power-down
 
-pd high turns every block off, and pd low runs the front end. pd drives an inverter in the bias whose output is the bias's own supply rail, so every reference stops with it, and a PMOS switch above the mixer's folding resistor, so that no HBT collector follows vcc while its emitter sits at ground. On pd's falling edge the bias starts by itself. The powerdown testbench runs with the LO quiet: from running, pd rises, the off current is read at the end of a 6 us hold, and pd falls, then rises and falls again, and finally the supply ramps with pd high and pd falls 2 us later. The off current is the current of every supply pin less what flows out into the bench's IF and RF coupling capacitors while they recharge.
+pd high turns every block off, and pd low runs the front end. pd drives an inverter in the bias whose output is the bias's own supply rail, so every reference stops with it, and a PMOS switch above the mixer's folding resistor, so that no HBT collector follows vcc while its emitter sits at ground. On pd's falling edge the bias starts by itself. The powerdown testbench runs with the LO quiet: from running, pd rises, the off current is read at the end of a 6 us hold, and pd falls, then rises and falls again, and finally the supply ramps with pd high and pd falls 6 us later. The off current is the current of every supply pin less what flows out into the bench's IF and RF coupling capacitors while they recharge.
 
 | Parameter | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
