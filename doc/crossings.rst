@@ -219,4 +219,15 @@ Each run starts from its own operating point under KLU, and
 benches/chain.tcl runs a sample once more with the default solver when
 that operating point fails.
 
-@LONGTEXT@
+In the run of commit 7a8db7f, all 32 samples at slow_hot_low reached
+their operating points and gave a conversion gain. Two of them (70011 and
+70032) failed their operating point under KLU and were run again with the
+default solver. The gain ranged from 20.56 to 21.28 dB, above the
+specification's 20 dB, but 8 of the 32 samples fell below the 20.8 dB
+bottom of the gain budget. The run was stopped for time after 5 of the 32
+samples at fast_cold_high, which converged under KLU and gave 23.26 to
+23.93 dB. An earlier run, started on commit b2ce840 before the bias had
+its LO references and before the fallback existed, ran all 32 samples at
+fast_cold_high under KLU (22.81 to 24.06 dB), and failed one sample at
+slow_hot_low (70029). The 32 samples at fast_cold_high with the fallback
+stay to be run, and the item stays in signoff/pending.

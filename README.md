@@ -39,9 +39,20 @@ Each block is one SPICE subcircuit in `circuits/`. `emel_top` and `emel_rx` conn
 | ifout | output | IF at 10.7 MHz, AC-coupled off chip into 600 ohm |
 | pd | input | power-down, CMOS level of vcc_bias, high for off |
 
+emel_rx has the same pins less lop and lon, and adds these:
+
+| Port | Direction | Description |
+|---|---|---|
+| vcc_vco, vcc_pre | supply | the VCO with its buffer, and the prescaler |
+| tank_p, tank_n | analog | the off-chip 220 nH coil between them |
+| vtune | input | tuning voltage, 0.2 V to vcc less 0.2 V |
+| band1, band0 | input | band select, CMOS level of vcc_vco |
+| mc | input | modulus control, CMOS level of vcc_pre: low divides by 16, high by 17 |
+| fdiv | output | the LO divided by 16 or 17, CMOS level of vcc_pre, into 0.5 pF |
+
 ## Results
 
-All figures come from the CI run of commit f59a693 (`bash .ci/run` in a fresh clone, signoff 1.6c, 2026-12-21), which ended with SIGNOFF PASS on all five configurations. In `signoff/emel.toml` every block is simulated as extracted from its layout, with wire capacitance, and `emel_top` adds the wire loads between blocks. The tool's own tables call such a chain figure "configured", because the chain runs through `emel_top`, which has no layout of its own. The model's figures come from the model testbench, which fits the model at each corner from the same netlists, and the cascade noise figures from the cascade testbench, which is an estimate built from noise runs on the same netlists. Each drawn block's own configuration simulates that block extracted and the others as schematics.
+The figures of the first table come from the CI run of commit 51e714e (`bash .ci/run` in a fresh clone, signoff 1.6c, 2026-12-21), which ended with SIGNOFF PASS on all five configurations. In `signoff/emel.toml` every block is simulated as extracted from its layout, with wire capacitance, and `emel_top` adds the wire loads between blocks. The tool's own tables call such a chain figure "configured", because the chain runs through `emel_top`, which has no layout of its own. The model's figures come from the model testbench, which fits the model at each corner from the same netlists, and the cascade noise figures from the cascade testbench, which is an estimate built from noise runs on the same netlists. Each drawn block's own configuration simulates that block extracted and the others as schematics.
 
 | Figure | Limit | Netlist | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -53,19 +64,19 @@ All figures come from the CI run of commit f59a693 (`bash .ci/run` in a fresh cl
 | LNA noise figure at 200 MHz (dB) | at most 5 | LNA extracted, alone drawn | 2.47 | 2.28 | 2.62 |
 | LNA input resistance at 200 MHz (ohm) | target 450 to 550 at tt | all extracted | 497 | 522 | 473 |
 | Input 1 dB compression (dBm) | at least -47, target -45.0 | all extracted | -43.83 | -44.81 | -42.80 |
-| Input 1 dB compression, worst of 8 mismatch seeds (dBm) | at least -47, target -45.0 | all extracted | -43.72 | | |
-| Conversion gain, worst of 8 mismatch seeds (dB) | at least 20 | all extracted | 22.02 | | |
+| Input 1 dB compression, worst of 8 mismatch seeds (dBm) | at least -47, target -45.0 | all extracted | -44.09 | | |
+| Conversion gain, worst of 8 mismatch seeds (dB) | at least 20 | all extracted | 21.95 | | |
 | Gain spread from -20 to 70 C, typical process, 1.4 V (dB) | at most 2 | all extracted | 0.74 | | |
-| Start-up with the LO on through the start, time within 2% after the ramp (us) | at most 5 | all extracted | 1.92 | 2.61 | 1.36 |
-| Start-up with the LO quiet (us) | at most 5 | bias extracted, alone drawn | 2.00 | 2.70 | 1.41 |
-| Start-up with the LO quiet, worst of 8 mismatch seeds (us) | at most 5 | bias extracted, alone drawn | 2.04 | | |
-| Supply current (mA) | at most 1.3, target 1.15 | all extracted | 1.146 | | |
-| Highest HBT Vce (V) | at most 1.4 | all extracted | 1.185 | 1.245 | 1.264 |
+| Start-up with the LO on through the start, time within 2% after the ramp (us) | at most 5 | all extracted | 1.93 | 2.62 | 1.38 |
+| Start-up with the LO quiet (us) | at most 5 | bias extracted, alone drawn | 2.02 | 2.71 | 1.43 |
+| Start-up with the LO quiet, worst of 8 mismatch seeds (us) | at most 5 | bias extracted, alone drawn | 2.06 | | |
+| Supply current (mA) | at most 1.3, target 1.15 | all extracted | 1.150 | | |
+| Highest HBT Vce (V) | at most 1.4 | all extracted | 1.187 | 1.260 | 1.266 |
 | Highest reverse HBT Veb (V) | at most 1.0 | all extracted | 0.101 | 0.101 | 0.102 |
 | Least phase margin of the LNA loops (deg) | at least 45 | all extracted | 95.4 | 93.1 | 98.7 |
-| Supply current with pd high (uA) | at most 1 (project row) | all extracted | 0.012 | 0.011 | 0.016 |
-| Wake-up after pd falls, later of three wakes (us) | at most 5 (project row) | all extracted | 2.24 | 2.84 | 1.77 |
-| Highest HBT Vce over power-down (V) | at most 1.4 (project row) | all extracted | 1.221 | 1.160 | 1.283 |
+| Supply current with pd high, worst of three holds (uA) | at most 1 (project row) | all extracted | 0.100 | 0.126 | 0.082 |
+| Wake-up after pd falls, later of three wakes (us) | at most 5 (project row) | all extracted | 2.23 | 2.83 | 1.76 |
+| Highest HBT Vce over power-down (V) | at most 1.4 (project row) | all extracted | 1.218 | 1.158 | 1.276 |
 | Single-sideband noise figure, no preselector (dB) | at most 6.0 (project row), target 5.6 at tt | estimate, all extracted | 5.40 | 5.24 | 5.55 |
 | Single-sideband noise figure, ideal preselector (dB) | target 4.2 at tt | estimate, all extracted | 4.22 | 4.00 | 4.42 |
 | IF rejection, 200 MHz gain less the gain of a 10.7 MHz tone (dB) | | all extracted | 19.67 | 18.15 | 21.24 |
@@ -74,9 +85,26 @@ All figures come from the CI run of commit f59a693 (`bash .ci/run` in a fresh cl
 | Two-tone IIP3 of the model (dBm) | stretch, at least -36, target -35.8 | model | -34.63 | -35.55 | -33.56 |
 | LNA noise figure of the model (dB) | | model | 2.49 | 2.30 | 2.64 |
 
-At tt the supply current divides into 0.328 mA in the LNA, 0.657 mA in the mixer, 0.068 mA in the LO buffer and 0.092 mA in the bias. The gain is 22.98 dB at -20 C and 22.24 dB at 70 C. The drawn mixer costs about 0.36 dB of conversion gain against its schematic (22.97 dB at tt in the CI run of commit 76171bf), mostly through the capacitance on Q3's base (see the failure log), which also moves the compression point up by 0.2 to 0.3 dB, so the -45.0 dBm and 0.2 dB margin targets are now met at every corner and sample. The preselector figure at tt is 0.02 dB above its 4.2 dB target. The planted faults are caught: the mixer's bypass capacitor typed at a tenth of its size takes the slow, hot, low-supply gain to 19.81 dB, below 20.8 dB, the bias's PTAT source resistor drawn 30 um long fails LVS, the mixer's IF load resistor typed at a tenth of its length takes the model's gain to 16.96 to 17.74 dB over the three corners, and the bias's LNA pull-ups gated by pd instead of the bias rail keep the LNA shut, so the powerdown testbench reports no wake within its 6 us window. Both mixer faults are made in the schematic and in the layout script alike, so that LVS still matches and the extracted mixer carries them.
+The LO subsystem's rows are judged outside CI by `make lo` (crossings/emel_lo.toml), because with the extracted bias its testbenches cost more than CI's budget holds, and they are listed in `signoff/pending` as not signed off in CI. Every figure below comes from its run on commit 7a8db7f, which ended SIGNOFF FAIL on two rows that are listed: the LO's distance from 210.7 MHz, and the prescaler's fast_hot run, which stopped during its supply ramp.
 
-Every block's shortest testbench was also run outside CI (`make crossings`, started on commit 8e54e57) at twelve crossings of process, supply, temperature and passives, with every block extracted. Every row was met there, and the least conversion gain was 21.04 dB at slow process, 70 C and 1.3 V. The document Crossings records the corners and every figure.
+| Figure | Limit | Netlist | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| Receiver conversion gain from its own LO (dB) | at least 20 (project row) | receiver, front end extracted, LO blocks schematic | 22.52 | 21.88 | 22.95 |
+| Receiver LO distance from 210.7 MHz over the window (kHz) | at most 10 (project row) | same | 78 | 70 | 83 |
+| Receiver supply current (mA) | at most 1.45 at tt (project row) | same | 1.344 | | |
+| Lowest LO over the bands (MHz) | at most 179.2 (project row) | bias extracted, LO blocks schematic | 175.7 | 173.1 | 178.5 |
+| Highest LO over the bands (MHz) | at least 240.7 (project row) | same | 261.4 | 251.9 | 268.8 |
+| Least overlap of adjacent bands (%) | at least 20 (project row) | same | 54.4 | 34.2 | 66.1 |
+| Highest HBT Vce and base-collector forward bias in the LO blocks (V) | at most 1.4 and 0.4 (project rows) | same | 0.878, 0.331 | 0.920, 0.256 | 0.839, 0.380 |
+| VCO and buffer current with their references (uA) | at most 45 and 55 at tt (project rows) | same | 41.5, 49.8 | | |
+| VCO phase noise at 100 kHz, estimate (dBc/Hz) | at most -100 (project row), target -117 at tt | estimate, bias extracted, LO blocks schematic | -106.1 | -106.4 | -104.1 |
+| VCO wake after pd falls (us) | at most 5 (project row) | bias extracted, LO blocks schematic | 0.72 | 1.24 | 0.55 |
+| Prescaler periods not as commanded, from the VCO at its extremes | 0 (project row) | bias extracted, LO blocks schematic | 0 | 0 | no value, stopped at 5.2 ns |
+| Prescaler current with its reference (uA) | at most 170 at tt, goal 130 (project row) | same | 116.7 | | |
+
+At tt the supply current divides into 0.328 mA in the LNA, 0.657 mA in the mixer, 0.068 mA in the LO buffer and 0.096 mA in the bias, which includes the 4 uA master of the VCO's sink reference that runs with emel_top too. The gain is 22.98 dB at -20 C and 22.24 dB at 70 C. The drawn mixer costs about 0.36 dB of conversion gain against its schematic (22.97 dB at tt in the CI run of commit 76171bf), mostly through the capacitance on Q3's base (see the failure log), which also moves the compression point up by 0.2 to 0.3 dB, so the -45.0 dBm and 0.2 dB margin targets are now met at every corner and sample. The preselector figure at tt is 0.02 dB above its 4.2 dB target. The planted faults are caught: the mixer's bypass capacitor typed at a tenth of its size takes the slow, hot, low-supply gain to 19.81 dB, below 20.8 dB, the bias's PTAT source resistor drawn 30 um long fails LVS, the mixer's IF load resistor typed at a tenth of its length takes the IF output resistance of the model's card to 478 to 557 ohm over the three corners, under its 3 kohm row, and the bias's LNA pull-ups gated by pd instead of the bias rail keep the LNA shut, so the powerdown testbench reports no wake within its 6 us window. Both mixer faults are made in the schematic and in the layout script alike, so that LVS still matches and the extracted mixer carries them.
+
+Every block's shortest testbench was also run outside CI (`make crossings`, started on commit 8e54e57) at twelve crossings of process, supply, temperature and passives, with every block extracted. Every row was met there, and the least conversion gain was 21.04 dB at slow process, 70 C and 1.3 V. The document Crossings records the corners and every figure, and the long mismatch runs of `make long`. The VCO's tuning rows at the crossings were added since, and were not yet run.
 
 ## Using the project
 
@@ -104,7 +132,7 @@ make check
 | signoff/emel_mixer.toml | analog | DRC, LVS and the conversion gain of the drawn mixer, the other blocks as schematics |
 | signoff/emel_lobuf.toml | analog | DRC, LVS and the conversion gain of the drawn LO buffer, the other blocks as schematics |
 
-A whole `bash .ci/run` of commit f59a693 in a fresh clone with an empty HOME, on an idle 8-core machine, took 25.0 minutes (1499 s), with 157.6 minutes of user time and 0.6 minutes of system time (bash's `time`), so 158.1 core-minutes. One conversion run at tt in the same run took 169.9 s of CPU, as the conversion testbench logs it, so the whole run costs 55.8 such runs. That is within the 30 minutes and the 200 core-minutes that a 2-core machine can finish in CI's 120 minutes, but over the 150 core-minutes aimed at (see the failure log and `signoff/pending`). Longer runs are kept out of CI:
+A whole `bash .ci/run` of commit 51e714e in a fresh clone with an empty HOME, on an idle 8-core machine, took 28.0 minutes (1680 s), with 182.4 minutes of user time and 0.7 minutes of system time (bash's `time`), so 183.1 core-minutes. One conversion run at tt in the same run took 167.5 s of CPU, as the conversion testbench logs it, so the whole run costs 65.6 such runs. That is within the 30 minutes and the 200 core-minutes that a 2-core machine can finish in CI's 120 minutes, but over the 150 core-minutes aimed at (see the failure log and `signoff/pending`). The LO subsystem's testbenches are not in it. Longer runs are kept out of CI:
 
 | Target | Run |
 |---|---|
