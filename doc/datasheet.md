@@ -110,7 +110,7 @@ pd high turns every block off, and pd low runs the front end. pd drives an inver
 | Wake-up, every bias current within 2% after pd falls, later of three wakes (us) | at most 5 | 2.23 | 2.83 | 1.76 |
 | Highest HBT Vce over the run (V) | at most 1.4 | 1.218 | 1.158 | 1.276 |
 
-The off current row takes the worst of the three holds. The first 6 us hold reads 0.012, 0.011 and 0.016 uA at tt, slow_cold and fast_hot; the 2 us hold before the second wake and the hold after the ramp read 0.070 to 0.126 uA, because capacitors that the short hold and the ramp leave part-charged still draw current. The switches draw no current while the part runs. The PMOS switch above the folding resistor is 32 ohm at tt and drops 11 mV, which was taken out of the folding resistor.
+The off current row takes the worst of the three holds. The first 6 us hold reads 0.012, 0.011 and 0.016 uA at tt, slow_cold and fast_hot, and the 2 us hold before the second wake and the hold after the ramp read 0.070 to 0.126 uA, because capacitors that the short hold and the ramp leave part-charged still draw current. The switches draw no current while the part runs. The PMOS switch above the folding resistor is 32 ohm at tt and drops 11 mV, which was taken out of the folding resistor.
 
 ## Receiver
 
@@ -120,7 +120,7 @@ emel_rx is the front end with its own LO. It adds these pins to those of emel_to
 |---|---|---|
 | vcc_vco | supply | the VCO and its buffer |
 | vcc_pre | supply | the prescaler |
-| tank_p, tank_n | analog | the off-chip coil between them, 220 nH with Q 40 at 200 MHz; the VCO's tank nodes, near one Vbe |
+| tank_p, tank_n | analog | the VCO's tank nodes near one Vbe, with the off-chip coil of 220 nH and Q 40 at 200 MHz between them |
 | vtune | input | tuning voltage from the synthesizer's loop filter, 0.2 V to vcc less 0.2 V |
 | band1, band0 | input | band select, CMOS level of vcc_vco, set before the loop locks |
 | mc | input | modulus control, CMOS level of vcc_pre: low divides by 16, high by 17 |
@@ -138,11 +138,11 @@ At tt the receiver draws 0.328 mA in the LNA, 0.657 mA in the mixer, 0.068 mA in
 
 ## LO subsystem
 
-The VCO is a cross-coupled npn13G2 pair on the off-chip coil, fed from degenerated PMOS sources that the bias's temperature-stable core sets, so the swing holds from -20 to 70 C. Eleven svaricaps from the tank to vtune tune each band, and two cap_cmim pairs switched by band0 and band1 through floating NMOS switches give four overlapping bands. The band bits also add source legs, so that the bands with more capacitance, whose tank resistance is lower, swing about as far as the top band, and no pair base-collector junction passes 0.4 V of forward bias. The buffer couples the tank into an npn pair through 0.2 pF, loads it with about 4% of the coil's loss, and drives the LO buffer and the prescaler. The prescaler is a synchronous divide-by-4/5 of current-mode latches whose tails an NMOS pair steers from the buffered clock, an asynchronous divide-by-4 and a converter to CMOS; mc is held in a latch that fdiv clocks, so a change made within an fdiv period sets the next count.
+The VCO is a cross-coupled npn13G2 pair on the off-chip coil, fed from degenerated PMOS sources that the bias's temperature-stable core sets, so the swing holds from -20 to 70 C. Eleven svaricaps from the tank to vtune tune each band, and two cap_cmim pairs switched by band0 and band1 through floating NMOS switches give four overlapping bands. The band bits also add source legs, so that the bands with more capacitance, whose tank resistance is lower, swing about as far as the top band, and no pair base-collector junction passes 0.4 V of forward bias. The buffer couples the tank into an npn pair through 0.2 pF, loads it with about 4% of the coil's loss, and drives the LO buffer and the prescaler. The prescaler is a synchronous divide-by-4/5 of current-mode latches whose tails an NMOS pair steers from the buffered clock, an asynchronous divide-by-4 and a converter to CMOS. mc is held in a latch that fdiv clocks, so a change made within an fdiv period sets the next count.
 
 ![VCO tuning curves of the four bands at the three corners](vco_tune.png)
 
-Each band is read in a hold at each end of vtune's range; band 01 (band1 low, band0 high) is also read along a vtune ramp, where the tuning gain is taken at 210.7 MHz. The dashed lines mark the LO range of 184.7 to 233.7 MHz. The curves come from the vco_tune runs of that `make lo` run, drawn by `tclsh benches/post/tuning.tcl` on its sign-off folder.
+Each band is read in a hold at each end of vtune's range. Band 01 (band1 low, band0 high) is also read along a vtune ramp, where the tuning gain is taken at 210.7 MHz. The grey lines mark the LO range of 184.7 to 233.7 MHz. The curves come from the vco_tune runs of that `make lo` run, drawn by `tclsh benches/post/tuning.tcl` on its sign-off folder.
 
 | Parameter | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -162,7 +162,7 @@ Each band is read in a hold at each end of vtune's range; band 01 (band1 low, ba
 | VCO frequencies the prescaler counted, lowest band at vtune 0 and highest at vcc (MHz) | | 172.4 and 267.2 | 170.1 and 260.1 | | prescaler |
 | Prescaler current with its reference (uA) | at most 170 at tt, goal 130 | 116.7 | | | prescaler |
 
-The phase noise is an estimate by the impulse sensitivity function, because ngspice has no periodic noise analysis. With the VCO near 210.7 MHz, sixteen charge kicks of 5 fC (under 1% of the tank's charge) land on tank_p at evenly spread phases of the settled oscillation, each after the amplitude has settled from the one before, and the lasting phase shift of each, against a run with no kicks, gives the sensitivity at that phase. tank_n's sensitivity is taken half a cycle on, as the circuit is symmetric. Each source then enters with its own density at the node it feeds: the coil's loss across the tank, the pair's collector and base shot noise at 2qI of its own current through the cycle, and every other part's noise current into the tank nodes from a noise run with the tank held at its DC level. The single-sideband phase noise at 100 kHz is the sum of each source's mean of sensitivity squared times density, over twice the offset squared, in the 1/f^2 region. The method returns Leeson's figure with F = 1 within 0.1 dB on an ideal LC tank (tests/phasenoise.test). The flicker corner is not estimated; the differential sensitivity's mean is about 0.008 of its rms value.
+The phase noise is an estimate by the impulse sensitivity function, because ngspice has no periodic noise analysis. With the VCO near 210.7 MHz, sixteen charge kicks of 5 fC (under 1% of the tank's charge) land on tank_p at evenly spread phases of the settled oscillation, each after the amplitude has settled from the one before, and the lasting phase shift of each, against a run with no kicks, gives the sensitivity at that phase. tank_n's sensitivity is taken half a cycle on, as the circuit is symmetric. Each source then enters with its own density at the node it feeds: the coil's loss across the tank, the pair's collector and base shot noise at 2qI of its own current through the cycle, and every other part's noise current into the tank nodes from a noise run with the tank held at its DC level. The single-sideband phase noise at 100 kHz is the sum of each source's mean of sensitivity squared times density, over twice the offset squared, in the 1/f^2 region. The method returns Leeson's figure with F = 1 within 0.1 dB on an ideal LC tank (tests/phasenoise.test). The flicker corner is not estimated. The differential sensitivity's mean is about 0.008 of its rms value.
 
 | Share of the phase noise at tt (%) | |
 |---|---|
@@ -172,9 +172,9 @@ The phase noise is an estimate by the impulse sensitivity function, because ngsp
 | The VCO's other parts (sources, band legs and switches, varactors) | 64.0 |
 | The bias, the buffer and the LO buffer | 1.6 |
 
-The seed chip (A 200-MHz Sub-mA RF Front End for Wireless Hearing Aid Applications, section VI) reached -104.7 dBc/Hz at 24 kHz offset at 40 uA, about -117 dBc/Hz at 100 kHz; this VCO draws about 41 uA at tt in band 11 and misses that target, mostly through its PMOS sources and band legs.
+The seed chip (A 200-MHz Sub-mA RF Front End for Wireless Hearing Aid Applications, section VI) reached -104.7 dBc/Hz at 24 kHz offset at 40 uA, about -117 dBc/Hz at 100 kHz. This VCO draws about 41 uA at tt in band 11 and misses that target, mostly through its PMOS sources and band legs.
 
-The prescaler testbench runs the VCO, its buffer and the prescaler from the bias, in the lowest band with vtune at 0 V and in the highest with vtune at vcc, the extremes that a charge pump can hold during acquisition, under both moduli and with mc changed on consecutive periods, and counts every fdiv period against the tank's cycles. At fast_hot that run stopped 5.2 ns in, during the prescaler's supply ramp ("timestep too small" at one of the bias's stable-core HBTs), so the fast_hot count is missing from this run; it counted right at fast_hot on a bench sine, and on the VCO before its fixed source legs went from 11 to 10 units.
+The prescaler testbench runs the VCO, its buffer and the prescaler from the bias, in the lowest band with vtune at 0 V and in the highest with vtune at vcc, the extremes that a charge pump can hold during acquisition, under both moduli and with mc changed on consecutive periods, and counts every fdiv period against the tank's cycles. At fast_hot that run stopped 5.2 ns in, during the prescaler's supply ramp ("timestep too small" at one of the bias's stable-core HBTs), so the fast_hot count is missing from this run. It counted right at fast_hot on a bench sine, and on the VCO before its fixed source legs went from 11 to 10 units.
 
 ## Behavioural model
 
@@ -205,6 +205,6 @@ The switching voltage vsw is 10 mV at every corner. The LO buffer's gain of abou
 - The receiver's LO sits 70 to 83 kHz below 210.7 MHz over the conversion window, against the 10 kHz that keeps whole LO cycles in the window, because the tank's common mode still settles after the tuning search's short runs.
 - The phase noise estimate misses the -117 dBc/Hz target at tt by about 11 dB.
 - The prescaler's fast_hot run on the VCO stopped during its supply ramp in the last `make lo` run, and every deck that holds the prescaler ramps its supply after the operating point, which fails with it powered.
-- The power-down rows are judged on emel_top; on emel_rx the prescaler fails its transient after pd falls.
+- The power-down rows are judged on emel_top, because on emel_rx the prescaler fails its transient after pd falls.
 - The LO blocks are simulated on their schematics and are not drawn.
 - A whole CI run takes longer than the 150 core-minutes aimed at (see the README).
