@@ -224,10 +224,11 @@ their operating points and gave a conversion gain. Two of them (70011 and
 70032) failed their operating point under KLU and were run again with the
 default solver. The gain ranged from 20.56 to 21.28 dB, above the
 specification's 20 dB, but 8 of the 32 samples fell below the 20.8 dB
-bottom of the gain budget. The run was stopped for time after 5 of the 32
-samples at fast_cold_high, which converged under KLU and gave 23.26 to
-23.93 dB. An earlier run, started on commit b2ce840 before the bias had
-its LO references and before the fallback existed, ran all 32 samples at
-fast_cold_high under KLU (22.81 to 24.06 dB), and failed one sample at
-slow_hot_low (70029). The 32 samples at fast_cold_high with the fallback
-stay to be run, and the item stays in signoff/pending.
+bottom of the gain budget. That run was stopped for time after 5 samples
+at fast_cold_high, so the 32 samples there were run on their own on commit
+51017ba, whose circuits and chain testbenches are those of 7a8db7f, with
+``signoff sim crossings/emel_long.toml conv --corner fast_cold_high
+--samples 32 --seed 7``. All 32 converged under KLU and gave 23.25 to
+23.98 dB. An earlier run, started on commit b2ce840 before the bias had
+its LO references and before the fallback existed, failed one sample at
+slow_hot_low (70029).
