@@ -1,5 +1,5 @@
 EMEL power-down, wake-up and HBT voltages, LO quiet
-* CPU time of one run at tt: 50 s on one thread, with every block extracted; each run logs its own
+* CPU time of one run at tt: 55 s in the CI run of commit 51e714e, with every block extracted; each run logs its own
 
 * KLU solves the extracted netlists' larger matrices about a third faster.
 .option klu

@@ -1,5 +1,5 @@
 # Receiver conversion gain from its own LO
-# CPU time of one run at tt: logged at its end
+# CPU time of one run at tt: 528 s in the make lo run of commit 7a8db7f, beside other runs; each run logs its own
 
 source [file join [file dirname [info script]] post common.tcl]
 source [file join [file dirname [info script]] post lo.tcl]

@@ -1,5 +1,5 @@
 # VCO phase noise by impulse sensitivity
-# CPU time of one run at tt: 200 s beside other runs (load near 10); each run logs its own
+# CPU time of one run at tt: 238 s in the make lo run of commit 7a8db7f, beside other runs; each run logs its own
 
 source [file join [file dirname [info script]] post common.tcl]
 source [file join [file dirname [info script]] post lo.tcl]

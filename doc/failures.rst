@@ -769,3 +769,12 @@ the three corners (off current 0.10, 0.13 and 0.09 uA, wake 2.23, 2.82 and
 against about 50 s on emel_top, at about 15 Newton iterations a time
 point. The power-down rows stay on emel_top until the prescaler wakes from
 pd in a transient and the cost is found.
+
+Phase noise kicks at the wrong phases
+-------------------------------------
+The first phase noise testbench planned its sixteen kicks on the period of
+210.7 MHz, while the VCO ran at 210.04 MHz in that run. Over 12 cycles a
+kick the phases drifted back by 0.24 rad, so the kicks landed between 3.4
+and 5.5 rad only, and the estimate read -111.8 dBc/Hz. The testbench now
+runs the unkicked reference first and places each kick on that run's own
+crossings, which spreads them over the whole cycle.
