@@ -32,7 +32,7 @@ Each block is one SPICE subcircuit in `circuits/`. `emel_top` and `emel_rx` conn
 
 | Port | Direction | Description |
 |---|---|---|
-| vcc_lna, vcc_mix, vcc_lo, vcc_bias | supply | 1.3 to 1.5 V, 1.4 V typical, all from the same cell |
+| vcc_lna, vcc_mix, vcc_lo, vcc_bias | supply | 1.3 to 1.5 V, 1.4 V typical, rising from 0 V over 1 us or longer, all from the same cell |
 | gnd | supply | ground |
 | rfin | input | LNA input, 500 ohm, DC at Vbe, DC-blocked off chip |
 | lop, lon | input | LO, 200 mV peak differential at 210.7 MHz, AC-coupled on chip |
@@ -71,7 +71,7 @@ The figures of the first table come from the CI run of commit 51e714e (`bash .ci
 | Start-up with the LO quiet (us) | at most 5 | bias extracted, alone drawn | 2.02 | 2.71 | 1.43 |
 | Start-up with the LO quiet, worst of 8 mismatch seeds (us) | at most 5 | bias extracted, alone drawn | 2.06 | | |
 | Supply current (mA) | at most 1.3, target 1.15 | all extracted | 1.150 | | |
-| Highest HBT Vce (V) | at most 1.4 | all extracted | 1.187 | 1.260 | 1.266 |
+| Highest HBT Vce, 1 us supply ramp and running (V) | at most 1.4 | all extracted | 1.187 | 1.260 | 1.266 |
 | Highest reverse HBT Veb (V) | at most 1.0 | all extracted | 0.101 | 0.101 | 0.102 |
 | Least phase margin of the LNA loops (deg) | at least 45 | all extracted | 95.4 | 93.1 | 98.7 |
 | Supply current with pd high, worst of three holds (uA) | at most 1 (project row) | all extracted | 0.100 | 0.126 | 0.082 |

@@ -20,6 +20,7 @@ You provide the L-match ahead of rfin, the LO, the IF filter, and an image-rejec
 | Parameter | Value |
 |---|---|
 | Supply | 1.3 to 1.5 V, 1.4 V typical |
+| Supply rise from 0 V | 1 us or longer. With pd low, a faster rise lifts the mixer's fold to vcc before Q3 conducts, and Q3's Vce then passes BVCEO |
 | Temperature | -20 to 70 C |
 | RF | 200 MHz from a 50 ohm source |
 | Match (off chip) | C_dc 100 pF, series coil 116.41 nH with Q 50, shunt 4.775 pF at rfin |
@@ -54,7 +55,7 @@ Gain and compression are referred to the EMF of the 50 ohm source and its availa
 | Gain spread from -20 to 70 C at tt and 1.4 V (dB) | at most 2 | 0.74 | | | extracted |
 | Start-up after a 1 us supply ramp, every bias current within 2% (us) | at most 5 | 1.93 | 2.62 | 1.38 | extracted |
 | Supply current (mA) | at most 1.3, target 1.15 | 1.150 | | | extracted |
-| Highest HBT Vce (V) | below BVCEO 1.4 | 1.187 | 1.260 | 1.266 | extracted |
+| Highest HBT Vce, 1 us supply ramp and running (V) | below BVCEO 1.4 | 1.187 | 1.260 | 1.266 | extracted |
 | Least phase margin of the LNA loops (deg) | at least 45 | 95.4 | 93.1 | 98.7 | extracted |
 | Supply current with pd high, worst of three holds (uA) | at most 1 (project row) | 0.100 | 0.126 | 0.082 | extracted |
 | Wake-up after pd falls, later of three wakes (us) | at most 5 (project row) | 2.23 | 2.83 | 1.76 | extracted |
