@@ -778,3 +778,13 @@ kick the phases drifted back by 0.24 rad, so the kicks landed between 3.4
 and 5.5 rad only, and the estimate read -111.8 dBc/Hz. The testbench now
 runs the unkicked reference first and places each kick on that run's own
 crossings, which spreads them over the whole cycle.
+
+The bias's sink row far from its substrate tie
+----------------------------------------------
+The sink and start-up NMOS row has fingers of 20 um, so its ptap, drawn
+above the widest finger, stood 21 um from the row's foot. The lower ends of
+the 10 um dummy, one xmnd finger and the start-up devices lay more than
+20 um from any substrate tie, against LU.b, at 7 places. The kit's deck in
+the sign-off flags only diffusion that lies wholly beyond 20 um, so it
+passed. A second ptap now runs under every NMOS row whose fingers exceed
+18 um and joins the top one down the row's left side.

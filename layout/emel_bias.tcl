@@ -71,9 +71,11 @@ proc fet_row {row type x0 y0 fingers nets bus up down} {
         hwire m3 [expr {$y0 + 0.15}] [expr {[lindex $busx 0] - 0.2}] [expr {[lindex $busx end] + 0.2}] 0.4
     }
 
-    # tie the well
-    # A PMOS row with fingers over 18 um gets a second tap below them, because
-    # LU.a allows no more than 20 um from any P+ diffusion to a well tie.
+    # tie the well or the substrate
+    # A row with fingers over 18 um gets a second tap below them, because
+    # LU.a and LU.b allow no more than 20 um from any part of a diffusion to
+    # its tie, and the top tap stands a finger's width above the row's foot.
+    # Under an NMOS row the second ptap joins the top one down the left side.
     set ty [expr {$y0 + $wmax + 1.0}]
     if {$type eq "pmos"} {
         set bottom [expr {$y0 - 0.25}]
@@ -85,6 +87,10 @@ proc fet_row {row type x0 y0 fingers nets bus up down} {
         rect nwell [expr {$x0 - 2.2}] $bottom [expr {$xend + 0.62}] [expr {$y0 + $wmax + 2.4}]
         tap ntap [expr {$x0 - 1.8}] $ty $xend [expr {$ty + 0.6}]
     } else {
+        if {$wmax > 18} {
+            tap ptap [expr {$x0 - 2.8}] [expr {$y0 - 2.0}] $xend [expr {$y0 - 1.4}]
+            tap ptap [expr {$x0 - 2.8}] [expr {$y0 - 2.0}] [expr {$x0 - 2.2}] $ty
+        }
         tap ptap [expr {$x0 - 2.8}] $ty $xend [expr {$ty + 0.6}]
     }
     set ::tapy($row) [expr {$ty + 0.3}]
