@@ -303,8 +303,8 @@ on an idle machine, of commits e1eb2ca, 7e94075 and f59a693, which give the
 same figures, took 28.0, 29.1 and 25.0 minutes and 178.3, 185.9 and 158.1
 core-minutes. The last is 55.8 of its own conversion runs. All are within
 the 30 minutes and 200 core-minutes but over the 150 core-minutes aimed at,
-and they show how far the machine alone moves the figure. This entry is
-open for the 150 core-minutes.
+and they show how far the machine alone moves the figure. The run of
+commit 8478947 took 133.7 core-minutes, under the 150 aimed at.
 
 Noise plot numbered after the runs before it
 --------------------------------------------

@@ -132,7 +132,7 @@ make check
 | signoff/emel_mixer.toml | analog | DRC, LVS and the conversion gain of the drawn mixer, the other blocks as schematics |
 | signoff/emel_lobuf.toml | analog | DRC, LVS and the conversion gain of the drawn LO buffer, the other blocks as schematics |
 
-A whole `bash .ci/run` of commit 3e9c8ea in a fresh clone with an empty HOME, on an idle 8-core machine, took 43.1 minutes (2589 s), with 285.1 minutes of user time and 1.3 minutes of system time (bash's `time`), so 286.5 core-minutes. One conversion run at tt in the same run took 316.6 s of CPU, as the conversion testbench logs it, so the whole run costs 54.3 such runs. That is over the 30 minutes and the 200 core-minutes that a 2-core machine can finish in CI's 120 minutes (see `signoff/pending`). The testbenches are the same as in the run of commit 51e714e, which took 28.0 minutes and 183.1 core-minutes, or 65.6 conversion runs of 167.5 s, so the rise comes from a slower machine. The conversion testbench at tt took 230.6 s of CPU on it when `signoff sim` ran it after that CI run beside only its own 70 C run. The LO subsystem's testbenches are not in CI. Longer runs are kept out of CI:
+A whole `bash .ci/run` of commit 8478947 in a fresh clone with an empty HOME, on an idle 8-core machine, took 20.3 minutes (1221 s), with 132.9 minutes of user time and 0.8 minutes of system time (bash's `time`), so 133.7 core-minutes. One conversion run at tt in the same run took 137.1 s of CPU, as the conversion testbench logs it, so the whole run costs 58.5 such runs. That is within the 30 minutes and the 200 core-minutes that a 2-core machine can finish in CI's 120 minutes, and within the 150 core-minutes aimed at. The margin depends on the machine: the runs of commits 3e9c8ea and 88b0bfe, with the same testbenches on a slower 8-core machine, took 43.1 and 41.2 minutes and 286.5 and 266.9 core-minutes, or 54.3 and 64.3 of their own conversion runs of 316.6 and 249.1 s. The LO subsystem's testbenches are not in CI. Longer runs are kept out of CI:
 
 | Target | Run |
 |---|---|

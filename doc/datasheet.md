@@ -208,4 +208,3 @@ The switching voltage vsw is 10 mV at every corner. The LO buffer's gain of abou
 - The prescaler's fast_hot run on the VCO stopped during its supply ramp in the last `make lo` run, and every deck that holds the prescaler ramps its supply after the operating point, which fails with it powered.
 - The power-down rows are judged on emel_top, because on emel_rx the prescaler fails its transient after pd falls.
 - The LO blocks are simulated on their schematics and are not drawn.
-- The last whole CI run took longer than the 30 minutes and 200 core-minutes that it must fit in (see the README).
